@@ -21,5 +21,8 @@ module nivora__inv_1 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.068, 0.040);
+    endspecify
 endmodule
 `endcelldefine

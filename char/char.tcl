@@ -1,0 +1,145 @@
+namespace eval nivora::char {}
+set nivora_char_dir [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $nivora_char_dir] tcl]
+package require nivora
+foreach nivora_char_file {corners deck results liberty specify} {
+    source [file join $nivora_char_dir $nivora_char_file.tcl]
+}
+unset nivora_char_file nivora_char_dir
+
+proc nivora::char::recipe {cell} {
+    if {$cell ni [nivora::cells]} {
+        error "nivora::char: unknown cell \"$cell\": use one of [join [nivora::cells] {, }]"
+    }
+    return [dict get $nivora::recipes $cell]
+}
+
+# Cells with a function are characterised; the rest (taps, fill) only get
+# their area and supplies in the Liberty file.
+proc nivora::char::logic_cells {} {
+    return [lmap cell [nivora::cells] {
+        expr {[dict size [dict get $nivora::recipes $cell function]] > 0 ? $cell : [continue]}
+    }]
+}
+
+# RUN
+# One ngspice process, one thread, one folder a cell and corner.
+proc nivora::char::characterise {cell corner_name netlist folder} {
+    global env
+    set recipe [recipe $cell]
+    corner $corner_name
+    if {![file exists $netlist]} {
+        error "nivora::char: no extracted netlist $netlist: run signoff extract first"
+    }
+    file mkdir $folder
+    set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
+    write_file [file join $folder deck.sp] [dict get $deck text]
+    file delete [file join $folder table.txt]
+
+    # The kit's start-up file, as its header asks, with one thread a run
+    set spinit [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
+    if {![file exists $spinit]} {
+        error "nivora::char: no ngspice start-up file $spinit"
+    }
+    write_file [file join $folder .spiceinit] "[read_file $spinit]set num_threads=1\n"
+
+    set started [clock milliseconds]
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set log [read_file [file join $folder run.log]]
+    if {$status != 0 || [regexp -line {^\s*(Error|ERROR|Fatal).*$} $log line]} {
+        set reason [expr {[info exists line] ? $line : $message}]
+        error "nivora::char: ngspice failed on $cell at $corner_name: $reason; see [file join $folder run.log]"
+    }
+    set table [read_table [file join $folder table.txt] [dict get $deck keys]]
+    if {[dict get $table transients] != [dict get $deck transients]} {
+        error "nivora::char: $cell at $corner_name ran [dict get $table transients] transients of [dict get $deck transients]"
+    }
+    set reduced [reduce $recipe $corner_name $table]
+    write_file [file join $folder reduced.tcl] "$reduced\n"
+    return [dict create transients [dict get $deck transients] seconds $seconds]
+}
+
+proc nivora::char::read_reduced {path} {
+    if {![file exists $path]} {
+        error "nivora::char: no characterisation $path: run make sim"
+    }
+    set reduced [string trim [read_file $path]]
+    if {[catch {dict size $reduced}] || ![dict exists $reduced arcs] || ![dict exists $reduced leakage]} {
+        error "nivora::char: $path is not a characterisation"
+    }
+    return $reduced
+}
+
+# Every cell of the package goes in, in its order, so a logic cell that was
+# not characterised stops the library rather than leaving it out.
+proc nivora::char::library {corner_name folder out} {
+    set entries {}
+    foreach cell [nivora::cells] {
+        if {$cell in [logic_cells]} {
+            set reduced [read_reduced [file join $folder $corner_name $cell reduced.tcl]]
+        } else {
+            set reduced {arcs {} capacitance {} leakage {}}
+        }
+        lappend entries [list $cell [recipe $cell] $reduced]
+    }
+    file mkdir $out
+    set path [file join $out [liberty_name $corner_name].lib]
+    return [write_file $path [liberty $corner_name $entries char/char.tcl]]
+}
+
+# COMMAND LINE
+proc nivora::char::main {arguments} {
+    set usage "usage: tclsh char/char.tcl cells | logic | run CELL CORNER | library CORNER | specify CORNER"
+    set command [lindex $arguments 0]
+    switch -- $command {
+        cells {
+            puts [join [nivora::cells] " "]
+        }
+        logic {
+            puts [join [logic_cells] " "]
+        }
+        run {
+            if {[llength $arguments] != 3} {
+                error $usage
+            }
+            lassign $arguments - cell corner_name
+            set cost [characterise $cell $corner_name build/extracted/nivora__$cell.spice \
+                [file join build char $corner_name $cell]]
+            puts [format "char: %s at %s: 1 ngspice process, %d transients, %.1f s" \
+                $cell $corner_name [dict get $cost transients] [dict get $cost seconds]]
+        }
+        library {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            puts "char: wrote [library [lindex $arguments 1] build/char build/liberty]"
+        }
+        specify {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            set liberty [file join build liberty [liberty_name [lindex $arguments 1]].lib]
+            foreach cell [logic_cells] {
+                puts "char: wrote [write_specify build/nivora__$cell.v nivora__$cell $liberty]"
+            }
+        }
+        default {
+            error $usage
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {nivora::char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,177 @@
+# LIBERTY READING
+# Enough of the Liberty syntax for the files written here: groups,
+# attributes and complex attributes, with comments and line continuations.
+proc nivora::char::liberty_tokens {text} {
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\\\n} $text { } text
+    set tokens {}
+    set rest [string trim $text]
+    while {$rest ne ""} {
+        if {[regexp {^"([^"]*)"(.*)$} $rest -> token rest]} {
+            lappend tokens [list string $token]
+        } elseif {[regexp {^([{}();:,])(.*)$} $rest -> token rest]} {
+            lappend tokens [list mark $token]
+        } elseif {[regexp {^([^\s{}();:,"]+)(.*)$} $rest -> token rest]} {
+            lappend tokens [list word $token]
+        } else {
+            error "nivora::char: Liberty text can't be read at: [string range $rest 0 40]"
+        }
+        set rest [string trimleft $rest]
+    }
+    return $tokens
+}
+
+# A group is {name arguments body}; a body is a list of
+# {attribute NAME VALUE}, {complex NAME ARGUMENTS} and {group NAME ARGUMENTS BODY}.
+proc nivora::char::liberty_parse {text} {
+    set tokens [liberty_tokens $text]
+    set position 0
+    set body [liberty_body $tokens position]
+    if {$position != [llength $tokens]} {
+        error "nivora::char: Liberty text has an unmatched \"\}\""
+    }
+    return $body
+}
+
+proc nivora::char::liberty_body {tokens position_name} {
+    upvar 1 $position_name position
+    set body {}
+    while {$position < [llength $tokens]} {
+        lassign [lindex $tokens $position] kind name
+        if {$kind eq "mark" && $name eq "\}"} {
+            return $body
+        }
+        if {$kind ne "word"} {
+            error "nivora::char: Liberty text has \"$name\" where a name belongs"
+        }
+        incr position
+        lassign [lindex $tokens $position] kind mark
+        if {$kind eq "mark" && $mark eq ":"} {
+            incr position
+            set value [lindex $tokens $position 1]
+            incr position
+            if {[lindex $tokens $position 1] ne ";"} {
+                error "nivora::char: Liberty attribute $name lacks its \";\""
+            }
+            incr position
+            lappend body [list attribute $name $value]
+        } elseif {$kind eq "mark" && $mark eq "("} {
+            incr position
+            set arguments {}
+            while {[lindex $tokens $position 1] ne ")"} {
+                if {$position >= [llength $tokens]} {
+                    error "nivora::char: Liberty group $name is not closed"
+                }
+                if {[lindex $tokens $position 1] ne ","} {
+                    lappend arguments [lindex $tokens $position 1]
+                }
+                incr position
+            }
+            incr position
+            set next [lindex $tokens $position 1]
+            if {$next eq "\{"} {
+                incr position
+                set inner [liberty_body $tokens position]
+                if {[lindex $tokens $position 1] ne "\}"} {
+                    error "nivora::char: Liberty group $name is not closed"
+                }
+                incr position
+                lappend body [list group $name $arguments $inner]
+            } elseif {$next eq ";"} {
+                incr position
+                lappend body [list complex $name $arguments]
+            } else {
+                error "nivora::char: Liberty statement $name ends in \"$next\""
+            }
+        } else {
+            error "nivora::char: Liberty statement $name is neither an attribute nor a group"
+        }
+    }
+    return $body
+}
+
+proc nivora::char::liberty_groups {body name {argument *}} {
+    set found {}
+    foreach item $body {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $name
+                && [string match $argument [lindex $item 2 0]]} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+proc nivora::char::liberty_attribute {body name} {
+    foreach item $body {
+        if {[lindex $item 0] eq "attribute" && [lindex $item 1] eq $name} {
+            return [lindex $item 2]
+        }
+    }
+    error "nivora::char: no Liberty attribute $name"
+}
+
+# Entry (slew, load) of a 7 x 7 table, by index
+proc nivora::char::liberty_entry {table slew load} {
+    foreach item [lindex $table 3] {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "values"} {
+            set row [lindex $item 2 $slew]
+            set values [split $row ,]
+            if {$row eq "" || $load >= [llength $values]} {
+                error "nivora::char: Liberty table [lindex $table 1] has no entry $slew $load"
+            }
+            set value [string trim [lindex $values $load]]
+            if {![string is double -strict $value]} {
+                error "nivora::char: Liberty table [lindex $table 1] holds \"$value\" at $slew $load"
+            }
+            return $value
+        }
+    }
+    error "nivora::char: Liberty table [lindex $table 1] has no values"
+}
+
+# SPECIFY
+# Each delay is the Liberty entry at the nominal grid point (the kit's third
+# slew and third load), written as (rise, fall) of the output.
+proc nivora::char::specify_lines {liberty_text cell} {
+    variable nominal
+    set library [liberty_parse $liberty_text]
+    set cells [liberty_groups [lindex [liberty_groups $library library] 0 3] cell $cell]
+    if {[llength $cells] != 1} {
+        error "nivora::char: the Liberty file holds no cell $cell"
+    }
+    set lines {}
+    foreach pin [liberty_groups [lindex $cells 0 3] pin] {
+        foreach timing [liberty_groups [lindex $pin 3] timing] {
+            set related [liberty_attribute [lindex $timing 3] related_pin]
+            set delays {}
+            foreach edge {cell_rise cell_fall} {
+                set table [lindex [liberty_groups [lindex $timing 3] $edge] 0]
+                if {$table eq ""} {
+                    error "nivora::char: $cell $related to [lindex $pin 2 0] has no $edge table"
+                }
+                lappend delays [format %.3f [liberty_entry $table [dict get $nominal slew] [dict get $nominal load]]]
+            }
+            lappend lines "        ($related => [lindex $pin 2 0]) = ([join $delays {, }]);"
+        }
+    }
+    if {$lines eq {}} {
+        error "nivora::char: the Liberty file gives $cell no timing arc"
+    }
+    return [list "    specify" {*}$lines "    endspecify"]
+}
+
+proc nivora::char::write_specify {verilog cell liberty} {
+    if {![file exists $verilog]} {
+        error "nivora::char: no Verilog model $verilog: run make views"
+    }
+    if {![file exists $liberty]} {
+        error "nivora::char: no Liberty file $liberty"
+    }
+    set text [read_file $verilog]
+    regsub {\n    specify\n.*?    endspecify\n} $text "\n" text
+    set block [join [specify_lines [read_file $liberty] $cell] \n]
+    if {![regsub {\nendmodule\n} $text "\n$block\nendmodule\n" text]} {
+        error "nivora::char: $verilog has no endmodule line"
+    }
+    return [write_file $verilog $text]
+}

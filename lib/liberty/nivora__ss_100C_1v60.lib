@@ -1,0 +1,186 @@
+/* nivora__ss_100C_1v60: written by char/char.tcl from ngspice runs on the netlists of signoff extract */
+library ("nivora__ss_100C_1v60") {
+    technology (cmos);
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    default_cell_leakage_power : 0;
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_output_pin_cap : 0;
+    default_max_transition : 1.50000000;
+    default_operating_conditions : "ss_100C_1v60";
+    nom_process : 1;
+    nom_voltage : 1.60;
+    nom_temperature : 100;
+    operating_conditions ("ss_100C_1v60") {
+        process : 1;
+        voltage : 1.60;
+        temperature : 100;
+        tree_type : balanced_tree;
+    }
+    voltage_map (VPWR, 1.60);
+    voltage_map (VPB, 1.60);
+    voltage_map (VGND, 0);
+    voltage_map (VNB, 0);
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1;
+    lu_table_template (delay_7x7) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+        index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+    }
+    power_lut_template (energy_7x7) {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+        index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+    }
+
+    cell ("nivora__inv_1") {
+        area : 4.7952;
+        cell_leakage_power : 0.00786230;
+        leakage_power () {
+            value : 0.00926874;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.00645586;
+            when : "A";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : primary_power;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : primary_ground;
+            voltage_name : "VNB";
+        }
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00251136;
+            rise_capacitance : 0.00251159;
+            fall_capacitance : 0.00251112;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Y") {
+            direction : output;
+            function : "(!A)";
+            max_capacitance : 0.18128400;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.03641550, 0.04557850, 0.06909630, 0.13035800, 0.29261900, 0.72517500, 1.87992000", \
+                        "0.04174150, 0.05095000, 0.07472590, 0.13638400, 0.29893800, 0.73163800, 1.88644000", \
+                        "0.05589180, 0.06491420, 0.08861860, 0.15057800, 0.31357200, 0.74655400, 1.90149000", \
+                        "0.08805380, 0.09890290, 0.12248500, 0.18425500, 0.34757700, 0.78099300, 1.93618000", \
+                        "0.14189200, 0.16015100, 0.19689400, 0.26383500, 0.42688800, 0.86063100, 2.01621000", \
+                        "0.22907800, 0.26016300, 0.32246300, 0.43140600, 0.61174400, 1.04511000, 2.20093000", \
+                        "0.37089100, 0.42241500, 0.52720400, 0.71147600, 1.00330000, 1.47261000, 2.62778000");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.03042530, 0.04239180, 0.07434400, 0.15965800, 0.38746000, 0.99575600, 2.62010000", \
+                        "0.03043000, 0.04239380, 0.07434560, 0.15965900, 0.38746000, 0.99575600, 2.62010000", \
+                        "0.03074130, 0.04239220, 0.07434710, 0.15966100, 0.38746100, 0.99575700, 2.62010000", \
+                        "0.04226720, 0.05036410, 0.07676730, 0.15966300, 0.38746300, 0.99575900, 2.62010000", \
+                        "0.07202550, 0.08263160, 0.10474100, 0.16920400, 0.38746300, 0.99576800, 2.62011000", \
+                        "0.12542900, 0.14245400, 0.17652800, 0.23937800, 0.40944200, 0.99576900, 2.62012000", \
+                        "0.21611900, 0.24606400, 0.30411500, 0.40308100, 0.56857200, 1.03575000, 2.62012000");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.02059130, 0.02490620, 0.03606160, 0.06532620, 0.14306900, 0.35046000, 0.90417200", \
+                        "0.02569250, 0.03009490, 0.04139920, 0.07080140, 0.14862200, 0.35604600, 0.90977200", \
+                        "0.03706180, 0.04237980, 0.05391970, 0.08348880, 0.16144100, 0.36893100, 0.92268300", \
+                        "0.05390170, 0.06254730, 0.08029060, 0.11304500, 0.19109100, 0.39866200, 0.95245700", \
+                        "0.07642580, 0.09059200, 0.11949600, 0.17164100, 0.25991100, 0.46737200, 1.02115000", \
+                        "0.10105900, 0.12468100, 0.17246400, 0.25756800, 0.39727400, 0.62657400, 1.17980000", \
+                        "0.11221100, 0.15174400, 0.23164300, 0.37271200, 0.60046000, 0.95647300, 1.54710000");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01368070, 0.01910910, 0.03362110, 0.07239330, 0.17594200, 0.45245800, 1.19085000", \
+                        "0.01368860, 0.01911410, 0.03362310, 0.07239510, 0.17594300, 0.45245800, 1.19085000", \
+                        "0.01833100, 0.02221700, 0.03456020, 0.07240210, 0.17594700, 0.45245900, 1.19085000", \
+                        "0.03073150, 0.03600060, 0.04734490, 0.07706410, 0.17596100, 0.45246100, 1.19085000", \
+                        "0.05366670, 0.06161300, 0.07818340, 0.10995700, 0.18781500, 0.45248900, 1.19087000", \
+                        "0.09638130, 0.10894500, 0.13436200, 0.18127100, 0.26473800, 0.47571900, 1.19093000", \
+                        "0.17521000, 0.19628000, 0.23756300, 0.31016300, 0.43366300, 0.64626100, 1.22938000");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.00594243, 0.00602358, 0.00612304, 0.00619552, 0.00622939, 0.00623791, 0.00620085", \
+                        "0.00575975, 0.00585079, 0.00599094, 0.00612064, 0.00619515, 0.00622031, 0.00619445", \
+                        "0.00560342, 0.00567481, 0.00580904, 0.00598832, 0.00612507, 0.00619311, 0.00618325", \
+                        "0.00551126, 0.00555423, 0.00564782, 0.00581152, 0.00600027, 0.00613071, 0.00615605", \
+                        "0.00550244, 0.00551872, 0.00556210, 0.00566096, 0.00583482, 0.00601551, 0.00610165", \
+                        "0.00563986, 0.00562752, 0.00561525, 0.00562863, 0.00570922, 0.00587150, 0.00600404", \
+                        "0.00612431, 0.00606896, 0.00597729, 0.00586430, 0.00578201, 0.00579629, 0.00590003");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("-0.00024664, -0.00019508, -0.00014067, -0.00010519, -0.00008851, -0.00008169, -0.00007769", \
+                        "-0.00040092, -0.00031952, -0.00021784, -0.00014173, -0.00010298, -0.00008672, -0.00007859", \
+                        "-0.00060427, -0.00050777, -0.00035927, -0.00021881, -0.00013689, -0.00010009, -0.00008522", \
+                        "-0.00078419, -0.00070712, -0.00055693, -0.00035939, -0.00020752, -0.00012961, -0.00009677", \
+                        "-0.00085920, -0.00082139, -0.00072684, -0.00054460, -0.00033383, -0.00019052, -0.00012218", \
+                        "-0.00075166, -0.00075598, -0.00074280, -0.00066510, -0.00048762, -0.00029257, -0.00016908", \
+                        "-0.00024714, -0.00030662, -0.00040201, -0.00049558, -0.00050272, -0.00038074, -0.00023251");
+                }
+            }
+        }
+    }
+
+    cell ("nivora__tap_1") {
+        area : 1.5984;
+        is_physical_only : true;
+        dont_use : true;
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+    }
+}
