@@ -9,6 +9,9 @@ JOBS ?= $(shell nproc)
 
 CELLS := $(shell tclsh char/char.tcl cells)
 LOGIC_CELLS := $(shell tclsh char/char.tcl logic)
+ifeq ($(strip $(CELLS)),)
+$(error tclsh char/char.tcl cells listed no cell; check that tclsh runs and the recipes load)
+endif
 TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
@@ -30,6 +33,7 @@ sim:
 	    *" tt "*) tclsh char/char.tcl specify tt ;; \
 	    *) echo "make sim: Verilog delays not written, because tt is not among CORNERS" ;; \
 	esac
+	@for corner in $(CORNERS); do tclsh char/crosscheck.tcl $$corner || exit 1; done
 
 tables: $(TABLES)
 

@@ -128,7 +128,7 @@ proc nivora::char::deck {cell recipe corner_name netlist} {
         error "nivora::char: $netlist gives $full the ports \"$ports\", not \"$expected\""
     }
 
-    set lines [list "* $full at [corner_label $corner_name]: written by char/characterise.tcl"]
+    set lines [list "* $full at [corner_label $corner_name]: written by char/char.tcl"]
     lappend lines {*}[model_lines $corner_name]
     lappend lines ".temp [dict get $corner temp]" ".param vdd=$vdd" ".include $netlist"
 
@@ -217,6 +217,9 @@ proc nivora::char::deck {cell recipe corner_name netlist} {
     }
 
     # LEAKAGE
+    # ngspice's default gmin of 1e-12 S across each junction would be read as
+    # several pW of leakage, more than the devices' own, so it is lowered here.
+    lappend lines "option gmin=1e-15"
     foreach vector [vectors [inputs $recipe]] {
         set name {}
         dict for {input value} $vector {

@@ -1,3 +1,8 @@
+# Tcl takes nan and inf as doubles, which would pass into the Liberty file
+proc nivora::char::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # TABLE FILE
 # Each line is "key value", as the deck's echo lines wrote it. A failed
 # measurement leaves the value empty, which is refused like any garbled line.
@@ -12,7 +17,7 @@ proc nivora::char::read_table {path keys} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![is_number [lindex $line 1]]} {
             error "nivora::char: $path line $number is not \"key value\": $line"
         }
         lassign $line key value

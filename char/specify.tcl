@@ -4,19 +4,26 @@
 proc nivora::char::liberty_tokens {text} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {\\\n} $text { } text
+    set pattern {"[^"]*"|[{}();:,]|[^\s{}();:,"]+}
     set tokens {}
-    set rest [string trim $text]
-    while {$rest ne ""} {
-        if {[regexp {^"([^"]*)"(.*)$} $rest -> token rest]} {
-            lappend tokens [list string $token]
-        } elseif {[regexp {^([{}();:,])(.*)$} $rest -> token rest]} {
-            lappend tokens [list mark $token]
-        } elseif {[regexp {^([^\s{}();:,"]+)(.*)$} $rest -> token rest]} {
-            lappend tokens [list word $token]
-        } else {
-            error "nivora::char: Liberty text can't be read at: [string range $rest 0 40]"
+    set end 0
+    foreach span [regexp -all -inline -indices -- $pattern $text] {
+        lassign $span first last
+        if {[string trim [string range $text $end [expr {$first - 1}]]] ne ""} {
+            error "nivora::char: Liberty text can't be read at: [string range $text $end [expr {$end + 40}]]"
         }
-        set rest [string trimleft $rest]
+        set token [string range $text $first $last]
+        if {[string index $token 0] eq "\""} {
+            lappend tokens [list string [string range $token 1 end-1]]
+        } elseif {[string length $token] == 1 && [string first $token "{}();:,"] >= 0} {
+            lappend tokens [list mark $token]
+        } else {
+            lappend tokens [list word $token]
+        }
+        set end [expr {$last + 1}]
+    }
+    if {[string trim [string range $text $end end]] ne ""} {
+        error "nivora::char: Liberty text can't be read at: [string range $text $end [expr {$end + 40}]]"
     }
     return $tokens
 }
@@ -120,7 +127,7 @@ proc nivora::char::liberty_entry {table slew load} {
                 error "nivora::char: Liberty table [lindex $table 1] has no entry $slew $load"
             }
             set value [string trim [lindex $values $load]]
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "nivora::char: Liberty table [lindex $table 1] holds \"$value\" at $slew $load"
             }
             return $value

@@ -52,13 +52,13 @@ library ("nivora__ss_100C_1v60") {
 
     cell ("nivora__inv_1") {
         area : 4.7952;
-        cell_leakage_power : 0.00786230;
+        cell_leakage_power : 0.00530486;
         leakage_power () {
-            value : 0.00926874;
+            value : 0.00671130;
             when : "!A";
         }
         leakage_power () {
-            value : 0.00645586;
+            value : 0.00389842;
             when : "A";
         }
         pg_pin ("VPWR") {
@@ -147,24 +147,24 @@ library ("nivora__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.00594243, 0.00602358, 0.00612304, 0.00619552, 0.00622939, 0.00623791, 0.00620085", \
-                        "0.00575975, 0.00585079, 0.00599094, 0.00612064, 0.00619515, 0.00622031, 0.00619445", \
-                        "0.00560342, 0.00567481, 0.00580904, 0.00598832, 0.00612507, 0.00619311, 0.00618325", \
-                        "0.00551126, 0.00555423, 0.00564782, 0.00581152, 0.00600027, 0.00613071, 0.00615605", \
-                        "0.00550244, 0.00551872, 0.00556210, 0.00566096, 0.00583482, 0.00601551, 0.00610165", \
-                        "0.00563986, 0.00562752, 0.00561525, 0.00562863, 0.00570922, 0.00587150, 0.00600404", \
-                        "0.00612431, 0.00606896, 0.00597729, 0.00586430, 0.00578201, 0.00579629, 0.00590003");
+                    values("0.00594243, 0.00602358, 0.00612304, 0.00619553, 0.00622939, 0.00623792, 0.00620088", \
+                        "0.00575976, 0.00585079, 0.00599094, 0.00612065, 0.00619515, 0.00622032, 0.00619448", \
+                        "0.00560342, 0.00567481, 0.00580904, 0.00598833, 0.00612507, 0.00619312, 0.00618328", \
+                        "0.00551126, 0.00555423, 0.00564782, 0.00581152, 0.00600027, 0.00613072, 0.00615608", \
+                        "0.00550244, 0.00551873, 0.00556211, 0.00566096, 0.00583483, 0.00601552, 0.00610168", \
+                        "0.00563986, 0.00562752, 0.00561526, 0.00562864, 0.00570923, 0.00587151, 0.00600408", \
+                        "0.00612432, 0.00606897, 0.00597729, 0.00586431, 0.00578202, 0.00579630, 0.00590007");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("-0.00024664, -0.00019508, -0.00014067, -0.00010519, -0.00008851, -0.00008169, -0.00007769", \
-                        "-0.00040092, -0.00031952, -0.00021784, -0.00014173, -0.00010298, -0.00008672, -0.00007859", \
-                        "-0.00060427, -0.00050777, -0.00035927, -0.00021881, -0.00013689, -0.00010009, -0.00008522", \
-                        "-0.00078419, -0.00070712, -0.00055693, -0.00035939, -0.00020752, -0.00012961, -0.00009677", \
-                        "-0.00085920, -0.00082139, -0.00072684, -0.00054460, -0.00033383, -0.00019052, -0.00012218", \
-                        "-0.00075166, -0.00075598, -0.00074280, -0.00066510, -0.00048762, -0.00029257, -0.00016908", \
-                        "-0.00024714, -0.00030662, -0.00040201, -0.00049558, -0.00050272, -0.00038074, -0.00023251");
+                    values("-0.00024664, -0.00019508, -0.00014067, -0.00010519, -0.00008851, -0.00008168, -0.00007766", \
+                        "-0.00040092, -0.00031952, -0.00021784, -0.00014173, -0.00010298, -0.00008671, -0.00007856", \
+                        "-0.00060427, -0.00050777, -0.00035927, -0.00021881, -0.00013689, -0.00010008, -0.00008519", \
+                        "-0.00078419, -0.00070712, -0.00055693, -0.00035939, -0.00020751, -0.00012960, -0.00009674", \
+                        "-0.00085920, -0.00082139, -0.00072684, -0.00054459, -0.00033382, -0.00019051, -0.00012215", \
+                        "-0.00075165, -0.00075598, -0.00074279, -0.00066509, -0.00048761, -0.00029255, -0.00016905", \
+                        "-0.00024714, -0.00030661, -0.00040200, -0.00049557, -0.00050271, -0.00038072, -0.00023248");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("nivora__tt_025C_1v80") {
 
     cell ("nivora__inv_1") {
         area : 4.7952;
-        cell_leakage_power : 0.00469642;
+        cell_leakage_power : 0.00145965;
         leakage_power () {
-            value : 0.00344502;
+            value : 0.00020824;
             when : "!A";
         }
         leakage_power () {
-            value : 0.00594781;
+            value : 0.00271105;
             when : "A";
         }
         pg_pin ("VPWR") {
@@ -147,24 +147,24 @@ library ("nivora__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.00720365, 0.00733655, 0.00752293, 0.00767985, 0.00776490, 0.00780669, 0.00781880", \
-                        "0.00697462, 0.00708556, 0.00728731, 0.00752109, 0.00768552, 0.00777069, 0.00780440", \
-                        "0.00683264, 0.00690066, 0.00704431, 0.00728763, 0.00753648, 0.00770229, 0.00777560", \
-                        "0.00680265, 0.00683072, 0.00690409, 0.00706281, 0.00731526, 0.00756729, 0.00771260", \
-                        "0.00694999, 0.00693816, 0.00693343, 0.00697425, 0.00711762, 0.00736389, 0.00759200", \
-                        "0.00750571, 0.00743715, 0.00732762, 0.00720392, 0.00714012, 0.00722169, 0.00742280", \
-                        "0.00912752, 0.00894258, 0.00863748, 0.00823208, 0.00779586, 0.00747368, 0.00739579");
+                    values("0.00720365, 0.00733656, 0.00752293, 0.00767985, 0.00776491, 0.00780671, 0.00781884", \
+                        "0.00697462, 0.00708556, 0.00728731, 0.00752109, 0.00768553, 0.00777071, 0.00780444", \
+                        "0.00683264, 0.00690067, 0.00704431, 0.00728763, 0.00753649, 0.00770231, 0.00777564", \
+                        "0.00680265, 0.00683072, 0.00690409, 0.00706281, 0.00731527, 0.00756731, 0.00771264", \
+                        "0.00695000, 0.00693816, 0.00693343, 0.00697425, 0.00711763, 0.00736391, 0.00759204", \
+                        "0.00750571, 0.00743716, 0.00732763, 0.00720393, 0.00714013, 0.00722171, 0.00742284", \
+                        "0.00912753, 0.00894259, 0.00863749, 0.00823209, 0.00779587, 0.00747371, 0.00739584");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("-0.00057643, -0.00048947, -0.00039149, -0.00032511, -0.00029332, -0.00028032, -0.00027337", \
-                        "-0.00080898, -0.00068951, -0.00052667, -0.00039302, -0.00032132, -0.00029048, -0.00027610", \
-                        "-0.00106238, -0.00094616, -0.00074520, -0.00052558, -0.00038309, -0.00031554, -0.00028767", \
-                        "-0.00121943, -0.00115031, -0.00099002, -0.00073690, -0.00050177, -0.00036843, -0.00030878", \
-                        "-0.00116686, -0.00115775, -0.00110407, -0.00094191, -0.00068301, -0.00046623, -0.00035141", \
-                        "-0.00066248, -0.00073709, -0.00083670, -0.00089000, -0.00079617, -0.00058659, -0.00041500", \
-                        "0.00099065, 0.00077494, 0.00040618, -0.00004534, -0.00039819, -0.00050318, -0.00042518");
+                    values("-0.00057643, -0.00048946, -0.00039149, -0.00032511, -0.00029332, -0.00028030, -0.00027334", \
+                        "-0.00080897, -0.00068950, -0.00052667, -0.00039301, -0.00032132, -0.00029047, -0.00027606", \
+                        "-0.00106238, -0.00094616, -0.00074519, -0.00052557, -0.00038309, -0.00031552, -0.00028764", \
+                        "-0.00121943, -0.00115031, -0.00099002, -0.00073689, -0.00050177, -0.00036842, -0.00030874", \
+                        "-0.00116686, -0.00115775, -0.00110406, -0.00094191, -0.00068300, -0.00046621, -0.00035137", \
+                        "-0.00066248, -0.00073708, -0.00083669, -0.00088999, -0.00079616, -0.00058658, -0.00041496", \
+                        "0.00099066, 0.00077495, 0.00040619, -0.00004533, -0.00039818, -0.00050316, -0.00042514");
                 }
             }
         }

@@ -1,0 +1,357 @@
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+namespace eval nivora::crosscheck {
+    variable cell inv_1
+    variable input A
+    variable output Y
+    variable point {slew 0 load 5}     ;# grid indices, short ramp and a load well above the cell's own
+    variable relative 0.25
+    variable currents {pulldown_full pulldown_half pullup_full pullup_half}
+}
+
+# COMPARISON
+# Both values in ps. The percentage and the limit are taken on the Liberty
+# value.
+proc nivora::crosscheck::compare {liberty estimate {relative 0.25}} {
+    foreach value [list $liberty $estimate $relative] {
+        if {![nivora::char::is_number $value]} {
+            error "crosscheck: \"$value\" is not a number"
+        }
+    }
+    if {$liberty == 0} {
+        error "crosscheck: a Liberty value of 0 gives no percentage"
+    }
+    set difference [expr {$estimate - $liberty}]
+    return [dict create \
+        pass [expr {abs($difference) <= $relative * abs($liberty)}] \
+        percent [expr {100.0 * $difference / abs($liberty)}]]
+}
+
+# Each figure is a dict of cell_rise and cell_fall in ps
+proc nivora::crosscheck::verdict {label liberty estimate} {
+    variable relative
+    set lines {}
+    set pass 1
+    foreach edge {cell_rise cell_fall} {
+        set result [compare [dict get $liberty $edge] [dict get $estimate $edge] $relative]
+        lappend lines [format "crosscheck %s %s: Liberty %.1f ps, hand RC %.1f ps, %+.1f%% (limit %g%%)" \
+            $label $edge [dict get $liberty $edge] [dict get $estimate $edge] \
+            [dict get $result percent] [expr {100.0 * $relative}]]
+        if {![dict get $result pass]} {
+            set pass 0
+        }
+    }
+    set ratios {}
+    foreach figures [list $liberty $estimate] {
+        if {[dict get $figures cell_fall] == 0} {
+            error "crosscheck: $label has a cell_fall of 0"
+        }
+        lappend ratios [expr {double([dict get $figures cell_rise]) / [dict get $figures cell_fall]}]
+    }
+    lappend lines [format "crosscheck %s cell_rise/cell_fall: Liberty %.2f, hand RC %.2f" $label {*}$ratios]
+    lappend lines "crosscheck $label: [expr {$pass ? "PASS" : "FAIL"}]"
+    return [dict create pass $pass lines $lines]
+}
+
+# HAND RC
+# Resistance in ohm and capacitance in pF give ps. The 50% delay is taken
+# from the input's midpoint while the output starts to move near the start of
+# the ramp, so a quarter of the full ramp (ns) is added.
+proc nivora::crosscheck::estimate {resistance capacitance ramp} {
+    return [expr {0.69 * $resistance * $capacitance + 1000.0 * $ramp / 4.0}]
+}
+
+# Mean of V/I at the two ends of the output swing, |Vds| = VDD and VDD/2
+proc nivora::crosscheck::resistance {vdd full half} {
+    foreach current [list $full $half] {
+        if {![nivora::char::is_number $current]} {
+            error "crosscheck: drive current \"$current\" is not a number"
+        }
+        if {$current <= 0} {
+            error "crosscheck: drive current $current A is not positive"
+        }
+    }
+    return [expr {($vdd / $full + 0.5 * $vdd / $half) / 2.0}]
+}
+
+# Sum in F of the capacitors between the net and any other net
+proc nivora::crosscheck::self_load {text cell net} {
+    set found 0
+    set inside 0
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^\.subckt$} [lindex $words 0]]} {
+            set inside [string equal -nocase [lindex $words 1] $cell]
+            incr found $inside
+            continue
+        }
+        if {[regexp -nocase {^\.ends$} [lindex $words 0]]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4 || ![nivora::char::is_number [lindex $words 3]]} {
+            error "crosscheck: capacitor line can't be read: [string trim $line]"
+        }
+        lassign $words - first second value
+        if {[string equal -nocase $first $net] != [string equal -nocase $second $net]} {
+            set total [expr {$total + $value}]
+            incr count
+        }
+    }
+    if {!$found} {
+        error "crosscheck: the netlist holds no subcircuit $cell"
+    }
+    if {$count == 0} {
+        error "crosscheck: no capacitor on $net in $cell"
+    }
+    return $total
+}
+
+# DC RESULTS
+# Each line is "name value", as the deck's echo lines wrote it. A failed
+# operating point leaves the value empty.
+proc nivora::crosscheck::read_currents {path names} {
+    if {![file exists $path]} {
+        error "crosscheck: no DC results $path"
+    }
+    set values [dict create]
+    set number 0
+    foreach line [split [nivora::char::read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq {}} {
+            continue
+        }
+        lassign $words name value
+        if {$name ni $names || [llength $words] != 2 || ![nivora::char::is_number $value]} {
+            error "crosscheck: $path line $number can't be read as a result: $line"
+        }
+        if {[dict exists $values $name]} {
+            error "crosscheck: $path line $number repeats $name"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "crosscheck: $path holds no value for $name"
+        }
+    }
+    return $values
+}
+
+# LIBERTY POINT
+proc nivora::crosscheck::liberty_index {table name position} {
+    foreach item [lindex $table 3] {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
+            set value [string trim [lindex [split [lindex $item 2 0] ,] $position]]
+            if {![nivora::char::is_number $value]} {
+                error "crosscheck: Liberty table [lindex $table 1] has no $name entry $position"
+            }
+            return $value
+        }
+    }
+    error "crosscheck: Liberty table [lindex $table 1] has no $name"
+}
+
+# Slew and load come from the table's own indices, and the ramp from the
+# file's slew thresholds.
+proc nivora::crosscheck::liberty_point {path} {
+    variable cell
+    variable input
+    variable output
+    variable point
+    if {![file exists $path]} {
+        error "crosscheck: no Liberty file $path: run make sim"
+    }
+    set library [lindex [nivora::char::liberty_groups [nivora::char::liberty_parse [nivora::char::read_file $path]] library] 0 3]
+    set cells [nivora::char::liberty_groups $library cell nivora__$cell]
+    if {[llength $cells] != 1} {
+        error "crosscheck: $path holds no cell nivora__$cell"
+    }
+    set pins [nivora::char::liberty_groups [lindex $cells 0 3] pin $output]
+    if {[llength $pins] != 1} {
+        error "crosscheck: $path gives nivora__$cell no pin $output"
+    }
+    set timings [lmap timing [nivora::char::liberty_groups [lindex $pins 0 3] timing] {
+        expr {[nivora::char::liberty_attribute [lindex $timing 3] related_pin] eq $input ? $timing : [continue]}
+    }]
+    if {[llength $timings] != 1} {
+        error "crosscheck: $path gives nivora__$cell [llength $timings] timing groups from $input to $output"
+    }
+
+    # The 0.69 of the hand figure is ln 2, which holds for 50% delay thresholds only
+    foreach name {input_threshold_pct output_threshold_pct} {
+        foreach edge {rise fall} {
+            set value [nivora::char::liberty_attribute $library ${name}_$edge]
+            if {![nivora::char::is_number $value] || $value != 50} {
+                error "crosscheck: $path sets ${name}_$edge to \"$value\", and the hand figure needs 50"
+            }
+        }
+    }
+    set swing {}
+    foreach edge {rise fall} {
+        set lower [nivora::char::liberty_attribute $library slew_lower_threshold_pct_$edge]
+        set upper [nivora::char::liberty_attribute $library slew_upper_threshold_pct_$edge]
+        if {![nivora::char::is_number $lower] || ![nivora::char::is_number $upper] || $upper <= $lower} {
+            error "crosscheck: $path has slew thresholds \"$lower\" and \"$upper\" for $edge"
+        }
+        lappend swing [expr {($upper - $lower) / 100.0}]
+    }
+    if {[lindex $swing 0] != [lindex $swing 1]} {
+        error "crosscheck: $path sets the rise and fall slew thresholds apart"
+    }
+
+    set result [dict create]
+    set slew {}
+    set load {}
+    foreach edge {cell_rise cell_fall} {
+        set table [lindex [nivora::char::liberty_groups [lindex $timings 0 3] $edge] 0]
+        if {$table eq ""} {
+            error "crosscheck: $path has no $edge table from $input to $output"
+        }
+        lappend slew [liberty_index $table index_1 [dict get $point slew]]
+        lappend load [liberty_index $table index_2 [dict get $point load]]
+        dict set result $edge [expr {1000.0 * [nivora::char::liberty_entry $table [dict get $point slew] [dict get $point load]]}]
+    }
+    if {[llength [lsort -unique -real $slew]] != 1 || [llength [lsort -unique -real $load]] != 1} {
+        error "crosscheck: the cell_rise and cell_fall tables of $path have different indices"
+    }
+    dict set result slew [lindex $slew 0]
+    dict set result load [lindex $load 0]
+    dict set result ramp [expr {[lindex $slew 0] / [lindex $swing 0]}]
+    return $result
+}
+
+# DECK
+# Y is held by a source while A sits at a rail. The pull-down's current is
+# the one drawn out of Vy, hence the minus sign.
+proc nivora::crosscheck::deck {netlist corner_name} {
+    variable cell
+    set corner [nivora::char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set full nivora__$cell
+
+    set nodes {}
+    foreach port [nivora::char::netlist_ports $netlist $full] {
+        switch -- [string toupper $port] {
+            A { lappend nodes a }
+            Y { lappend nodes y }
+            VPWR - VPB { lappend nodes vpwr }
+            VGND - VNB { lappend nodes vgnd }
+            default { error "crosscheck: $full has a port $port this deck does not wire" }
+        }
+    }
+
+    set half [expr {$vdd / 2.0}]
+    set lines [list "* $full drive resistance at [nivora::char::corner_label $corner_name]: written by char/crosscheck.tcl"]
+    lappend lines {*}[nivora::char::model_lines $corner_name]
+    lappend lines ".temp [dict get $corner temp]" ".include $netlist" ""
+    lappend lines "Xinv [join $nodes { }] $full" "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0"
+    lappend lines "Va a 0 0" "Vy y 0 0" ""
+    lappend lines ".control" "set noaskquit"
+    foreach {name a y sign} [list pulldown_full $vdd $vdd - pulldown_half $vdd $half - \
+            pullup_full 0 0 {} pullup_half 0 $half {}] {
+        lappend lines "alter va dc = $a" "alter vy dc = $y" "op" \
+            "let $name = ${sign}i(vy)" "echo \"$name \$&$name\" >> currents.txt"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# RUN
+proc nivora::crosscheck::run {corner_name} {
+    global env
+    variable cell
+    variable output
+    variable currents
+    set corner [nivora::char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set root $nivora::char::root
+    set label "$cell $corner_name"
+
+    set figures [liberty_point [file join $root build liberty [nivora::char::liberty_name $corner_name].lib]]
+    set netlist [file join $root build extracted nivora__$cell.spice]
+    if {![file exists $netlist]} {
+        error "crosscheck: no extracted netlist $netlist: run make extract"
+    }
+    set self [self_load [nivora::char::read_file $netlist] nivora__$cell $output]
+    if {![info exists env(PDK_ROOT)]} {
+        error "crosscheck: PDK_ROOT is not set"
+    }
+    set spinit [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
+    if {![file exists $spinit]} {
+        error "crosscheck: no ngspice start-up file $spinit"
+    }
+
+    # DC RUN
+    set folder [file join $root build crosscheck $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    nivora::char::write_file [file join $folder deck.sp] [deck $netlist $corner_name]
+    nivora::char::write_file [file join $folder .spiceinit] "[nivora::char::read_file $spinit]set num_threads=1\n"
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set log [file join $folder run.log]
+    set text [expr {[file exists $log] ? [nivora::char::read_file $log] : ""}]
+    set reported [regexp -line {(Error|ERROR|Fatal|FATAL)\M.*$} $text line]
+    if {$status != 0 || $reported} {
+        set reason [expr {$reported ? [string trim $line] : $message}]
+        error "crosscheck: ngspice failed: $reason; see $log"
+    }
+    set values [read_currents [file join $folder currents.txt] $currents]
+
+    # ESTIMATE
+    set resistances [dict create]
+    foreach network {pulldown pullup} {
+        dict set resistances $network [resistance $vdd \
+            [dict get $values ${network}_full] [dict get $values ${network}_half]]
+    }
+    set capacitance [expr {[dict get $figures load] + $self / 1e-12}]
+    set hand [dict create \
+        cell_rise [estimate [dict get $resistances pullup] $capacitance [dict get $figures ramp]] \
+        cell_fall [estimate [dict get $resistances pulldown] $capacitance [dict get $figures ramp]]]
+
+    # REPORT
+    set lines [list [format "crosscheck %s at slew %g ns, load %g pF" $label [dict get $figures slew] [dict get $figures load]]]
+    foreach {network title name} {pulldown pull-down R_n pullup pull-up R_p} {
+        lappend lines [format "crosscheck %s %s: %.1f uA at |Vds| %g V, %.1f uA at |Vds| %g V, %s %.3f kohm" \
+            $label $title [expr {[dict get $values ${network}_full] / 1e-6}] $vdd \
+            [expr {[dict get $values ${network}_half] / 1e-6}] [expr {$vdd / 2.0}] \
+            $name [expr {[dict get $resistances $network] / 1e3}]]
+    }
+    lappend lines [format "crosscheck %s self-load on %s: %.3f fF" $label $output [expr {$self / 1e-15}]]
+    set outcome [verdict $label $figures $hand]
+    return [dict create pass [dict get $outcome pass] lines [concat $lines [dict get $outcome lines]]]
+}
+
+# COMMAND LINE
+proc nivora::crosscheck::main {arguments} {
+    variable cell
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh char/crosscheck.tcl ?CORNER?"
+        return 1
+    }
+    set corner_name [expr {[llength $arguments] ? [lindex $arguments 0] : "tt"}]
+    if {[catch {run $corner_name} outcome]} {
+        puts stderr $outcome
+        puts "crosscheck $cell $corner_name: FAIL"
+        return 1
+    }
+    puts [join [dict get $outcome lines] \n]
+    return [expr {[dict get $outcome pass] ? 0 : 1}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [nivora::crosscheck::main $argv]
+}

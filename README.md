@@ -24,13 +24,14 @@ From the repository root:
 | call | builds | state |
 |---|---|---|
 | `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1 and inv_1 |
+| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 (tap_1 gets area and supplies) |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
 
 The three calls not built yet, the other cells of the first release and the
-specification's `make sim`, `make block` and `make all-corners` targets each
-have their rows in `signoff/pending`.
+specification's `make block` and `make all-corners` targets each have their
+rows in `signoff/pending`.
 
 ## Set-up
 
@@ -48,11 +49,17 @@ Tools needed (the programs on PATH):
 On a fresh machine, with `PDK_ROOT` set:
 
     make views
+    make extract
+    make sim CORNERS="tt ss"
     make test
 
-`make views` is the main job. It draws every built cell and writes its views
-into `build/`. `make test` runs the tcltest suite and ends with a plain
-`N passed, N failed` line.
+`make views` draws every built cell and writes its views into `build/`.
+`make extract` runs `signoff extract` on the built cells, and `make sim`
+characterises each cell with logic on that netlist, one ngspice job a cell
+and corner, `JOBS` at a time (default `nproc`). It then writes the Liberty
+files and puts the Verilog delays from the tt Liberty into the models. The
+Characterisation note (`doc/characterisation.md`) gives the method. `make
+test` runs the tcltest suite and ends with a plain `N passed, N failed` line.
 
 The make targets start Magic through the Makefile's `MAGIC` command, and their
 scripts put `tcl/` on the package path themselves. In an interactive session,
@@ -65,12 +72,14 @@ scripts put `tcl/` on the package path themselves. In an interactive session,
 | `build/nivora__NAME.mag` | layout |
 | `build/nivora__NAME.cdl` | schematic, written from the cell's device list and never from extraction |
 | `build/nivora__NAME.lef` | abstract |
-| `build/nivora__NAME.v` | Verilog model |
+| `build/nivora__NAME.v` | Verilog model, with `specify` delays after `make sim` |
+| `build/liberty/nivora__tt_025C_1v80.lib` | Liberty at tt (and `ss_100C_1v60` at ss) |
 | `build/nivora_site.lef` | the `nivora_site` SITE |
 
-Copies of the LEF, CDL and Verilog views are committed in `lib/lef/`,
-`lib/cdl/` and `lib/verilog/`. `make lib` refreshes them from a fresh build,
-and sign-off checks that they equal the views CI has just rebuilt.
+Copies of the LEF, CDL, Verilog and Liberty views are committed in `lib/lef/`,
+`lib/cdl/`, `lib/verilog/` and `lib/liberty/`. `make lib` refreshes them from
+a fresh build, extraction and characterisation, and sign-off checks that they
+equal the views CI has just rebuilt.
 
 ## Sign-off
 
@@ -86,6 +95,8 @@ fault not built yet.
 
     bash .ci/run
 
-The script fails with a clear line when a tool or the kit is missing, runs the
-build and test stages and `signoff run`, prints `signoff/pending`, and fails
-unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
+The script fails with a clear line when a tool or the kit is missing. It then
+runs `make test`, `make views`, `make extract`, `make sim CORNERS="tt ss"` and
+`signoff run`, printing each stage's wall time, prints `signoff/pending`, and
+fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. The CI times report
+(`reports/ci-times.md`) records a run on two cores.
