@@ -3,8 +3,9 @@ Design review
 
 Each row is a fault found in the plan before design work, worked through a
 concrete case, with its fix and the test or run that covers it. Items are those
-of the Order of work in the Nivora architecture, and item 1 (template, package,
-tap_1, inv_1 and the signoff drawn checks in CI) is the one built now.
+of the Order of work in the Nivora architecture. Items 1 (template, package,
+tap_1, inv_1 and the signoff drawn checks in CI) and 2 (characterisation of
+inv_1 at tt and ss, with CI timing) are built.
 
 .. list-table:: Review of the architecture
    :header-rows: 1
@@ -25,14 +26,18 @@ tap_1, inv_1 and the signoff drawn checks in CI) is the one built now.
      - CI runs test, views, extract, sim, block and signoff run in that order.
        One ngspice process measures one cell at one corner through a
        ``.control`` loop, and ``[[rebuilt]]`` names the Liberty files.
-     - The CI timing run under ``taskset -c 0,1``, recorded in
-       ``reports/ci-times.md``. The extract and sim stages join CI with item 2.
+     - The CI timing run under ``taskset -c 0,1`` of commit 33034de, in the CI
+       times report, with the extract and sim stages (item 2). Model loading
+       measured 0.4 s a process there with the kit's start-up file, so the
+       transients, not loading, set the cost.
    * - DR2
      - The CI budget allowed 120 minutes on 2 cores, twice the specification's
        60 minutes.
      - high
      - The budget is 60 minutes on 2 cores, with a share for each stage.
-     - The same timing run (item 2), repeated before more cells are added.
+     - The same timing run (item 2): 28 s in all, with ``make sim`` at 9 s and
+       a projection of about 15 minutes for all eleven cells against its
+       20 minute share. It is repeated as each cell is added.
    * - DR3
      - Three work items were far over three hours. The first alone held the
        template, four view writers, two cells, the configuration and CI.

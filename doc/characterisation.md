@@ -99,3 +99,32 @@ The table reader fails on a missing file, a missing or repeated measurement,
 a value that is not a number (a failed `meas` leaves it empty), and a key
 that the deck did not plan. The job also fails when ngspice prints an error or
 runs fewer transients than planned.
+
+## Hand RC check
+
+Sign-off simulates the Liberty tables again, but we also hold one delay of
+each corner to a first-order estimate that shares nothing with the
+characteriser's deck. `make sim` ends with `tclsh char/crosscheck.tcl CORNER`
+for every corner built. It takes inv_1 at slew 0.01 ns and load 0.0678883 pF,
+where the load dominates and the ramp is short.
+
+- One ngspice operating point run gives the pull-down current with A high and
+  Y forced to VDD and VDD/2, and the pull-up current with A low and Y forced
+  to 0 and VDD/2. The effective resistance is the mean of V/I at the two
+  points.
+- The self-load is the sum of the extracted capacitors on Y. The drain
+  junctions stay in the device models and are left out, which is why the
+  check takes a load of 68 fF, against 0.44 fF of wiring.
+- Each delay is 0.69 R (C_load + C_self) plus a quarter of the full input
+  ramp.
+
+The check fails when either delay is more than 25% from the Liberty value, so
+a factor of 2 or exchanged rise and fall tables are caught. Its run of commit
+33034de (`make sim` in the CI run of the CI times report) gave these figures.
+
+| corner | figure | Liberty (ps) | hand RC (ps) | difference |
+|---|---|---|---|---|
+| tt | cell_rise | 524.5 | 515.7 | -1.7% |
+| tt | cell_fall | 231.2 | 228.1 | -1.4% |
+| ss | cell_rise | 725.2 | 713.8 | -1.6% |
+| ss | cell_fall | 350.5 | 345.2 | -1.5% |
