@@ -2,6 +2,8 @@ namespace eval nivora::char {}
 set nivora_char_dir [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $nivora_char_dir] tcl]
 package require nivora
+interp alias {} nivora::char::read_file {} nivora::views::read_text
+interp alias {} nivora::char::write_file {} nivora::views::write_text
 foreach nivora_char_file {corners deck results liberty specify} {
     source [file join $nivora_char_dir $nivora_char_file.tcl]
 }
@@ -22,21 +24,14 @@ proc nivora::char::logic_cells {} {
     }]
 }
 
-# RUN
-# One ngspice process, one thread, one folder a cell and corner.
-proc nivora::char::characterise {cell corner_name netlist folder} {
+# NGSPICE
+# deck.sp in the folder runs with the kit's start-up file, as the file's own
+# header asks, and one thread. A non-zero exit or an error line fails.
+proc nivora::char::run_ngspice {folder label} {
     global env
-    set recipe [recipe $cell]
-    corner $corner_name
-    if {![file exists $netlist]} {
-        error "nivora::char: no extracted netlist $netlist: run signoff extract first"
+    if {![info exists env(PDK_ROOT)]} {
+        error "nivora::char: PDK_ROOT is not set"
     }
-    file mkdir $folder
-    set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
-    write_file [file join $folder deck.sp] [dict get $deck text]
-    file delete [file join $folder table.txt]
-
-    # The kit's start-up file, as its header asks, with one thread a run
     set spinit [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
     if {![file exists $spinit]} {
         error "nivora::char: no ngspice start-up file $spinit"
@@ -52,12 +47,30 @@ proc nivora::char::characterise {cell corner_name netlist folder} {
     } finally {
         cd $here
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set log [read_file [file join $folder run.log]]
-    if {$status != 0 || [regexp -line {^\s*(Error|ERROR|Fatal).*$} $log line]} {
-        set reason [expr {[info exists line] ? $line : $message}]
-        error "nivora::char: ngspice failed on $cell at $corner_name: $reason; see [file join $folder run.log]"
+    set log [file join $folder run.log]
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    set reported [regexp -line {^\s*(Error|ERROR|Fatal|FATAL)\M.*$} $text line]
+    if {$status != 0 || $reported} {
+        set reason [expr {$reported ? [string trim $line] : $message}]
+        error "nivora::char: ngspice failed on $label: $reason; see $log"
     }
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# RUN
+# One ngspice process, one thread, one folder a cell and corner.
+proc nivora::char::characterise {cell corner_name netlist folder} {
+    set recipe [recipe $cell]
+    corner $corner_name
+    if {![file exists $netlist]} {
+        error "nivora::char: no extracted netlist $netlist: run signoff extract first"
+    }
+    file mkdir $folder
+    set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
+    write_file [file join $folder deck.sp] [dict get $deck text]
+    file delete [file join $folder table.txt]
+
+    set seconds [run_ngspice $folder "$cell at $corner_name"]
     set table [read_table [file join $folder table.txt] [dict get $deck keys]]
     if {[dict get $table transients] != [dict get $deck transients]} {
         error "nivora::char: $cell at $corner_name ran [dict get $table transients] transients of [dict get $deck transients]"

@@ -116,17 +116,3 @@ proc nivora::char::section_lines {path section} {
     }
     return $lines
 }
-
-proc nivora::char::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc nivora::char::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}

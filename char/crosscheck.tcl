@@ -265,7 +265,6 @@ proc nivora::crosscheck::deck {netlist corner_name} {
 
 # RUN
 proc nivora::crosscheck::run {corner_name} {
-    global env
     variable cell
     variable output
     variable currents
@@ -280,35 +279,13 @@ proc nivora::crosscheck::run {corner_name} {
         error "crosscheck: no extracted netlist $netlist: run make extract"
     }
     set self [self_load [nivora::char::read_file $netlist] nivora__$cell $output]
-    if {![info exists env(PDK_ROOT)]} {
-        error "crosscheck: PDK_ROOT is not set"
-    }
-    set spinit [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
-    if {![file exists $spinit]} {
-        error "crosscheck: no ngspice start-up file $spinit"
-    }
 
     # DC RUN
     set folder [file join $root build crosscheck $corner_name]
     file delete -force $folder
     file mkdir $folder
     nivora::char::write_file [file join $folder deck.sp] [deck $netlist $corner_name]
-    nivora::char::write_file [file join $folder .spiceinit] "[nivora::char::read_file $spinit]set num_threads=1\n"
-    set env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    set log [file join $folder run.log]
-    set text [expr {[file exists $log] ? [nivora::char::read_file $log] : ""}]
-    set reported [regexp -line {(Error|ERROR|Fatal|FATAL)\M.*$} $text line]
-    if {$status != 0 || $reported} {
-        set reason [expr {$reported ? [string trim $line] : $message}]
-        error "crosscheck: ngspice failed: $reason; see $log"
-    }
+    nivora::char::run_ngspice $folder "the crosscheck of $label"
     set values [read_currents [file join $folder currents.txt] $currents]
 
     # ESTIMATE
