@@ -17,6 +17,10 @@ at 2.00 GHz.
 | signoff run | 13 | 25 |
 | whole run | 28 | 60 |
 
+A second run of the same kind on commit 37051ea, which only moves the ngspice
+call into one procedure, took 34 s in all, with `make sim` at 13 s and
+`signoff run` at 16 s.
+
 ## Cost of one cell at one corner
 
 | job | ngspice processes | transients | wall time (s) |
