@@ -112,38 +112,6 @@ proc nivora::crosscheck::self_load {text cell net} {
     return $total
 }
 
-# DC RESULTS
-# Each line is "name value", as the deck's echo lines wrote it. A failed
-# operating point leaves the value empty.
-proc nivora::crosscheck::read_currents {path names} {
-    if {![file exists $path]} {
-        error "crosscheck: no DC results $path"
-    }
-    set values [dict create]
-    set number 0
-    foreach line [split [nivora::char::read_file $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq {}} {
-            continue
-        }
-        lassign $words name value
-        if {$name ni $names || [llength $words] != 2 || ![nivora::char::is_number $value]} {
-            error "crosscheck: $path line $number can't be read as a result: $line"
-        }
-        if {[dict exists $values $name]} {
-            error "crosscheck: $path line $number repeats $name"
-        }
-        dict set values $name $value
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "crosscheck: $path holds no value for $name"
-        }
-    }
-    return $values
-}
-
 # LIBERTY POINT
 proc nivora::crosscheck::liberty_index {table name position} {
     foreach item [lindex $table 3] {
@@ -286,7 +254,7 @@ proc nivora::crosscheck::run {corner_name} {
     file mkdir $folder
     nivora::char::write_file [file join $folder deck.sp] [deck $netlist $corner_name]
     nivora::char::run_ngspice $folder "the crosscheck of $label"
-    set values [read_currents [file join $folder currents.txt] $currents]
+    set values [nivora::char::read_table [file join $folder currents.txt] $currents]
 
     # ESTIMATE
     set resistances [dict create]

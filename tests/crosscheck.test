@@ -142,37 +142,11 @@ test crosscheck-17 {a netlist without the cell fails} -body {
 } -result {1 {crosscheck: the netlist holds no subcircuit nivora__nokit}}
 
 # DC RESULTS
+# The currents file is read by nivora::char::read_table, whose refusals are
+# tested in char.test.
 test crosscheck-18 {currents are read by name} -body {
-    nivora::crosscheck::read_currents [crosscheck_currents $crosscheck_good] $nivora::crosscheck::currents
+    nivora::char::read_table [crosscheck_currents $crosscheck_good] $nivora::crosscheck::currents
 } -result {pulldown_full 0.000296153 pulldown_half 0.000262987 pullup_full 0.000133735 pullup_half 0.000109226}
-
-test crosscheck-19 {a missing results file fails} -body {
-    list [catch {nivora::crosscheck::read_currents [file join [scratch_dir] currents.txt] pullup_full} message] \
-        [string match "crosscheck: no DC results *" $message]
-} -result {1 1}
-
-test crosscheck-20 {a name with no line fails} -body {
-    list [catch {nivora::crosscheck::read_currents [crosscheck_currents [lrange $crosscheck_good 0 2]] \
-        $nivora::crosscheck::currents} message] $message
-} -match glob -result {1 {crosscheck: * holds no value for pullup_half}}
-
-test crosscheck-21 {a name echoed without its value fails} -body {
-    list [catch {nivora::crosscheck::read_currents [crosscheck_currents [list {*}[lrange $crosscheck_good 0 2] {pullup_half }]] \
-        $nivora::crosscheck::currents} message] [string match "*can't be read as a result*" $message]
-} -result {1 1}
-
-test crosscheck-22 {a garbled value fails} -body {
-    lmap value {0.0001o9226 nan} {
-        catch {nivora::crosscheck::read_currents [crosscheck_currents [list "pullup_half $value"]] pullup_half}
-    }
-} -result {1 1}
-
-test crosscheck-23 {a repeated or unplanned name fails} -body {
-    list [catch {nivora::crosscheck::read_currents [crosscheck_currents [concat $crosscheck_good [lrange $crosscheck_good 0 0]]] \
-            $nivora::crosscheck::currents}] \
-        [catch {nivora::crosscheck::read_currents [crosscheck_currents [concat $crosscheck_good {{leakage 1e-12}}]] \
-            $nivora::crosscheck::currents}]
-} -result {1 1}
 
 # LIBERTY POINT
 test crosscheck-24 {the point takes its slew and load from the table's own indices} -body {
