@@ -4,7 +4,7 @@ lappend auto_path [file join [file dirname $nivora_char_dir] tcl]
 package require nivora
 interp alias {} nivora::char::read_file {} nivora::views::read_text
 interp alias {} nivora::char::write_file {} nivora::views::write_text
-foreach nivora_char_file {corners deck results liberty specify} {
+foreach nivora_char_file {corners deck sequential results liberty specify} {
     source [file join $nivora_char_dir $nivora_char_file.tcl]
 }
 unset nivora_char_file nivora_char_dir
@@ -16,11 +16,12 @@ proc nivora::char::recipe {cell} {
     return [dict get $nivora::recipes $cell]
 }
 
-# Cells with a function are characterised; the rest (taps, fill) only get
-# their area and supplies in the Liberty file.
+# Cells with a function or a sequential entry are characterised; the rest
+# (taps, fill) only get their area and supplies in the Liberty file.
 proc nivora::char::logic_cells {} {
     return [lmap cell [nivora::cells] {
-        expr {[dict size [dict get $nivora::recipes $cell function]] > 0 ? $cell : [continue]}
+        set recipe [dict get $nivora::recipes $cell]
+        expr {[dict size [dict get $recipe function]] > 0 || [is_sequential $recipe] ? $cell : [continue]}
     }]
 }
 
@@ -66,16 +67,30 @@ proc nivora::char::characterise {cell corner_name netlist folder} {
         error "nivora::char: no extracted netlist $netlist: run signoff extract first"
     }
     file mkdir $folder
-    set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
+    set sequential [is_sequential $recipe]
+    if {$sequential} {
+        set deck [sequential_deck $cell $recipe $corner_name [file normalize $netlist]]
+    } else {
+        set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
+    }
     write_file [file join $folder deck.sp] [dict get $deck text]
     file delete [file join $folder table.txt]
 
     set seconds [run_ngspice $folder "$cell at $corner_name"]
-    set table [read_table [file join $folder table.txt] [dict get $deck keys]]
+    set path [file join $folder table.txt]
+    if {$sequential} {
+        set table [read_sequential_table $path $deck]
+    } else {
+        set table [read_table $path [dict get $deck keys]]
+    }
     if {[dict get $table transients] != [dict get $deck transients]} {
         error "nivora::char: $cell at $corner_name ran [dict get $table transients] transients of [dict get $deck transients]"
     }
-    set reduced [reduce $recipe $corner_name $table]
+    if {$sequential} {
+        set reduced [reduce_sequential $recipe $corner_name $table [dict get $deck steps]]
+    } else {
+        set reduced [reduce $recipe $corner_name $table]
+    }
     write_file [file join $folder reduced.tcl] "$reduced\n"
     return [dict create transients [dict get $deck transients] seconds $seconds]
 }

@@ -7,6 +7,12 @@ namespace eval nivora::crosscheck {
     variable point {slew 0 load 5}     ;# grid indices, short ramp and a load well above the cell's own
     variable relative 0.25
     variable currents {pulldown_full pulldown_half pullup_full pullup_half}
+
+    # Setup sweep
+    variable flop dfxtp_1
+    variable setup_point {clock 0 data 0}   ;# constraint grid indices
+    variable sweep_step 0.005               ;# ns
+    variable sweep_reach 10                 ;# steps either side of the Liberty figure
 }
 
 # COMPARISON
@@ -126,6 +132,23 @@ proc nivora::crosscheck::liberty_index {table name position} {
     error "crosscheck: Liberty table [lindex $table 1] has no $name"
 }
 
+# The share of the swing between the slew thresholds, equal for both edges
+proc nivora::crosscheck::slew_share {library path} {
+    set swing {}
+    foreach edge {rise fall} {
+        set lower [nivora::char::liberty_attribute $library slew_lower_threshold_pct_$edge]
+        set upper [nivora::char::liberty_attribute $library slew_upper_threshold_pct_$edge]
+        if {![nivora::char::is_number $lower] || ![nivora::char::is_number $upper] || $upper <= $lower} {
+            error "crosscheck: $path has slew thresholds \"$lower\" and \"$upper\" for $edge"
+        }
+        lappend swing [expr {($upper - $lower) / 100.0}]
+    }
+    if {[lindex $swing 0] != [lindex $swing 1]} {
+        error "crosscheck: $path sets the rise and fall slew thresholds apart"
+    }
+    return [lindex $swing 0]
+}
+
 # Slew and load come from the table's own indices, and the ramp from the
 # file's slew thresholds.
 proc nivora::crosscheck::liberty_point {path} {
@@ -161,18 +184,7 @@ proc nivora::crosscheck::liberty_point {path} {
             }
         }
     }
-    set swing {}
-    foreach edge {rise fall} {
-        set lower [nivora::char::liberty_attribute $library slew_lower_threshold_pct_$edge]
-        set upper [nivora::char::liberty_attribute $library slew_upper_threshold_pct_$edge]
-        if {![nivora::char::is_number $lower] || ![nivora::char::is_number $upper] || $upper <= $lower} {
-            error "crosscheck: $path has slew thresholds \"$lower\" and \"$upper\" for $edge"
-        }
-        lappend swing [expr {($upper - $lower) / 100.0}]
-    }
-    if {[lindex $swing 0] != [lindex $swing 1]} {
-        error "crosscheck: $path sets the rise and fall slew thresholds apart"
-    }
+    set swing [slew_share $library $path]
 
     set result [dict create]
     set slew {}
@@ -191,7 +203,7 @@ proc nivora::crosscheck::liberty_point {path} {
     }
     dict set result slew [lindex $slew 0]
     dict set result load [lindex $load 0]
-    dict set result ramp [expr {[lindex $slew 0] / [lindex $swing 0]}]
+    dict set result ramp [expr {[lindex $slew 0] / $swing}]
     return $result
 }
 
@@ -280,21 +292,275 @@ proc nivora::crosscheck::run {corner_name} {
     return [dict create pass [dict get $outcome pass] lines [concat $lines [dict get $outcome lines]]]
 }
 
+# SETUP SWEEP
+# The flip-flop's setup for D rising at one point of its table is held to a
+# plain sweep of D arrival times in its own ngspice run. Each offset is D's
+# 50% crossing before CLK's, as in the Liberty file.
+proc nivora::crosscheck::setup_figure {path} {
+    variable flop
+    variable setup_point
+    if {![file exists $path]} {
+        error "crosscheck: no Liberty file $path: run make sim"
+    }
+    set library [lindex [nivora::char::liberty_groups [nivora::char::liberty_parse [nivora::char::read_file $path]] library] 0 3]
+    set cells [nivora::char::liberty_groups $library cell nivora__$flop]
+    if {[llength $cells] != 1} {
+        error "crosscheck: $path holds no cell nivora__$flop"
+    }
+    set body [lindex $cells 0 3]
+    set state [lindex [nivora::char::liberty_groups $body ff] 0 3]
+    if {$state eq ""} {
+        error "crosscheck: $path gives nivora__$flop no ff group"
+    }
+    set clock [nivora::char::liberty_attribute $state clocked_on]
+    set data [nivora::char::liberty_attribute $state next_state]
+    set outputs {}
+    foreach pin [nivora::char::liberty_groups $body pin] {
+        if {![catch {nivora::char::liberty_attribute [lindex $pin 3] function} function] && $function eq "IQ"} {
+            lappend outputs [lindex $pin 2 0]
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "crosscheck: $path gives nivora__$flop [llength $outputs] pins with the function IQ"
+    }
+
+    set pins [nivora::char::liberty_groups $body pin $data]
+    set timings [lmap timing [nivora::char::liberty_groups [lindex $pins 0 3] timing] {
+        set attributes [lindex $timing 3]
+        if {[catch {nivora::char::liberty_attribute $attributes timing_type} type] || $type ne "setup_rising"
+                || [nivora::char::liberty_attribute $attributes related_pin] ne $clock} {
+            continue
+        }
+        set timing
+    }]
+    if {[llength $timings] != 1} {
+        error "crosscheck: $path gives $data of nivora__$flop [llength $timings] setup_rising groups on $clock"
+    }
+    set table [lindex [nivora::char::liberty_groups [lindex $timings 0 3] rise_constraint] 0]
+    if {$table eq ""} {
+        error "crosscheck: $path has no rise_constraint for the setup of $data"
+    }
+    set clock_index [dict get $setup_point clock]
+    set data_index [dict get $setup_point data]
+    set swing [slew_share $library $path]
+    set clock_slew [liberty_index $table index_1 $clock_index]
+    set data_slew [liberty_index $table index_2 $data_index]
+    return [dict create clock $clock data $data output [lindex $outputs 0] \
+        setup [nivora::char::liberty_entry $table $clock_index $data_index] \
+        clock_slew $clock_slew data_slew $data_slew \
+        clock_ramp [expr {$clock_slew / $swing}] data_ramp [expr {$data_slew / $swing}]]
+}
+
+# Offsets (ns) on multiples of the step, reach steps either side of the figure
+proc nivora::crosscheck::sweep_offsets {figure} {
+    variable sweep_step
+    variable sweep_reach
+    set first [expr {int(floor($figure / $sweep_step)) - $sweep_reach}]
+    set last [expr {int(ceil($figure / $sweep_step)) + $sweep_reach}]
+    set offsets {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend offsets [format %.6g [expr {$k * $sweep_step}]]
+    }
+    return $offsets
+}
+
+# One transient an offset, and one with D a nanosecond earlier than the
+# earliest for the reference delay. A first clock pulse sets Q low. The delay
+# is measured only where Q ends high, and is 0 otherwise.
+proc nivora::crosscheck::sweep_deck {netlist corner_name figure offsets} {
+    variable flop
+    set corner [nivora::char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set full nivora__$flop
+    set load [lindex $nivora::char::loads [dict get $nivora::char::nominal load]]
+    set clock [dict get $figure clock]
+    set data [dict get $figure data]
+    set output [dict get $figure output]
+
+    set nodes {}
+    foreach port [nivora::char::netlist_ports $netlist $full] {
+        if {$port in [list $clock $data $output]} {
+            lappend nodes [string tolower $port]
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes vgnd
+        } else {
+            error "crosscheck: $full has a port $port this deck does not wire"
+        }
+    }
+    set clock_node [string tolower $clock]
+    set data_node [string tolower $data]
+    set output_node [string tolower $output]
+
+    set clock_half [expr {[dict get $figure clock_ramp] / 2.0}]
+    set data_half [expr {[dict get $figure data_ramp] / 2.0}]
+    set earliest [expr {[tcl::mathfunc::max {*}$offsets] + 1.0}]
+    set latest [tcl::mathfunc::min 0.0 {*}$offsets]
+    set edge [expr {1.0 + $data_half + $earliest + $clock_half}]
+    set stop [expr {$edge + max($clock_half, $data_half - $latest) + 2.0}]
+    set middle [format %.6g [expr {$vdd / 2.0}]]
+    set clock_wave [list 0 0 0.1 0 0.12 $vdd 0.6 $vdd 0.62 0 \
+        [expr {$edge - $clock_half}] 0 [expr {$edge + $clock_half}] $vdd]
+
+    set lines [list "* $full setup sweep at [nivora::char::corner_label $corner_name]: written by char/crosscheck.tcl"]
+    lappend lines {*}[nivora::char::model_lines $corner_name]
+    lappend lines ".temp [dict get $corner temp]" ".include $netlist" ""
+    lappend lines "Xff [join $nodes { }] $full" "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0" \
+        "V$clock_node $clock_node 0 pwl([join [lmap {time level} $clock_wave {format "%.6gn %s" $time $level}] { }])" \
+        "V$data_node $data_node 0 pwl(0 0 1n 0)" "C$output_node $output_node 0 [format %.6g $load]p" ""
+    lappend lines ".control" "set noaskquit" "option reltol=1e-4" "shell rm -f sweep.txt"
+    set runs [list reference $earliest]
+    foreach offset $offsets {
+        lappend runs $offset $offset
+    }
+    foreach {name offset} $runs {
+        set start [expr {$edge - $offset - $data_half}]
+        set wave [list 0 0 [format %.6gn $start] 0 [format %.6gn [expr {$start + 2.0 * $data_half}]] $vdd]
+        lappend lines "alter @v$data_node\[pwl\] = \[ [join $wave { }] \]" \
+            "tran 5p [format %.6gn $stop] 0 5p" \
+            "meas tran q_start find v($output_node) at=[format %.6gn [expr {$edge - $clock_half}]]" \
+            "meas tran q_end find v($output_node) at=[format %.6gn [expr {$stop - 0.001}]]" \
+            "if q_end > $middle" \
+            "meas tran q_delay trig v($clock_node) val=$middle rise=2 targ v($output_node) val=$middle rise=last" \
+            "else" "let q_delay = 0" "end" \
+            "echo \"start/$name \$&q_start\" >> sweep.txt" \
+            "echo \"end/$name \$&q_end\" >> sweep.txt" \
+            "echo \"delay/$name \$&q_delay\" >> sweep.txt" \
+            "destroy all"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc nivora::crosscheck::sweep_keys {offsets} {
+    set keys {}
+    foreach name [list reference {*}$offsets] {
+        lappend keys start/$name end/$name delay/$name
+    }
+    return $keys
+}
+
+# Each offset passes when Q starts low, ends high and its last midpoint
+# crossing comes within the push-out of the reference delay.
+proc nivora::crosscheck::sweep_results {values offsets vdd pushout} {
+    foreach name [list reference {*}$offsets] {
+        foreach part {start end delay} {
+            if {![dict exists $values $part/$name] || ![nivora::char::is_number [dict get $values $part/$name]]} {
+                error "crosscheck: the sweep has no number for $part/$name"
+            }
+        }
+    }
+    set reference [dict get $values delay/reference]
+    if {[dict get $values start/reference] > 0.1 * $vdd || [dict get $values end/reference] < 0.9 * $vdd
+            || $reference <= 0} {
+        error "crosscheck: the sweep's reference run did not take D into Q"
+    }
+    set limit [expr {$pushout * $reference}]
+    set results {}
+    foreach offset $offsets {
+        set delay [dict get $values delay/$offset]
+        lappend results $offset [expr {[dict get $values start/$offset] < 0.1 * $vdd
+            && [dict get $values end/$offset] > 0.9 * $vdd && $delay > 0 && $delay <= $limit}]
+    }
+    return [dict create reference $reference results $results]
+}
+
+# The last failing and the first passing offset, from {offset pass ...} in
+# any order. Every pass must lie above every fail.
+proc nivora::crosscheck::bracket {results} {
+    set passing {}
+    set failing {}
+    foreach {offset pass} $results {
+        if {![nivora::char::is_number $offset] || $pass ni {0 1}} {
+            error "crosscheck: sweep result \"$offset $pass\" is not an offset and 0 or 1"
+        }
+        if {$pass} {
+            lappend passing $offset
+        } else {
+            lappend failing $offset
+        }
+    }
+    if {$passing eq {} || $failing eq {}} {
+        error "crosscheck: the sweep [expr {$passing eq {} ? "passes nowhere" : "fails nowhere"}], so it brackets no setup"
+    }
+    set fail [tcl::mathfunc::max {*}$failing]
+    set pass [tcl::mathfunc::min {*}$passing]
+    if {$fail > $pass} {
+        error "crosscheck: the sweep fails at $fail ns above a pass at $pass ns"
+    }
+    return [dict create fail $fail pass $pass]
+}
+
+# The figure may lie up to the tolerance outside the bracket, for the
+# bisection's resolution.
+proc nivora::crosscheck::setup_verdict {label figure bracket tolerance} {
+    foreach value [list $figure $tolerance] {
+        if {![nivora::char::is_number $value]} {
+            error "crosscheck: \"$value\" is not a number"
+        }
+    }
+    set fail [dict get $bracket fail]
+    set pass [dict get $bracket pass]
+    set inside [expr {$figure > $fail - $tolerance && $figure <= $pass + $tolerance}]
+    set lines [list [format "crosscheck %s setup: Liberty %.1f ps, sweep fails at %.1f ps and passes at %.1f ps (tolerance %.1f ps)" \
+        $label [expr {1000.0 * $figure}] [expr {1000.0 * $fail}] [expr {1000.0 * $pass}] [expr {1000.0 * $tolerance}]] \
+        "crosscheck $label setup: [expr {$inside ? "PASS" : "FAIL"}]"]
+    return [dict create pass $inside lines $lines]
+}
+
+proc nivora::crosscheck::setup_run {corner_name} {
+    variable flop
+    set corner [nivora::char::corner $corner_name]
+    set root $nivora::char::root
+    set label "$flop $corner_name"
+
+    set figure [setup_figure [file join $root build liberty [nivora::char::liberty_name $corner_name].lib]]
+    set netlist [file join $root build extracted nivora__$flop.spice]
+    if {![file exists $netlist]} {
+        error "crosscheck: no extracted netlist $netlist: run make extract"
+    }
+
+    set folder [file join $root build crosscheck setup $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    set offsets [sweep_offsets [dict get $figure setup]]
+    nivora::char::write_file [file join $folder deck.sp] [sweep_deck $netlist $corner_name $figure $offsets]
+    nivora::char::run_ngspice $folder "the setup sweep of $label"
+    set values [nivora::char::read_table [file join $folder sweep.txt] [sweep_keys $offsets]]
+    set swept [sweep_results $values $offsets [dict get $corner vdd] $nivora::char::pushout]
+    set outcome [setup_verdict $label [dict get $figure setup] [bracket [dict get $swept results]] $nivora::char::resolution]
+    set lines [list [format "crosscheck %s setup of %s rising at %s slew %g ns, %s slew %g ns: %d offsets of %g ps, reference delay %.1f ps" \
+        $label [dict get $figure data] [dict get $figure clock] [dict get $figure clock_slew] \
+        [dict get $figure data] [dict get $figure data_slew] [llength $offsets] \
+        [expr {1000.0 * $nivora::crosscheck::sweep_step}] [expr {[dict get $swept reference] / 1e-12}]]]
+    return [dict create pass [dict get $outcome pass] lines [concat $lines [dict get $outcome lines]]]
+}
+
 # COMMAND LINE
+# Both checks run even when the first fails, so each prints its verdict.
 proc nivora::crosscheck::main {arguments} {
     variable cell
+    variable flop
     if {[llength $arguments] > 1} {
         puts stderr "usage: tclsh char/crosscheck.tcl ?CORNER?"
         return 1
     }
     set corner_name [expr {[llength $arguments] ? [lindex $arguments 0] : "tt"}]
-    if {[catch {run $corner_name} outcome]} {
-        puts stderr $outcome
-        puts "crosscheck $cell $corner_name: FAIL"
-        return 1
+    set status 0
+    foreach check {run setup_run} label [list "$cell $corner_name" "$flop $corner_name setup"] {
+        if {[catch {$check $corner_name} outcome]} {
+            puts stderr $outcome
+            puts "crosscheck $label: FAIL"
+            set status 1
+            continue
+        }
+        puts [join [dict get $outcome lines] \n]
+        if {![dict get $outcome pass]} {
+            set status 1
+        }
     }
-    puts [join [dict get $outcome lines] \n]
-    return [expr {[dict get $outcome pass] ? 0 : 1}]
+    return $status
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

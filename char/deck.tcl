@@ -104,8 +104,10 @@ proc nivora::char::netlist_ports {netlist cell} {
 proc nivora::char::measure_lines {key kind args} {
     variable measure_count
     variable planned
+    variable measured
     set name m[incr measure_count]
     lappend planned $key
+    dict set measured $key $name
     return [list "meas tran $name $kind [join $args { }]" "echo \"$key \$&$name\" >> table.txt"]
 }
 
@@ -153,6 +155,7 @@ proc nivora::char::deck {cell recipe corner_name netlist} {
     # MEASUREMENTS
     variable measure_count 0
     variable planned {}
+    variable measured {}
     set middle [format_number [expr {$vdd * [dict get $thresholds input]}]]
     set out_middle [format_number [expr {$vdd * [dict get $thresholds output]}]]
     set lower [format_number [expr {$vdd * [dict get $thresholds slew_lower]}]]

@@ -13,11 +13,23 @@ proc nivora::char::lib_function {function} {
 proc nivora::char::table_lines {indent name template table} {
     variable slews
     variable loads
+    return [grid_lines $indent $name $template $table $slews $loads]
+}
+
+# A table with one index holds one row of values
+proc nivora::char::grid_lines {indent name template table first {second {}}} {
     set pad [string repeat " " $indent]
     set rows {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
+    for {set i 0} {$i < [llength $first]} {incr i} {
+        if {$second eq {}} {
+            if {![dict exists $table $i]} {
+                error "nivora::char: table $name has no entry at grid point $i"
+            }
+            lappend rows [dict get $table $i]
+            continue
+        }
         set row {}
-        for {set j 0} {$j < [llength $loads]} {incr j} {
+        for {set j 0} {$j < [llength $second]} {incr j} {
             if {![dict exists $table $i $j]} {
                 error "nivora::char: table $name has no entry at grid point $i $j"
             }
@@ -25,18 +37,25 @@ proc nivora::char::table_lines {indent name template table} {
         }
         lappend rows [lib_list $row]
     }
-    return [list "$pad$name (\"$template\") \{" \
-        "$pad    index_1([lib_list $slews]);" \
-        "$pad    index_2([lib_list $loads]);" \
-        "$pad    values([join $rows ", \\\n$pad        "]);" \
-        "$pad\}"]
+    set lines [list "$pad$name (\"$template\") \{" "$pad    index_1([lib_list $first]);"]
+    if {$second eq {}} {
+        lappend lines "$pad    values([lib_list $rows]);"
+    } else {
+        lappend lines "$pad    index_2([lib_list $second]);" \
+            "$pad    values([join $rows ", \\\n$pad        "]);"
+    }
+    lappend lines "$pad\}"
+    return $lines
 }
 
 # HEADER
-proc nivora::char::liberty_header {corner_name} {
+# The constraint and pin energy templates go in only with a sequential cell,
+# so a library of logic cells stays as it was.
+proc nivora::char::liberty_header {corner_name {sequential 0}} {
     variable slews
     variable loads
     variable thresholds
+    variable constraint_slews
     set corner [corner $corner_name]
     set vdd [format %.2f [dict get $corner vdd]]
     set label [corner_label $corner_name]
@@ -88,6 +107,22 @@ proc nivora::char::liberty_header {corner_name} {
         "        index_1([lib_list $slews]);" \
         "        index_2([lib_list $loads]);" \
         "    \}"
+    if {$sequential} {
+        lappend lines "    power_lut_template (energy_7) \{" \
+            "        variable_1 : input_transition_time;" \
+            "        index_1([lib_list $slews]);" \
+            "    \}" \
+            "    lu_table_template (constraint_3x3) \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        variable_2 : constrained_pin_transition;" \
+            "        index_1([lib_list $constraint_slews]);" \
+            "        index_2([lib_list $constraint_slews]);" \
+            "    \}" \
+            "    lu_table_template (pulse_3) \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        index_1([lib_list $constraint_slews]);" \
+            "    \}"
+    }
     return $lines
 }
 
@@ -106,6 +141,7 @@ proc nivora::char::supply_pins {recipe} {
 proc nivora::char::liberty_cell {cell recipe reduced} {
     variable slews
     variable loads
+    variable constraint_slews
     set full nivora__$cell
     set area [expr {[dict get $recipe sites] * [nivora::template::get site_width] * [nivora::template::get height]}]
     set lines [list "    cell (\"$full\") \{" "        area : [format %.4f $area];"]
@@ -136,25 +172,71 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
     }
     set related [list "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
 
+    # STATE
+    set outputs [dict map {output function} [dict get $recipe function] {lib_function $function}]
+    set clock {}
+    set data {}
+    if {[is_sequential $recipe]} {
+        set pins [flop_pins $recipe]
+        set clock [dict get $pins clock]
+        set data [dict get $pins data]
+        lappend lines "        ff (\"IQ\",\"IQ_N\") \{" \
+            "            clocked_on : \"$clock\";" \
+            "            next_state : \"$data\";" "        \}"
+        dict set outputs [dict get $pins output] IQ
+    }
+
     # INPUTS
     dict for {input capacitance} [dict get $reduced capacitance] {
         set rise [dict get $capacitance rise]
         set fall [dict get $capacitance fall]
-        lappend lines "        pin (\"$input\") \{" "            direction : input;" \
-            "            capacitance : [lib_number [expr {($rise + $fall) / 2.0}]];" \
+        lappend lines "        pin (\"$input\") \{" "            direction : input;"
+        if {$input eq $clock} {
+            lappend lines "            clock : true;"
+        }
+        lappend lines "            capacitance : [lib_number [expr {($rise + $fall) / 2.0}]];" \
             "            rise_capacitance : [lib_number $rise];" \
             "            fall_capacitance : [lib_number $fall];" \
             "            max_transition : [lib_number [lindex $slews end]];"
         foreach line $related {
             lappend lines "            $line"
         }
+        if {[dict exists $reduced pin_power $input]} {
+            lappend lines "            internal_power () \{"
+            if {[dict exists $reduced pin_power $input when]} {
+                lappend lines "                when : \"[dict get $reduced pin_power $input when]\";"
+            }
+            foreach name {rise_power fall_power} {
+                lappend lines {*}[grid_lines 16 $name energy_7 [dict get $reduced pin_power $input $name] $slews]
+            }
+            lappend lines "            \}"
+        }
+        if {$input eq $clock} {
+            lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
+                "                timing_type : min_pulse_width;"
+            foreach name {rise_constraint fall_constraint} {
+                lappend lines {*}[grid_lines 16 $name pulse_3 [dict get $reduced pulse $name] $constraint_slews]
+            }
+            lappend lines "            \}"
+        }
+        if {$input eq $data} {
+            foreach type {setup_rising hold_rising} {
+                lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
+                    "                timing_type : $type;"
+                foreach name {rise_constraint fall_constraint} {
+                    lappend lines {*}[grid_lines 16 $name constraint_3x3 \
+                        [dict get $reduced constraints $type $name] $constraint_slews $constraint_slews]
+                }
+                lappend lines "            \}"
+            }
+        }
         lappend lines "        \}"
     }
 
     # OUTPUTS
-    dict for {output function} [dict get $recipe function] {
+    dict for {output function} $outputs {
         lappend lines "        pin (\"$output\") \{" "            direction : output;" \
-            "            function : \"[lib_function $function]\";" \
+            "            function : \"$function\";" \
             "            max_capacitance : [lib_number [lindex $loads end]];" \
             "            power_down_function : \"(!VPWR + VGND)\";"
         foreach line $related {
@@ -168,7 +250,7 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
             lappend lines "            timing () \{" \
                 "                related_pin : \"[dict get $arc input]\";" \
                 "                timing_sense : [dict get $arc sense];" \
-                "                timing_type : combinational;"
+                "                timing_type : [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}];"
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines {*}[table_lines 16 $name delay_7x7 [dict get $tables $name]]
             }
@@ -188,7 +270,13 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
 # The cells go in the order given; each entry is {cell recipe reduced}.
 proc nivora::char::liberty {corner_name cells generator} {
     set lines [list "/* [liberty_name $corner_name]: written by $generator from ngspice runs on the netlists of signoff extract */"]
-    lappend lines {*}[liberty_header $corner_name]
+    set sequential 0
+    foreach entry $cells {
+        if {[is_sequential [lindex $entry 1]]} {
+            set sequential 1
+        }
+    }
+    lappend lines {*}[liberty_header $corner_name $sequential]
     foreach entry $cells {
         lassign $entry cell recipe reduced
         lappend lines "" {*}[liberty_cell $cell $recipe $reduced]

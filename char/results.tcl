@@ -7,6 +7,10 @@ proc nivora::char::is_number {text} {
 # Each line is "key value", as the deck's echo lines wrote it. A failed
 # measurement leaves the value empty, which is refused like any garbled line.
 proc nivora::char::read_table {path keys} {
+    return [check_keys $path [parse_table $path] $keys]
+}
+
+proc nivora::char::parse_table {path} {
     if {![file exists $path]} {
         error "nivora::char: no table file $path"
     }
@@ -26,6 +30,10 @@ proc nivora::char::read_table {path keys} {
         }
         dict set table $key $value
     }
+    return $table
+}
+
+proc nivora::char::check_keys {path table keys} {
     set missing {}
     foreach key $keys {
         if {![dict exists $table $key]} {

@@ -138,7 +138,9 @@ proc nivora::char::liberty_entry {table slew load} {
 
 # SPECIFY
 # Each delay is the Liberty entry at the nominal grid point (the kit's third
-# slew and third load), written as (rise, fall) of the output.
+# slew and third load), written as (rise, fall) of the output. Setup, hold
+# and pulse width take the first entry of their tables (slews 0.01 ns),
+# written as the Liberty file has them.
 proc nivora::char::specify_lines {liberty_text cell} {
     variable nominal
     set library [liberty_parse $liberty_text]
@@ -146,25 +148,83 @@ proc nivora::char::specify_lines {liberty_text cell} {
     if {[llength $cells] != 1} {
         error "nivora::char: the Liberty file holds no cell $cell"
     }
-    set lines {}
-    foreach pin [liberty_groups [lindex $cells 0 3] pin] {
+    set body [lindex $cells 0 3]
+    set delays {}
+    set constraints [dict create]
+    set widths {}
+    foreach pin [liberty_groups $body pin] {
+        set name [lindex $pin 2 0]
         foreach timing [liberty_groups [lindex $pin 3] timing] {
             set related [liberty_attribute [lindex $timing 3] related_pin]
-            set delays {}
-            foreach edge {cell_rise cell_fall} {
-                set table [lindex [liberty_groups [lindex $timing 3] $edge] 0]
-                if {$table eq ""} {
-                    error "nivora::char: $cell $related to [lindex $pin 2 0] has no $edge table"
-                }
-                lappend delays [format %.3f [liberty_entry $table [dict get $nominal slew] [dict get $nominal load]]]
+            if {[catch {liberty_attribute [lindex $timing 3] timing_type} type]} {
+                set type combinational
             }
-            lappend lines "        ($related => [lindex $pin 2 0]) = ([join $delays {, }]);"
+            switch -- $type {
+                combinational - rising_edge {
+                    set values {}
+                    foreach edge {cell_rise cell_fall} {
+                        set table [lindex [liberty_groups [lindex $timing 3] $edge] 0]
+                        if {$table eq ""} {
+                            error "nivora::char: $cell $related to $name has no $edge table"
+                        }
+                        lappend values [format %.3f [liberty_entry $table [dict get $nominal slew] [dict get $nominal load]]]
+                    }
+                    if {$type eq "combinational"} {
+                        lappend delays "        ($related => $name) = ([join $values {, }]);"
+                    } else {
+                        set next [liberty_attribute [lindex [liberty_groups $body ff] 0 3] next_state]
+                        lappend delays "        (posedge $related => ($name +: $next)) = ([join $values {, }]);"
+                    }
+                }
+                setup_rising - hold_rising {
+                    foreach edge {rise fall} {
+                        dict set constraints $related $name $edge $type \
+                            [constraint_entry $timing ${edge}_constraint $cell 0 0]
+                    }
+                }
+                min_pulse_width {
+                    foreach edge {rise fall} level {posedge negedge} {
+                        lappend widths "        \$width($level $name, [constraint_entry $timing ${edge}_constraint $cell 0 0]);"
+                    }
+                }
+                default {
+                    error "nivora::char: $cell has a timing type $type that the Verilog model can't take"
+                }
+            }
         }
     }
-    if {$lines eq {}} {
+    set checks {}
+    dict for {related pins} $constraints {
+        dict for {name edges} $pins {
+            foreach edge {rise fall} level {posedge negedge} {
+                foreach type {setup_rising hold_rising} {
+                    if {![dict exists $edges $edge $type]} {
+                        error "nivora::char: $cell gives $name no $type constraint for its $edge"
+                    }
+                }
+                lappend checks "        \$setuphold(posedge $related, $level $name, [dict get $edges $edge setup_rising], [dict get $edges $edge hold_rising]);"
+            }
+        }
+    }
+    set lines [concat $delays $checks $widths]
+    if {$delays eq {}} {
         error "nivora::char: the Liberty file gives $cell no timing arc"
     }
     return [list "    specify" {*}$lines "    endspecify"]
+}
+
+# The entry as written, without trailing zeros, so the Verilog value is the
+# Liberty value itself and not a rounding outside the table
+proc nivora::char::constraint_entry {timing name cell row column} {
+    set table [lindex [liberty_groups [lindex $timing 3] $name] 0]
+    if {$table eq ""} {
+        error "nivora::char: $cell has a [liberty_attribute [lindex $timing 3] timing_type] group without $name"
+    }
+    set value [liberty_entry $table $row $column]
+    if {[string first . $value] >= 0} {
+        set value [string trimright [string trimright $value 0] .]
+    }
+    return $value
 }
 
 proc nivora::char::write_specify {verilog cell liberty} {

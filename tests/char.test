@@ -92,6 +92,16 @@ proc lib_rows {text name} {
     return [lmap row [regexp -all -inline {"[^"]*"} $values] {regexp -all -inline {[^", ]+} $row}]
 }
 
+# The text of one cell group, up to the next cell or the end
+proc lib_cell {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "no cell $cell"
+    }
+    set end [string first "\n    cell (" $text [expr {$start + 1}]]
+    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+}
+
 proc lib_attribute {text name} {
     if {![regexp -line "^\\s*$name : (\[^;\]*);\$" $text -> value]} {
         error "no attribute $name"
@@ -594,16 +604,22 @@ test char-64 {inv_1 is a logic cell and tap_1 is not} -body {
 test char-65 {library stops on a missing logic cell characterisation and writes nothing} -setup {
     set folder [scratch_dir]
     set out [file join $folder liberty]
+    file mkdir [file join $folder char tt dfxtp_1]
+    file copy [file join $char_cases char_dfxtp_reduced.tcl] [file join $folder char tt dfxtp_1 reduced.tcl]
 } -body {
     list [catch {nivora::char::library tt [file join $folder char] $out} message] $message [file exists $out]
 } -match glob -result {1 {nivora::char: no characterisation */char/tt/inv_1/reduced.tcl: run make sim} 0}
 
 test char-66 {library writes every cell from the characterisations in the folder} -setup {
     set folder [scratch_dir]
-    file mkdir [file join $folder char tt inv_1]
-    file copy [file join $char_cases char_inv_reduced.tcl] [file join $folder char tt inv_1 reduced.tcl]
+    foreach {cell fixture} {inv_1 char_inv_reduced.tcl dfxtp_1 char_dfxtp_reduced.tcl} {
+        file mkdir [file join $folder char tt $cell]
+        file copy [file join $char_cases $fixture] [file join $folder char tt $cell reduced.tcl]
+    }
 } -body {
     set path [nivora::char::library tt [file join $folder char] [file join $folder liberty]]
     set text [nivora::char::read_file $path]
-    list [file tail $path] [regexp -all -inline {cell \("[^"]*"\)} $text] [lindex [lib_rows $text cell_fall] 4 2]
-} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000}
+    list [file tail $path] [regexp -all -inline {cell \("[^"]*"\)} $text] \
+        [lindex [lib_rows [lib_cell $text nivora__inv_1] cell_fall] 4 2] \
+        [lindex [lib_rows [lib_cell $text nivora__dfxtp_1] cell_fall] 4 2]
+} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}

@@ -184,7 +184,132 @@ test crosscheck-30 {the deck opens with its title and holds Y at the four operat
         [lsearch -all -inline $lines {let *}]
 } -result {{* nivora__inv_1 drive resistance at tt_025C_1v80: written by char/crosscheck.tcl} {Xinv y a vpwr vgnd vpwr vgnd nivora__inv_1} {1.80 0.9 0 0.9} {{let pulldown_full = -i(vy)} {let pulldown_half = -i(vy)} {let pullup_full = i(vy)} {let pullup_half = i(vy)}}}
 
+# SETUP SWEEP
+set crosscheck_flop_cases [file join [file dirname [info script]] cases]
+
+# The fixture flip-flop in a library of its own, with text changes
+proc crosscheck_flop_liberty {{changes {}}} {
+    set reduced [nivora::char::read_reduced [file join $::crosscheck_flop_cases char_dfxtp_reduced.tcl]]
+    set text [nivora::char::liberty tt [list [list dfxtp_1 [nivora::char::recipe dfxtp_1] $reduced]] tests/crosscheck.test]
+    set path [file join [scratch_dir] crosscheck_flop.lib]
+    nivora::char::write_file $path [string map $changes $text]
+    return $path
+}
+
+# Sweep values for offsets in ns: reference delay 300 ps, each offset
+# given as {start end delay}
+proc crosscheck_sweep {runs} {
+    set values [dict create start/reference 0.0 end/reference 1.8 delay/reference 3e-10]
+    foreach {offset run} $runs {
+        lassign $run start end delay
+        dict set values start/$offset $start
+        dict set values end/$offset $end
+        dict set values delay/$offset $delay
+    }
+    return $values
+}
+
+test crosscheck-31 {the bracket is the last fail and the first pass, whatever the order of the results} -body {
+    list [nivora::crosscheck::bracket {0.08 0 0.085 0 0.09 0 0.095 1 0.1 1}] \
+        [nivora::crosscheck::bracket {0.1 1 0.095 1 0.09 0 0.085 0 0.08 0}]
+} -result {{fail 0.09 pass 0.095} {fail 0.09 pass 0.095}}
+
+test crosscheck-32 {a sweep that fails above a pass fails} -body {
+    list [catch {nivora::crosscheck::bracket {0.08 0 0.085 1 0.09 0 0.095 1}} message] $message
+} -result {1 {crosscheck: the sweep fails at 0.09 ns above a pass at 0.085 ns}}
+
+test crosscheck-33 {a sweep that passes or fails everywhere brackets nothing} -body {
+    list [catch {nivora::crosscheck::bracket {0.08 1 0.085 1}} message] $message \
+        [catch {nivora::crosscheck::bracket {0.08 0 0.085 0}} other] $other
+} -result {1 {crosscheck: the sweep fails nowhere, so it brackets no setup} 1 {crosscheck: the sweep passes nowhere, so it brackets no setup}}
+
+test crosscheck-34 {a verdict other than 0 or 1 and a garbled offset fail} -body {
+    list [catch {nivora::crosscheck::bracket {0.08 0 0.085 0.5}}] \
+        [catch {nivora::crosscheck::bracket {0.08 0 0.0x5 1}}]
+} -result {1 1}
+
+# Bracket (90 ps, 95 ps] with a 2 ps tolerance takes 88.1 to 96.9 ps
+test crosscheck-35 {figures just inside the widened bracket pass, at either end} -body {
+    set bracket {fail 0.09 pass 0.095}
+    lmap figure {0.0881 0.0916 0.0969} {dict get [nivora::crosscheck::setup_verdict "dfxtp_1 tt" $figure $bracket 0.002] pass}
+} -result {1 1 1}
+
+test crosscheck-36 {figures just outside the widened bracket fail, at either end} -body {
+    set bracket {fail 0.09 pass 0.095}
+    set outcome [nivora::crosscheck::setup_verdict "dfxtp_1 tt" 0.0971 $bracket 0.002]
+    list [dict get [nivora::crosscheck::setup_verdict "dfxtp_1 tt" 0.0879 $bracket 0.002] pass] \
+        [dict get $outcome pass] [lindex [dict get $outcome lines] end]
+} -result {0 0 {crosscheck dfxtp_1 tt setup: FAIL}}
+
+test crosscheck-37 {twice, half and the other edge's figure fail} -body {
+    set bracket {fail 0.09 pass 0.095}
+    lmap figure {0.1832 0.0458 0.1224} {dict get [nivora::crosscheck::setup_verdict "dfxtp_1 tt" $figure $bracket 0.002] pass}
+} -result {0 0 0}
+
+test crosscheck-38 {a figure that is not a number fails} -body {
+    catch {nivora::crosscheck::setup_verdict "dfxtp_1 tt" {} {fail 0.09 pass 0.095} 0.002}
+} -result 1
+
+# 5% over 300 ps is 315 ps
+test crosscheck-39 {an offset passes within the push-out and fails just past it} -body {
+    set values [crosscheck_sweep {0.09 {0.0 1.8 3.1501e-10} 0.095 {0.0 1.8 3.1499e-10}}]
+    dict get [nivora::crosscheck::sweep_results $values {0.09 0.095} 1.8 1.05] results
+} -result {0.09 0 0.095 1}
+
+test crosscheck-40 {an offset where Q starts high or does not end high fails} -body {
+    set values [crosscheck_sweep {0.09 {0.2 1.8 3.0e-10} 0.095 {0.0 1.6 3.0e-10} 0.1 {0.0 1.8 3.0e-10}}]
+    dict get [nivora::crosscheck::sweep_results $values {0.09 0.095 0.1} 1.8 1.05] results
+} -result {0.09 0 0.095 0 0.1 1}
+
+test crosscheck-41 {a reference run that did not capture D fails} -body {
+    set values [dict merge [crosscheck_sweep {0.09 {0.0 1.8 3e-10}}] {end/reference 0.1 delay/reference 0}]
+    list [catch {nivora::crosscheck::sweep_results $values {0.09} 1.8 1.05} message] $message
+} -result {1 {crosscheck: the sweep's reference run did not take D into Q}}
+
+test crosscheck-42 {a missing or garbled sweep value fails} -body {
+    set values [crosscheck_sweep {0.09 {0.0 1.8 3e-10} 0.095 {0.0 1.8 3e-10}}]
+    list [catch {nivora::crosscheck::sweep_results [dict remove $values delay/0.095] {0.09 0.095} 1.8 1.05} message] $message \
+        [catch {nivora::crosscheck::sweep_results [dict replace $values end/0.09 {}] {0.09 0.095} 1.8 1.05}]
+} -result {1 {crosscheck: the sweep has no number for delay/0.095} 1}
+
+test crosscheck-43 {the sweep's offsets are multiples of the step, ten either side of the figure} -body {
+    set offsets [nivora::crosscheck::sweep_offsets 0.0916]
+    list [llength $offsets] [lindex $offsets 0] [lindex $offsets end]
+} -result {22 0.04 0.145}
+
+test crosscheck-44 {the setup figure is the rise_constraint of setup_rising at the first slews} -body {
+    set figure [nivora::crosscheck::setup_figure [crosscheck_flop_liberty]]
+    lmap name {clock data output setup clock_slew data_slew clock_ramp} {
+        set value [dict get $figure $name]
+        expr {[string is double $value] ? [format %.4g $value] : $value}
+    }
+} -result {CLK D Q 0.091 0.01 0.01 0.01667}
+
+test crosscheck-45 {a library without setup_rising on D fails} -body {
+    list [catch {nivora::crosscheck::setup_figure [crosscheck_flop_liberty {setup_rising hold_rising}]} message] $message
+} -match glob -result {1 {crosscheck: * gives D of nivora__dfxtp_1 0 setup_rising groups on CLK}}
+
+test crosscheck-46 {a library without the flip-flop fails} -body {
+    list [catch {nivora::crosscheck::setup_figure [crosscheck_liberty]} message] $message
+} -match glob -result {1 {crosscheck: * holds no cell nivora__dfxtp_1}}
+
+test crosscheck-47 {the sweep deck runs the reference and every offset, and wires the ports by name} -body {
+    set netlist [file join [scratch_dir] nivora__dfxtp_1.spice]
+    nivora::char::write_file $netlist ".subckt nivora__dfxtp_1 CLK D Q VPWR VGND VPB VNB\n.ends\n"
+    set figure [nivora::crosscheck::setup_figure [crosscheck_flop_liberty]]
+    set offsets [nivora::crosscheck::sweep_offsets [dict get $figure setup]]
+    set lines [split [nivora::crosscheck::sweep_deck $netlist tt $figure $offsets] \n]
+    list [lindex $lines 0] [lsearch -inline $lines Xff*] [llength [lsearch -all $lines {tran *}]] \
+        [llength [lsearch -all $lines {echo "delay/*}]]
+} -result {{* nivora__dfxtp_1 setup sweep at tt_025C_1v80: written by char/crosscheck.tcl} {Xff clk d q vpwr vgnd vpwr vgnd nivora__dfxtp_1} 23 23}
+
+test crosscheck-48 {an unknown corner fails the sweep before any run} -body {
+    list [catch {nivora::crosscheck::setup_run nokit} message] $message
+} -result {1 {nivora::char: unknown corner "nokit": use one of tt, ss, ff}}
+
 rename crosscheck_passes {}
 rename crosscheck_currents {}
 rename crosscheck_liberty {}
-unset crosscheck_good crosscheck_netlist
+rename crosscheck_flop_liberty {}
+rename crosscheck_sweep {}
+unset crosscheck_good crosscheck_netlist crosscheck_flop_cases

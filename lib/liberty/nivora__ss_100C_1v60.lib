@@ -49,6 +49,247 @@ library ("nivora__ss_100C_1v60") {
         index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
         index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
     }
+    power_lut_template (energy_7) {
+        variable_1 : input_transition_time;
+        index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+    }
+    lu_table_template (constraint_3x3) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1("0.01000000, 0.50000000, 1.50000000");
+        index_2("0.01000000, 0.50000000, 1.50000000");
+    }
+    lu_table_template (pulse_3) {
+        variable_1 : related_pin_transition;
+        index_1("0.01000000, 0.50000000, 1.50000000");
+    }
+
+    cell ("nivora__dfxtp_1") {
+        area : 25.5744;
+        cell_leakage_power : 0.02699892;
+        leakage_power () {
+            value : 0.02586256;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.02313680;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.02143200;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.02511696;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.02928432;
+            when : "CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.03263168;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.03136640;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.02716064;
+            when : "!CLK&D&Q";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : primary_power;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : primary_ground;
+            voltage_name : "VNB";
+        }
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            capacitance : 0.00195016;
+            rise_capacitance : 0.00195032;
+            fall_capacitance : 0.00195000;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01567669, 0.01563325, 0.01557402, 0.01542866, 0.01514919, 0.01492252, 0.01491365");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01959564, 0.01952764, 0.01943172, 0.01927804, 0.01907403, 0.01882865, 0.01875374");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.47526700, 0.60860000, 1.03270000");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.34288100, 0.67099300, 1.24459000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.00481307;
+            rise_capacitance : 0.00481891;
+            fall_capacitance : 0.00480723;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("-0.00172688, -0.00175163, -0.00180813, -0.00191055, -0.00201895, -0.00205906, -0.00195986");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01029374, 0.01026399, 0.01023321, 0.01015154, 0.01007917, 0.01002774, 0.01001676");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.00341797, 0.24508500, 0.68681600", \
+                        "-0.17324900, 0.04175130, 0.48048800", \
+                        "-0.39037100, -0.18203800, 0.24621700");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.10699900, 0.36366500, 0.89224600", \
+                        "-0.05633460, 0.19366500, 0.70727200", \
+                        "-0.17163400, 0.08836590, 0.54656900");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.12519500, 0.25852900, 0.74069000", \
+                        "0.31352900, 0.35686200, 0.77763000", \
+                        "0.53214800, 0.41714800, 0.69416700");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.00341797, -0.13991500, -0.27617800", \
+                        "0.12508500, -0.08491540, -0.26610000", \
+                        "0.23439500, -0.02393880, -0.31742800");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.18128400;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.47645400, 0.49291000, 0.53029000, 0.61272500, 0.79960000, 1.28131000, 2.56735000", \
+                        "0.48201500, 0.49847400, 0.53586700, 0.61834700, 0.80537300, 1.28680000, 2.57168000", \
+                        "0.49480200, 0.51126200, 0.54866100, 0.63116100, 0.81827400, 1.30008000, 2.58388000", \
+                        "0.52442400, 0.54088600, 0.57828700, 0.66079500, 0.84794800, 1.32995000, 2.61502000", \
+                        "0.59295200, 0.60941500, 0.64681900, 0.72933600, 0.91651500, 1.39859000, 2.68397000", \
+                        "0.72292400, 0.73939600, 0.77682100, 0.85937800, 1.04661000, 1.52871000, 2.81450000", \
+                        "0.92480700, 0.94130600, 0.97878400, 1.06142000, 1.24875000, 1.73082000, 3.01667000");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.06509910, 0.07964950, 0.11619100, 0.20524200, 0.44419000, 1.11416000, 2.92191000", \
+                        "0.06509880, 0.07964620, 0.11619100, 0.20524100, 0.44419400, 1.11416000, 2.92191000", \
+                        "0.06509840, 0.07964720, 0.11619100, 0.20523900, 0.44419100, 1.11416000, 2.92191000", \
+                        "0.06509660, 0.07964880, 0.11619200, 0.20524300, 0.44419200, 1.11416000, 2.92191000", \
+                        "0.06510000, 0.07964990, 0.11619600, 0.20524300, 0.44419000, 1.11415000, 2.92189000", \
+                        "0.06513460, 0.07968480, 0.11623000, 0.20526200, 0.44419400, 1.11416000, 2.92191000", \
+                        "0.06523450, 0.07979750, 0.11633500, 0.20533200, 0.44420300, 1.11415000, 2.92191000");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.57941600, 0.60226100, 0.65037000, 0.73758700, 0.87857500, 1.13879000, 1.71543000", \
+                        "0.58481700, 0.60766600, 0.65578800, 0.74305200, 0.88419700, 1.14413000, 1.71959000", \
+                        "0.59745300, 0.62030200, 0.66842700, 0.75571500, 0.89696600, 1.15728000, 1.73163000", \
+                        "0.62691600, 0.64976200, 0.69788000, 0.78516800, 0.92648600, 1.18704000, 1.76241000", \
+                        "0.69452700, 0.71736500, 0.76546600, 0.85273200, 0.99410200, 1.25483000, 1.83071000", \
+                        "0.82359600, 0.84641800, 0.89448200, 0.98168900, 1.12310000, 1.38406000, 1.96053000", \
+                        "1.02786000, 1.05067000, 1.09872000, 1.18590000, 1.32743000, 1.58861000, 2.16545000");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.10350600, 0.11722100, 0.14573500, 0.19269100, 0.28768400, 0.53504800, 1.22740000", \
+                        "0.10349500, 0.11721000, 0.14572500, 0.19268400, 0.28766700, 0.53505000, 1.22746000", \
+                        "0.10348000, 0.11719700, 0.14571100, 0.19267400, 0.28766000, 0.53503500, 1.22740000", \
+                        "0.10346600, 0.11718300, 0.14569700, 0.19266100, 0.28763900, 0.53499300, 1.22743000", \
+                        "0.10344100, 0.11716000, 0.14567500, 0.19265300, 0.28760700, 0.53495200, 1.22738000", \
+                        "0.10336900, 0.11710000, 0.14563900, 0.19266800, 0.28761300, 0.53489100, 1.22739000", \
+                        "0.10349500, 0.11725000, 0.14583800, 0.19294300, 0.28784900, 0.53498100, 1.22738000");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01635751, 0.01638619, 0.01643042, 0.01653046, 0.01656879, 0.01665230, 0.01660391", \
+                        "0.01636367, 0.01639236, 0.01644410, 0.01653263, 0.01658856, 0.01657735, 0.01655776", \
+                        "0.01634530, 0.01637366, 0.01642861, 0.01651346, 0.01657226, 0.01659497, 0.01639458", \
+                        "0.01632890, 0.01635694, 0.01641349, 0.01649578, 0.01655474, 0.01658833, 0.01653994", \
+                        "0.01634195, 0.01637000, 0.01642654, 0.01650835, 0.01656844, 0.01660379, 0.01657780", \
+                        "0.01643197, 0.01645969, 0.01651640, 0.01659917, 0.01666341, 0.01670244, 0.01671325", \
+                        "0.01657712, 0.01660452, 0.01666107, 0.01674608, 0.01681720, 0.01685687, 0.01684688");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01581863, 0.01588423, 0.01607351, 0.01642774, 0.01684147, 0.01703293, 0.01711067", \
+                        "0.01586256, 0.01593296, 0.01612127, 0.01647375, 0.01689372, 0.01705477, 0.01721460", \
+                        "0.01591202, 0.01598258, 0.01616530, 0.01651233, 0.01693230, 0.01715416, 0.01707366", \
+                        "0.01598026, 0.01604666, 0.01621786, 0.01655209, 0.01696743, 0.01723040, 0.01724542", \
+                        "0.01601364, 0.01606692, 0.01621460, 0.01652579, 0.01693968, 0.01721866, 0.01725752", \
+                        "0.01602990, 0.01606190, 0.01617069, 0.01643980, 0.01684618, 0.01716979, 0.01729346", \
+                        "0.01599617, 0.01601121, 0.01608625, 0.01631264, 0.01670573, 0.01705527, 0.01722709");
+                }
+            }
+        }
+    }
 
     cell ("nivora__inv_1") {
         area : 4.7952;

@@ -49,6 +49,247 @@ library ("nivora__tt_025C_1v80") {
         index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
         index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
     }
+    power_lut_template (energy_7) {
+        variable_1 : input_transition_time;
+        index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+    }
+    lu_table_template (constraint_3x3) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1("0.01000000, 0.50000000, 1.50000000");
+        index_2("0.01000000, 0.50000000, 1.50000000");
+    }
+    lu_table_template (pulse_3) {
+        variable_1 : related_pin_transition;
+        index_1("0.01000000, 0.50000000, 1.50000000");
+    }
+
+    cell ("nivora__dfxtp_1") {
+        area : 25.5744;
+        cell_leakage_power : 0.01381898;
+        leakage_power () {
+            value : 0.01635019;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01229591;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.01622651;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.01220719;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01124951;
+            when : "CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.01537643;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.01147207;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.01537405;
+            when : "!CLK&D&Q";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : primary_power;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : primary_ground;
+            voltage_name : "VNB";
+        }
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            capacitance : 0.00199368;
+            rise_capacitance : 0.00199375;
+            fall_capacitance : 0.00199360;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01965598, 0.01957840, 0.01946212, 0.01917070, 0.01887522, 0.01883372, 0.01947405");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.02489101, 0.02473234, 0.02453911, 0.02430799, 0.02405166, 0.02399486, 0.02456994");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.25396500, 0.37052700, 0.55230100");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.19468800, 0.51180700, 0.93772000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.00479892;
+            rise_capacitance : 0.00481973;
+            fall_capacitance : 0.00477811;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("-0.00218116, -0.00224394, -0.00233385, -0.00238726, -0.00232846, -0.00196478, -0.00093681");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01286194, 0.01281490, 0.01272004, 0.01265308, 0.01260586, 0.01266682, 0.01312865");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("-0.01617840, 0.12882200, 0.18123000", \
+                        "-0.13284500, 0.02882160, 0.11417300", \
+                        "-0.21071000, -0.02904300, 0.12968100");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.04960940, 0.29127600, 0.66562500", \
+                        "-0.05205730, 0.17794300, 0.54031300", \
+                        "-0.07451820, 0.17048200, 0.49242200");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.06920570, 0.20587200, 0.58022100", \
+                        "0.19253900, 0.23253900, 0.50356800", \
+                        "0.27190100, 0.19690100, 0.32418000");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.00621745, -0.08878260, -0.17263700", \
+                        "0.07788410, -0.08878260, -0.18311800", \
+                        "0.09585290, -0.14581400, -0.29255900");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.18128400;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.27775300, 0.28790900, 0.31138800, 0.36585500, 0.49723500, 0.84372800, 1.76918000", \
+                        "0.28252700, 0.29268600, 0.31617600, 0.37068200, 0.50220600, 0.84821700, 1.77302000", \
+                        "0.29355900, 0.30371900, 0.32721300, 0.38173500, 0.51333200, 0.85969200, 1.78404000", \
+                        "0.31908500, 0.32924600, 0.35274100, 0.40727100, 0.53891200, 0.88550100, 1.81046000", \
+                        "0.36794400, 0.37810500, 0.40160400, 0.45614800, 0.58782400, 0.93450900, 1.86034000", \
+                        "0.43541400, 0.44558200, 0.46909200, 0.52366100, 0.65536300, 1.00197000, 1.92759000", \
+                        "0.51310100, 0.52328500, 0.54682900, 0.60145300, 0.73323300, 1.07980000, 2.00508000");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.03894130, 0.04859480, 0.07395620, 0.13920200, 0.31766300, 0.80892200, 2.12599000", \
+                        "0.03893840, 0.04860130, 0.07395490, 0.13920000, 0.31766300, 0.80892600, 2.12601000", \
+                        "0.03894110, 0.04859760, 0.07395580, 0.13919900, 0.31766400, 0.80892400, 2.12599000", \
+                        "0.03893800, 0.04859750, 0.07395150, 0.13920100, 0.31766200, 0.80892600, 2.12599000", \
+                        "0.03893750, 0.04859800, 0.07395440, 0.13919900, 0.31766500, 0.80892300, 2.12601000", \
+                        "0.03895060, 0.04861440, 0.07397330, 0.13920700, 0.31765800, 0.80891800, 2.12602000", \
+                        "0.03901850, 0.04868580, 0.07403930, 0.13925200, 0.31767500, 0.80892000, 2.12601000");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.32124400, 0.33546200, 0.36561700, 0.42098900, 0.51149000, 0.68105200, 1.05980000", \
+                        "0.32606000, 0.34028000, 0.37044700, 0.42585900, 0.51650900, 0.68555600, 1.06373000", \
+                        "0.33702100, 0.35124100, 0.38140600, 0.43682700, 0.52755500, 0.69694700, 1.07364000", \
+                        "0.36185800, 0.37606300, 0.40620200, 0.46160000, 0.55237600, 0.72211400, 1.10038000", \
+                        "0.41002300, 0.42420000, 0.45428600, 0.50962500, 0.60039100, 0.77016700, 1.14866000", \
+                        "0.47824200, 0.49240100, 0.52245100, 0.57777400, 0.66859400, 0.83845900, 1.21722000", \
+                        "0.55943800, 0.57355700, 0.60350800, 0.65870000, 0.74953300, 0.91950900, 1.29841000");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.06181170, 0.07113030, 0.09040120, 0.12187500, 0.18439000, 0.34545400, 0.79529600", \
+                        "0.06181290, 0.07113240, 0.09040130, 0.12187600, 0.18438200, 0.34544100, 0.79527300", \
+                        "0.06180380, 0.07112240, 0.09039330, 0.12187100, 0.18437400, 0.34544200, 0.79528800", \
+                        "0.06173730, 0.07105830, 0.09033740, 0.12183700, 0.18436400, 0.34540800, 0.79528100", \
+                        "0.06160450, 0.07093240, 0.09023700, 0.12178500, 0.18433400, 0.34538000, 0.79522300", \
+                        "0.06159120, 0.07093690, 0.09028920, 0.12190700, 0.18439200, 0.34539500, 0.79524500", \
+                        "0.06161800, 0.07095150, 0.09030070, 0.12194600, 0.18443600, 0.34542400, 0.79525600");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.02049985, 0.02053205, 0.02058229, 0.02070627, 0.02075262, 0.02092327, 0.02123952", \
+                        "0.02050651, 0.02053835, 0.02059921, 0.02071131, 0.02079978, 0.02081005, 0.02103630", \
+                        "0.02047861, 0.02050973, 0.02057455, 0.02068323, 0.02077170, 0.02083993, 0.02072598", \
+                        "0.02047249, 0.02050362, 0.02056916, 0.02067387, 0.02076540, 0.02085235, 0.02083200", \
+                        "0.02054098, 0.02057175, 0.02063783, 0.02074326, 0.02083911, 0.02093542, 0.02107708", \
+                        "0.02070667, 0.02073690, 0.02080334, 0.02090949, 0.02101164, 0.02109571, 0.02114377", \
+                        "0.02094832, 0.02097837, 0.02104481, 0.02115493, 0.02126770, 0.02134636, 0.02142322");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01966806, 0.01966788, 0.01977084, 0.02006603, 0.02043123, 0.02063729, 0.02116800", \
+                        "0.01968534, 0.01969272, 0.01979820, 0.02009681, 0.02048937, 0.02062703, 0.02096730", \
+                        "0.01966554, 0.01967562, 0.01978110, 0.02007917, 0.02047029, 0.02070245, 0.02063646", \
+                        "0.01959840, 0.01961190, 0.01971522, 0.02001059, 0.02039631, 0.02067761, 0.02055456", \
+                        "0.01945611, 0.01946727, 0.01956680, 0.01985660, 0.02024664, 0.02057024, 0.02074059", \
+                        "0.01932300, 0.01933056, 0.01942127, 0.01969775, 0.02009067, 0.02046305, 0.02069604", \
+                        "0.01918970, 0.01919204, 0.01926746, 0.01951513, 0.01990248, 0.02028944, 0.02053611");
+                }
+            }
+        }
+    }
 
     cell ("nivora__inv_1") {
         area : 4.7952;

@@ -8,11 +8,12 @@ namespace eval nivora {
 source [file join $nivora::root template.tcl]
 source [file join $nivora::root devices.tcl]
 source [file join $nivora::root draw.tcl]
+source [file join $nivora::root layout.tcl]
 source [file join $nivora::root views.tcl]
 
 proc nivora::recipe {name body} {
     variable recipes
-    dict set recipes $name [dict merge {class CORE implants {} pwell {} devices {} wiring {}} $body]
+    dict set recipes $name [dict merge {class CORE implants {} pwell {} columns {} rows {} devices {} erase {} wiring {}} $body]
 }
 
 foreach recipe_file [lsort [glob -directory [file join $nivora::root cells] *.tcl]] {
@@ -82,8 +83,9 @@ proc nivora::cell {name args} {
     }
     set recipe [dict get $recipes $short]
     foreach device [dict get $recipe devices] {
-        lassign $device name kind width length
+        lassign $device name kind width length fingers nets place
         nivora::device::check $kind $width $length
+        device_point $recipe $name $width $place
     }
 
     set full $prefix$short
@@ -98,6 +100,25 @@ proc nivora::forget {cellname} {
     }
 }
 
+# A device sits at {x y} um, or at {column row}: the column's x and the
+# row's diffusion bottom, so devices of one row share their lower edge.
+proc nivora::device_point {recipe name width place} {
+    if {[llength $place] != 2} {
+        error "nivora: device $name has the place \"$place\": give {x y} or {column row}"
+    }
+    lassign $place column row
+    if {[string is double -strict $column] && [string is double -strict $row]} {
+        return $place
+    }
+    if {![dict exists $recipe columns $column]} {
+        error "nivora: device $name names the column \"$column\": use one of [join [dict keys [dict get $recipe columns]] {, }]"
+    }
+    if {![dict exists $recipe rows $row]} {
+        error "nivora: device $name names the row \"$row\": use one of [join [dict keys [dict get $recipe rows]] {, }]"
+    }
+    return [list [dict get $recipe columns $column] [expr {[dict get $recipe rows $row] + $width / 2.0}]]
+}
+
 proc nivora::draw_cell {full recipe} {
     set width [expr {[dict get $recipe sites] * [nivora::template::get site_width]}]
     set height [nivora::template::get height]
@@ -110,11 +131,21 @@ proc nivora::draw_cell {full recipe} {
     # DEVICES
     foreach device [dict get $recipe devices] {
         lassign $device name kind device_width length fingers nets place
-        set instance [nivora::device::place $kind $device_width $length $fingers {*}$place]
+        set point [device_point $recipe $name $device_width $place]
+        set instance [nivora::device::place $kind $device_width $length $fingers {*}$point]
         select cell $instance
         flatten -doinplace
     }
     select clear
+
+    # Device cells come with their own contacts and li, which a dense cell
+    # replaces by its own wiring.
+    foreach {layers x1 y1 x2 y2} [dict get $recipe erase] {
+        nivora::draw::box $x1 $y1 $x2 $y2
+        foreach layer $layers {
+            magic::erase $layer
+        }
+    }
 
     # TEMPLATE
     nivora::draw::rails $width

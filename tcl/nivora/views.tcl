@@ -105,6 +105,12 @@ proc nivora::views::verilog {full recipe recipe_path} {
     foreach {output function} [dict get $recipe function] {
         lappend lines "    assign $output = [expression $function];"
     }
+    if {[dict exists $recipe sequential] && [dict size [dict get $recipe sequential]] > 0} {
+        set roles [dict get $recipe sequential]
+        set output [dict get $roles output]
+        lappend lines "    reg $output;" "    always @(posedge [dict get $roles clock])" \
+            "        $output <= [dict get $roles next_state];"
+    }
     lappend lines "endmodule" "`endcelldefine"
     return "[join $lines \n]\n"
 }

@@ -1,0 +1,923 @@
+namespace eval nivora::char {
+    # Setup, hold and pulse width use the index of the kit's sky130_fd_sc_hd
+    # dfxtp_1, for CLK (related pin) and D (constrained pin).
+    variable constraint_slews {0.01 0.5 1.5}    ;# ns
+    variable pushout 1.05                       ;# clock-to-Q allowed at a constraint, against long setup and hold
+    variable resolution 0.002                   ;# ns, bisection target
+    variable step_bound 14
+    variable trial_step 0.01                    ;# ns, largest time step of a bisection transient
+
+    # Edges that are not measured take slew 0.01 ns. Such a D edge ends
+    # 0.5 ns before the clock edge starts, twice the longest setup for a fast
+    # D edge of the kit's hd dfxtp_1 at ss.
+    variable lead 0.5                           ;# ns
+    variable prepare {rise 0.05 fall 0.3 data 0.35}   ;# ns, the clock pulse that sets Q first
+    variable leakage_hold 2e6                   ;# ns, each leakage state
+    variable flop_delay 0.8                     ;# ns, added to the inverter's window for clock-to-Q
+}
+
+# Clock-to-Q runs through two stages before the output inverter, about
+# 0.55 ns at ss, so every window of the flip-flop is the inverter's plus
+# flop_delay.
+proc nivora::char::flop_window {slew load} {
+    variable flop_delay
+    return [expr {[window $slew $load] + $flop_delay}]
+}
+
+# SEQUENTIAL RECIPE
+proc nivora::char::is_sequential {recipe} {
+    return [expr {[dict exists $recipe sequential] && [dict size [dict get $recipe sequential]] > 0}]
+}
+
+proc nivora::char::flop_pins {recipe} {
+    set roles [dict get $recipe sequential]
+    foreach role {output clock next_state} {
+        if {![dict exists $roles $role]} {
+            error "nivora::char: the sequential entry names no $role"
+        }
+    }
+    return [dict create output [dict get $roles output] clock [dict get $roles clock] \
+        data [dict get $roles next_state]]
+}
+
+# BISECTION PLAN
+# Each table starts at its first grid point with a wide window. Every other
+# point is bracketed around its neighbour's result, which the deck keeps in
+# a vector, so the window is known to ngspice only. The half-width grows
+# with the change of ramp from the neighbour, because setup, hold and pulse
+# width all move with the ramps.
+proc nivora::char::bisection_steps {width} {
+    variable resolution
+    variable step_bound
+    if {![string is double -strict $width] || $width <= 0} {
+        error "nivora::char: a bisection window of \"$width\" ns is not a positive width"
+    }
+    set steps [expr {max(1, int(ceil(log($width / $resolution) / log(2.0))))}]
+    return [check_steps $steps]
+}
+
+proc nivora::char::check_steps {steps} {
+    variable step_bound
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "nivora::char: a bisection of \"$steps\" steps is not a positive count"
+    }
+    if {$steps > $step_bound} {
+        error "nivora::char: a bisection of $steps steps is past the bound of $step_bound"
+    }
+    return $steps
+}
+
+proc nivora::char::neighbour_margin {ramp_change} {
+    return [expr {0.1 + 0.4 * $ramp_change}]
+}
+
+proc nivora::char::constraint_names {} {
+    return {setup_rise setup_fall hold_rise hold_fall}
+}
+
+# Each pulse width is measured capturing a rise and a fall of Q, and the
+# Liberty entry is the greater of the two.
+proc nivora::char::pulse_names {} {
+    return {pulse_high_rise pulse_high_fall pulse_low_rise pulse_low_fall}
+}
+
+# One entry a grid point, in the order the deck runs them. A first point
+# carries low and high, the fail and pass ends of its window in ns, and any
+# other point its neighbour and margin, the half-width of its window.
+proc nivora::char::bisection_plan {} {
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    set plan {}
+    foreach name [constraint_names] {
+        lassign [split $name _] kind edge
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j 0} {$j < $count} {incr j} {
+                set clock_ramp [ramp [lindex $constraint_slews $i]]
+                set data_ramp [ramp [lindex $constraint_slews $j]]
+                set entry [dict create name $name/$i/$j kind $kind edge $edge clock $i data $j]
+                if {$i == 0 && $j == 0} {
+                    set reach [expr {($clock_ramp + $data_ramp) / 2.0}]
+                    set low [expr {-$reach - 0.6}]
+                    set high [expr {$reach + 0.8}]
+                    dict set entry neighbour {}
+                    dict set entry low $low
+                    dict set entry high $high
+                    dict set entry steps [bisection_steps [expr {$high - $low}]]
+                } else {
+                    if {$j == 0} {
+                        set neighbour $name/[expr {$i - 1}]/0
+                        set change [expr {$clock_ramp - [ramp [lindex $constraint_slews [expr {$i - 1}]]]}]
+                    } else {
+                        set neighbour $name/$i/[expr {$j - 1}]
+                        set change [expr {$data_ramp - [ramp [lindex $constraint_slews [expr {$j - 1}]]]}]
+                    }
+                    set margin [neighbour_margin [expr {abs($change)}]]
+                    dict set entry neighbour $neighbour
+                    dict set entry margin $margin
+                    dict set entry steps [bisection_steps [expr {2.0 * $margin}]]
+                }
+                lappend plan $entry
+            }
+        }
+    }
+    foreach name [pulse_names] {
+        lassign [split $name _] kind edge capture
+        for {set i 0} {$i < $count} {incr i} {
+            set clock_ramp [ramp [lindex $constraint_slews $i]]
+            set entry [dict create name $name/$i kind pulse edge $edge capture $capture clock $i data {}]
+            if {$i == 0} {
+                set low 0.005
+                set high [expr {$clock_ramp + 1.0}]
+                dict set entry neighbour {}
+                dict set entry low $low
+                dict set entry high $high
+                dict set entry steps [bisection_steps [expr {$high - $low}]]
+            } else {
+                set change [expr {$clock_ramp - [ramp [lindex $constraint_slews [expr {$i - 1}]]]}]
+                set margin [neighbour_margin [expr {abs($change)}]]
+                dict set entry neighbour $name/[expr {$i - 1}]
+                dict set entry margin $margin
+                dict set entry steps [bisection_steps [expr {2.0 * $margin}]]
+            }
+            lappend plan $entry
+        }
+    }
+    return $plan
+}
+
+# DECK TEXT
+# Times go into the deck in seconds, so that ngspice vectors and written
+# numbers mix in one waveform. Twelve digits keep a 17 ps edge whole at the
+# leakage run's 18 ms.
+proc nivora::char::seconds {ns} {
+    return [format %.12g [expr {$ns * 1e-9}]]
+}
+
+proc nivora::char::pwl {points} {
+    set words {}
+    foreach {time value} $points {
+        lappend words $time $value
+    }
+    return "\[ [join $words { }] \]"
+}
+
+proc nivora::char::vector_name {key} {
+    return [string map {/ _} $key]
+}
+
+# ngspice has no max(); the vector takes the largest of the expressions
+proc nivora::char::largest_lines {vector expressions} {
+    set lines [list "let $vector = [lindex $expressions 0]"]
+    foreach expression [lrange $expressions 1 end] {
+        lappend lines "if $expression > $vector" "let $vector = $expression" "end"
+    }
+    return $lines
+}
+
+# One transient of a bisection. It reads the vector x and the waveforms
+# given, and sets verdict to 1 when Q is still near its old rail at t_start,
+# near the new one at t_end, and its last crossing of the midpoint comes
+# within the limit vector of the clock edge after t_start.
+proc nivora::char::trial_lines {context sources rises limit} {
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set output [dict get $context output]
+    set middle [format_number [expr {$vdd / 2.0}]]
+    set near_low [format_number [expr {0.1 * $vdd}]]
+    set near_high [format_number [expr {0.9 * $vdd}]]
+    set lines {}
+    foreach {source text} $sources {
+        lappend lines "alter @v$source\[pwl\] = $text"
+    }
+    set step [seconds [dict get $context trial_step]]
+    lappend lines "tran $step \$&t_stop 0 $step" "let transients = transients + 1" \
+        "meas tran m_start find v($output) at=\$&t_start" \
+        "meas tran m_end find v($output) at=\$&t_end" \
+        "let verdict = 0"
+    if {$rises} {
+        lappend lines "if m_start < $near_low and m_end > $near_high"
+        set edge rise
+    } else {
+        lappend lines "if m_start > $near_high and m_end < $near_low"
+        set edge fall
+    }
+    lappend lines "meas tran m_delay trig v($clock) val=$middle td=\$&t_start rise=1 targ v($output) val=$middle $edge=last" \
+        "if m_delay <= $limit" "let verdict = 1" "end" "end" "destroy all"
+    return $lines
+}
+
+# The bisection keeps low failing and high passing. Every transient writes
+# its offset and verdict, the two ends first.
+proc nivora::char::bisection_lines {entry setup trial} {
+    set name [dict get $entry name]
+    set steps [check_steps [dict get $entry steps]]
+    set result res_[vector_name $name]
+    if {[dict get $entry neighbour] eq {}} {
+        set lines [list "let low = [seconds [dict get $entry low]]" "let high = [seconds [dict get $entry high]]"]
+    } else {
+        set centre res_[vector_name [dict get $entry neighbour]]
+        set margin [seconds [dict get $entry margin]]
+        set lines [list "let low = $centre - $margin" "let high = $centre + $margin"]
+        if {[dict get $entry kind] eq "pulse"} {
+            lappend lines "if low < 5e-12" "let low = 5e-12" "end"
+        }
+    }
+    lappend lines {*}$setup
+    foreach end {high low} label {pass_end fail_end} {
+        lappend lines "let x = $end" {*}$trial \
+            "echo \"$name/offset/$label \$&x\" >> table.txt" \
+            "echo \"$name/verdict/$label \$&verdict\" >> table.txt"
+    }
+    lappend lines "let step = 1" "while step < [expr {$steps + 0.5}]" "let x = (low + high) / 2" {*}$trial \
+        "echo \"$name/offset/\$&step \$&x\" >> table.txt" \
+        "echo \"$name/verdict/\$&step \$&verdict\" >> table.txt" \
+        "if verdict > 0.5" "let high = x" "else" "let low = x" "end" \
+        "let step = step + 1" "end" "let $result = high"
+    return $lines
+}
+
+proc nivora::char::bisection_keys {entry} {
+    set name [dict get $entry name]
+    set keys {}
+    foreach label [list pass_end fail_end {*}[lmap k [range 1 [dict get $entry steps]] {set k}]] {
+        lappend keys $name/offset/$label $name/verdict/$label
+    }
+    return $keys
+}
+
+proc nivora::char::range {first last} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+
+# CONSTRAINT TRANSIENTS
+# Each point fixes its clock edge (50% at t_edge) from its window, so that
+# every trial of the point fits. The offset x is D before CLK for setup, D
+# after CLK for hold, and the pulse width for pulses, so each bisection looks
+# for the least passing x.
+proc nivora::char::constraint_setup {context entry} {
+    variable constraint_slews
+    variable lead
+    variable prepare
+    set vdd [dict get $context vdd]
+    set fast [ramp 0.01]
+    set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
+    set settle [dict get $context settle]
+    set ready [expr {[dict get $prepare rise] + $settle}]
+    set clear [expr {[dict get $prepare fall] + $fast + 0.05}]
+    set half_clock [seconds [expr {$clock_ramp / 2.0}]]
+
+    if {[dict get $entry kind] eq "pulse"} {
+        if {[dict get $entry edge] eq "high"} {
+            set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
+                [seconds [expr {[dict get $prepare data] + $fast + $lead + $clock_ramp / 2.0}]]]
+            set last "t_edge + high + $half_clock + [seconds $settle]"
+        } else {
+            set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
+                "high + [seconds [expr {[dict get $prepare data] + $fast + $lead + $clock_ramp}]]"]
+            set last "t_edge + $half_clock + [seconds $settle]"
+        }
+        set lines [largest_lines t_edge $earliest]
+        lappend lines "let t_start = t_edge - $half_clock" "let t_stop = $last" "let t_end = t_stop - 1e-12"
+        return $lines
+    }
+
+    set data_ramp [ramp [lindex $constraint_slews [dict get $entry data]]]
+    set half_data [seconds [expr {$data_ramp / 2.0}]]
+    if {[dict get $entry kind] eq "setup"} {
+        set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
+            "high + [seconds [expr {$clear + $data_ramp / 2.0}]]"]
+        set stops [list "t_edge + $half_clock" "t_edge - low + $half_data"]
+    } else {
+        set changed [expr {[dict get $prepare data] + $fast}]
+        set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
+            [seconds [expr {$changed + $lead + $clock_ramp / 2.0}]] \
+            "[seconds [expr {$changed + 0.05 + $data_ramp / 2.0}]] - low"]
+        set stops [list "t_edge + $half_clock" "t_edge + high + $half_data"]
+    }
+    set lines [largest_lines t_edge $earliest]
+    lappend lines {*}[largest_lines t_stop $stops]
+    lappend lines "let t_stop = t_stop + [seconds $settle]" "let t_start = t_edge - $half_clock" \
+        "let t_end = t_stop - 1e-12"
+    return $lines
+}
+
+# Q rises for setup_rise, hold_fall and the pulses that capture a rise
+proc nivora::char::output_rises {entry} {
+    set kind [dict get $entry kind]
+    set edge [dict get $entry edge]
+    if {$kind eq "pulse"} {
+        return [expr {[dict get $entry capture] eq "rise"}]
+    }
+    return [expr {($kind eq "setup") == ($edge eq "rise")}]
+}
+
+proc nivora::char::constraint_trial {context entry} {
+    variable constraint_slews
+    variable prepare
+    set vdd [dict get $context vdd]
+    set fast [seconds [ramp 0.01]]
+    set clock [dict get $context clock]
+    set data [dict get $context data]
+    set rises [output_rises $entry]
+    set limit limit_[expr {$rises ? "rise" : "fall"}]_[dict get $entry clock]
+    set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
+    set half_clock [seconds [expr {$clock_ramp / 2.0}]]
+    set up [seconds [dict get $prepare rise]]
+    set up_end [seconds [expr {[dict get $prepare rise] + [ramp 0.01]}]]
+    set down [seconds [dict get $prepare fall]]
+    set down_end [seconds [expr {[dict get $prepare fall] + [ramp 0.01]}]]
+    set change [seconds [dict get $prepare data]]
+    set change_end [seconds [expr {[dict get $prepare data] + [ramp 0.01]}]]
+    set kind [dict get $entry kind]
+
+    if {$kind eq "pulse"} {
+        # A pulse shorter than the full ramp is a triangle, whose 50% points
+        # still lie x apart.
+        set before [expr {$rises ? 0 : $vdd}]
+        set data_wave [pwl [list 0 $before $change $before $change_end [expr {$vdd - $before}]]]
+        if {[dict get $entry edge] eq "high"} {
+            set prefix [list 0 0 $up 0 $up_end $vdd $down $vdd $down_end 0]
+            set lines [list "let t_a = t_edge - $half_clock" "if x < [seconds $clock_ramp]" \
+                "let t_b = t_edge + x / 2" "let t_c = t_edge + x + $half_clock" \
+                "let peak = $vdd * (0.5 + x / [seconds [expr {2.0 * $clock_ramp}]])" \
+                "alter @v$clock\[pwl\] = [pwl [list {*}$prefix {$&t_a} 0 {$&t_b} {$&peak} {$&t_c} 0]]" \
+                "else" \
+                "let t_b = t_edge + $half_clock" "let t_c = t_edge + x - $half_clock" \
+                "let t_d = t_edge + x + $half_clock" \
+                "alter @v$clock\[pwl\] = [pwl [list {*}$prefix {$&t_a} 0 {$&t_b} $vdd {$&t_c} $vdd {$&t_d} 0]]" \
+                "end"]
+        } else {
+            set prefix [list 0 0 $up 0 $up_end $vdd]
+            set lines [list "let t_a = t_edge - x - $half_clock" "if x < [seconds $clock_ramp]" \
+                "let t_b = t_edge - x / 2" "let t_c = t_edge + $half_clock" \
+                "let peak = $vdd * (0.5 - x / [seconds [expr {2.0 * $clock_ramp}]])" \
+                "alter @v$clock\[pwl\] = [pwl [list {*}$prefix {$&t_a} $vdd {$&t_b} {$&peak} {$&t_c} $vdd]]" \
+                "else" \
+                "let t_b = t_edge - x + $half_clock" "let t_c = t_edge - $half_clock" \
+                "let t_d = t_edge + $half_clock" \
+                "alter @v$clock\[pwl\] = [pwl [list {*}$prefix {$&t_a} $vdd {$&t_b} 0 {$&t_c} 0 {$&t_d} $vdd]]" \
+                "end"]
+        }
+        lappend lines {*}[trial_lines $context [list $data $data_wave] $rises $limit]
+        return [dict create setup {} trial $lines]
+    }
+
+    # Q starts at the opposite of the level that the edge captures
+    set data_ramp [ramp [lindex $constraint_slews [dict get $entry data]]]
+    set half_data [seconds [expr {$data_ramp / 2.0}]]
+    set captured [expr {$rises ? $vdd : 0}]
+    set before [expr {$rises ? 0 : $vdd}]
+    set clock_wave [pwl [list 0 0 $up 0 $up_end $vdd $down $vdd $down_end 0 \
+        {$&t_a} 0 {$&t_b} $vdd]]
+    set setup [list "let t_a = t_edge - $half_clock" "let t_b = t_edge + $half_clock" \
+        "alter @v$clock\[pwl\] = $clock_wave"]
+    if {$kind eq "setup"} {
+        set lines [list "let t_c = t_edge - x - $half_data" "let t_d = t_edge - x + $half_data"]
+        set data_wave [pwl [list 0 $before {$&t_c} $before {$&t_d} $captured]]
+    } else {
+        set lines [list "let t_c = t_edge + x - $half_data" "let t_d = t_edge + x + $half_data"]
+        set data_wave [pwl [list 0 $before $change $before $change_end $captured \
+            {$&t_c} $captured {$&t_d} $before]]
+    }
+    lappend lines {*}[trial_lines $context [list $data $data_wave] $rises $limit]
+    return [dict create setup $setup trial $lines]
+}
+
+# CLOCK TO Q TRANSIENT
+# The first clock pulse sets Q low with D low. D then rises, the measured
+# edge at t1 gives Q rising, D falls and the edge at t2 gives Q falling.
+proc nivora::char::clock_to_q_lines {context slew load} {
+    variable lead
+    variable prepare
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set data [dict get $context data]
+    set fast [ramp 0.01]
+    set clock_ramp [ramp $slew]
+    set window [flop_window $slew $load]
+    set first [expr {max([dict get $prepare rise] + [flop_window 0.01 $load], [dict get $prepare data] + $fast + $lead)}]
+    set clock_down [expr {$first + $window}]
+    set data_down [expr {$clock_down + $fast + 0.02}]
+    set second [expr {$data_down + $fast + $lead}]
+    set stop [expr {$second + $window}]
+    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
+        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0 \
+        $first 0 [expr {$first + $clock_ramp}] $vdd $clock_down $vdd [expr {$clock_down + $fast}] 0 \
+        $second 0 [expr {$second + $clock_ramp}] $vdd]
+    set data_wave [list 0 0 [dict get $prepare data] 0 [expr {[dict get $prepare data] + $fast}] $vdd \
+        $data_down $vdd [expr {$data_down + $fast}] 0]
+    set step [expr {(0.05 + 5.0 * $load) / 50.0}]
+    set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
+        "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
+        "alter c[dict get $context output] [format_number $load]p" \
+        "tran [seconds $step] [seconds $stop] 0 [seconds $step]" "let transients = transients + 1"]
+    return [dict create lines $lines edges [dict create rise $first fall $second] window $window]
+}
+
+# A list of alternating times (ns) and levels, with the times in seconds
+proc nivora::char::nanoseconds {points} {
+    set converted {}
+    foreach {time value} $points {
+        lappend converted [seconds $time] $value
+    }
+    return $converted
+}
+
+proc nivora::char::clock_to_q_measures {context key edges window} {
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set output [dict get $context output]
+    set middle [format_number [expr {$vdd / 2.0}]]
+    set lower [format_number [expr {0.2 * $vdd}]]
+    set upper [format_number [expr {0.8 * $vdd}]]
+    set lines {}
+    dict for {edge start} $edges {
+        set from [seconds $start]
+        set to [seconds [expr {$start + $window}]]
+        lappend lines {*}[measure_lines delay_$edge/$key trig v($clock) val=$middle td=$from rise=1 \
+            targ v($output) val=$middle td=$from $edge=1]
+        if {$edge eq "rise"} {
+            lappend lines {*}[measure_lines slew_$edge/$key trig v($output) val=$lower td=$from rise=1 \
+                targ v($output) val=$upper td=$from rise=1]
+        } else {
+            lappend lines {*}[measure_lines slew_$edge/$key trig v($output) val=$upper td=$from fall=1 \
+                targ v($output) val=$lower td=$from fall=1]
+        }
+        lappend lines {*}[measure_lines start_$edge/$key find v($output) at=$from]
+        lappend lines {*}[measure_lines settled_$edge/$key find v($output) at=[seconds [expr {$start + $window - 0.001}]]]
+        lappend lines {*}[measure_lines supply_$edge/$key integ i(vvpwr) from=$from to=$to]
+    }
+    return $lines
+}
+
+# INPUT PIN TRANSIENTS
+# The clock toggles with Q held, once with D and Q low and once with both
+# high; the deck takes both. D toggles with CLK low, so the master follows.
+proc nivora::char::clock_pin_lines {context slew load key} {
+    variable prepare
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set data [dict get $context data]
+    set fast [ramp 0.01]
+    set clock_ramp [ramp $slew]
+    set window [flop_window $slew $load]
+    set settle [flop_window 0.01 $load]
+    set rise_low [expr {[dict get $prepare rise] + $settle}]
+    set fall_low [expr {$rise_low + $window}]
+    set data_up [expr {$fall_low + $window}]
+    set capture [expr {$data_up + $fast + 0.3}]
+    set fall_high [expr {$capture + $settle}]
+    set rise_high [expr {$fall_high + $window}]
+    set stop [expr {$rise_high + $window}]
+    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
+        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0 \
+        $rise_low 0 [expr {$rise_low + $clock_ramp}] $vdd $fall_low $vdd [expr {$fall_low + $clock_ramp}] 0 \
+        $capture 0 [expr {$capture + $fast}] $vdd \
+        $fall_high $vdd [expr {$fall_high + $clock_ramp}] 0 $rise_high 0 [expr {$rise_high + $clock_ramp}] $vdd]
+    set data_wave [list 0 0 $data_up 0 [expr {$data_up + $fast}] $vdd]
+    set step [expr {min($clock_ramp / 10.0, 0.005)}]
+    set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
+        "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
+        "alter c[dict get $context output] [format_number $load]p" \
+        "tran [seconds $step] [seconds $stop] 0 [seconds $step]" "let transients = transients + 1"]
+    foreach {edge state start} [list rise 0 $rise_low fall 0 $fall_low fall 1 $fall_high rise 1 $rise_high] {
+        set from [seconds $start]
+        set to [seconds [expr {$start + $window}]]
+        lappend lines {*}[measure_lines clock_supply_$edge/$state/$key integ i(vvpwr) from=$from to=$to]
+        lappend lines {*}[measure_lines clock_pin_$edge/$state/$key integ i(v$clock) from=$from to=$to]
+        lappend lines {*}[measure_lines clock_held_$edge/$state/$key find v([dict get $context output]) \
+            at=[seconds [expr {$start + $window - 0.001}]]]
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc nivora::char::data_pin_lines {context slew load key} {
+    variable prepare
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set data [dict get $context data]
+    set fast [ramp 0.01]
+    set data_ramp [ramp $slew]
+    set window [flop_window $slew $load]
+    set rise [expr {[dict get $prepare rise] + [flop_window 0.01 $load]}]
+    set fall [expr {$rise + $window}]
+    set stop [expr {$fall + $window}]
+    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
+        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0]
+    set data_wave [list 0 0 $rise 0 [expr {$rise + $data_ramp}] $vdd $fall $vdd [expr {$fall + $data_ramp}] 0]
+    set step [expr {min($data_ramp / 10.0, 0.005)}]
+    set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
+        "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
+        "tran [seconds $step] [seconds $stop] 0 [seconds $step]" "let transients = transients + 1"]
+    foreach {edge start} [list rise $rise fall $fall] {
+        set from [seconds $start]
+        set to [seconds [expr {$start + $window}]]
+        lappend lines {*}[measure_lines data_supply_$edge/$key integ i(vvpwr) from=$from to=$to]
+        lappend lines {*}[measure_lines data_pin_$edge/$key integ i(v$data) from=$from to=$to]
+        lappend lines {*}[measure_lines data_held_$edge/$key find v([dict get $context output]) \
+            at=[seconds [expr {$start + $window - 0.001}]]]
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# LEAKAGE
+# An operating point can't hold a latch state, so one transient walks
+# through the eight states of CLK, D and Q (the fifth entry only sets up
+# the sixth) and holds each for a long time.
+proc nivora::char::leakage_states {} {
+    return {
+        {CLK 1 D 0 Q 0} {CLK 1 D 1 Q 0} {CLK 0 D 1 Q 0} {CLK 0 D 0 Q 0}
+        {CLK 0 D 1 Q 0} {CLK 1 D 1 Q 1} {CLK 1 D 0 Q 1} {CLK 0 D 0 Q 1} {CLK 0 D 1 Q 1}
+    }
+}
+
+proc nivora::char::leakage_key {pins state} {
+    return [join [list "[dict get $pins clock]=[dict get $state CLK]" \
+        "[dict get $pins data]=[dict get $state D]" "[dict get $pins output]=[dict get $state Q]"] ,]
+}
+
+# A node charged by subthreshold current settles roughly as 1/t, and after
+# 20 ns it still reads as about 1 nA against a few pA at rest. Each state is
+# therefore held for the hold time (ns), with Gear integration because the
+# trapezoidal rule still rings 40 ns after a 17 ps edge once the steps grow.
+# The current is averaged over the last quarter of each hold.
+proc nivora::char::leakage_lines {context pins hold} {
+    set vdd [dict get $context vdd]
+    set clock [dict get $context clock]
+    set data [dict get $context data]
+    set fast [ramp 0.01]
+    set waves [dict create CLK {} D {}]
+    set previous {CLK 0 D 0}
+    set time 0.05
+    set measures {}
+    set index 0
+    foreach state [leakage_states] {
+        foreach pin {CLK D} {
+            set level [dict get $previous $pin]
+            set next [dict get $state $pin]
+            if {[dict get $waves $pin] eq {}} {
+                dict lappend waves $pin 0 [expr {$level ? $vdd : 0}]
+            }
+            if {$next != $level} {
+                dict lappend waves $pin $time [expr {$level ? $vdd : 0}] [expr {$time + $fast}] [expr {$next ? $vdd : 0}]
+            }
+        }
+        set previous $state
+        set end [expr {$time + $hold}]
+        if {$index != 4} {
+            lappend measures [list leakage/[leakage_key $pins $state] [expr {$end - $hold / 4.0}] $end]
+        }
+        set time $end
+        incr index
+    }
+
+    set lines [list "option method=gear" \
+        "alter @v$clock\[pwl\] = [pwl [nanoseconds [dict get $waves CLK]]]" \
+        "alter @v$data\[pwl\] = [pwl [nanoseconds [dict get $waves D]]]" \
+        "tran [seconds 0.01] [seconds $time] 0 [seconds [expr {$hold / 10.0}]]" "let transients = transients + 1"]
+    foreach measure $measures {
+        lassign $measure key from to
+        lappend lines {*}[measure_lines $key avg i(vvpwr) from=[seconds $from] to=[seconds $to]]
+        lappend lines {*}[measure_lines held_$key find v([dict get $context output]) at=[seconds [expr {$to - 0.001}]]]
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# DECK
+proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
+    variable slews
+    variable loads
+    variable nominal
+    variable constraint_slews
+    variable pushout
+    variable trial_step
+    variable leakage_hold
+    set corner [corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set full nivora__$cell
+    set ports [netlist_ports $netlist $full]
+    set expected [dict keys [dict get $recipe ports]]
+    if {$ports ne $expected} {
+        error "nivora::char: $netlist gives $full the ports \"$ports\", not \"$expected\""
+    }
+    set pins [flop_pins $recipe]
+    set load [lindex $loads [dict get $nominal load]]
+    set context [dict create vdd $vdd clock [string tolower [dict get $pins clock]] \
+        data [string tolower [dict get $pins data]] output [string tolower [dict get $pins output]] \
+        settle [flop_window 0.01 $load] trial_step $trial_step]
+
+    set lines [list "* $full at [corner_label $corner_name]: written by char/char.tcl"]
+    lappend lines {*}[model_lines $corner_name]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=$vdd" ".include $netlist"
+
+    # FIXTURE
+    set nodes {}
+    foreach port $ports {
+        switch -- [lindex [dict get $recipe ports $port] 1] {
+            power { lappend nodes vpwr }
+            ground { lappend nodes vgnd }
+            default { lappend nodes [string tolower $port] }
+        }
+    }
+    lappend lines "Xdut [join $nodes { }] $full" "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0"
+    foreach pin {clock data} {
+        set node [dict get $context $pin]
+        lappend lines "V$node $node 0 pwl(0 0 1n 0)"
+    }
+    lappend lines "C[dict get $context output] [dict get $context output] 0 [format_number $load]p"
+
+    # VECTORS
+    # Vectors made before the first analysis live in the const plot, so
+    # they outlast the "destroy all" after each transient.
+    set plan [bisection_plan]
+    set persistent {transients x low high step verdict t_edge t_start t_stop t_end t_a t_b t_c t_d peak}
+    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+        lappend persistent limit_rise_$i limit_fall_$i
+    }
+    foreach entry $plan {
+        lappend persistent res_[vector_name [dict get $entry name]]
+    }
+    lappend lines ".control" "set noaskquit" "option reltol=1e-4 method=gear" "shell rm -f table.txt"
+    foreach vector $persistent {
+        lappend lines "let $vector = 0"
+    }
+
+    variable measure_count 0
+    variable planned {}
+    variable measured {}
+
+    # CLOCK TO Q
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set run [clock_to_q_lines $context [lindex $slews $i] [lindex $loads $j]]
+            lappend lines {*}[dict get $run lines]
+            lappend lines {*}[clock_to_q_measures $context $i/$j [dict get $run edges] [dict get $run window]]
+            lappend lines "destroy all"
+        }
+    }
+
+    # REFERENCE DELAYS
+    # Clock-to-Q with long setup and hold at each constraint slew and the
+    # nominal load; the limits are the push-out over them.
+    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+        set run [clock_to_q_lines $context [lindex $constraint_slews $i] $load]
+        lappend lines {*}[dict get $run lines]
+        lappend lines {*}[clock_to_q_measures $context reference/$i [dict get $run edges] [dict get $run window]]
+        foreach edge {rise fall} {
+            lappend lines "let limit_${edge}_$i = $pushout * [dict get $measured delay_$edge/reference/$i]"
+        }
+        lappend lines "destroy all"
+    }
+
+    # BISECTIONS
+    set steps {}
+    foreach entry $plan {
+        set parts [constraint_trial $context $entry]
+        lappend lines {*}[bisection_lines $entry \
+            [concat [constraint_setup $context $entry] [dict get $parts setup]] [dict get $parts trial]]
+        lappend planned {*}[bisection_keys $entry]
+        dict set steps [dict get $entry name] [dict get $entry steps]
+    }
+
+    # INPUT PINS
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        lappend lines {*}[clock_pin_lines $context [lindex $slews $i] $load $i]
+        lappend lines {*}[data_pin_lines $context [lindex $slews $i] $load $i]
+    }
+
+    # LEAKAGE
+    # gmin comes down from 1e-12 S, which would read as more leakage than
+    # the devices' own, and abstol with it, so a few pA resolve.
+    lappend lines "option gmin=1e-15 abstol=1e-16"
+    lappend lines {*}[leakage_lines $context $pins $leakage_hold]
+
+    lappend lines "echo \"transients \$&transients\" >> table.txt" "quit" ".endc" ".end"
+    lappend planned transients
+    set transients [expr {[llength $slews] * [llength $loads] + [llength $constraint_slews] \
+        + 2 * [llength $slews] + 1}]
+    foreach entry $plan {
+        incr transients [expr {[dict get $entry steps] + 2}]
+    }
+    return [dict create text "[join $lines \n]\n" keys $planned transients $transients steps $steps]
+}
+
+# TABLE CHECKS
+# The step lines are counted before the keys are matched, so a bisection
+# that ran short or long is named as such.
+proc nivora::char::read_sequential_table {path deck} {
+    set table [parse_table $path]
+    dict for {name steps} [dict get $deck steps] {
+        set labels [lmap key [dict keys $table $name/offset/*] {
+            set label [string range $key [string length $name/offset/] end]
+            expr {[string is integer -strict $label] ? $label : [continue]}
+        }]
+        if {[llength $labels] != $steps} {
+            error "nivora::char: $path gives $name [llength $labels] bisection steps, and the deck planned $steps"
+        }
+    }
+    return [check_keys $path $table [dict get $deck keys]]
+}
+
+# The least passing offset of one bisection, in ns. The pass end must pass,
+# the fail end must fail, and every passing offset must lie above every
+# failing one.
+proc nivora::char::bisection_result {table name steps} {
+    set passing {}
+    set failing {}
+    set ends {}
+    foreach label [list pass_end fail_end {*}[range 1 $steps]] {
+        foreach part {offset verdict} {
+            if {![dict exists $table $name/$part/$label]} {
+                error "nivora::char: the table lacks $name/$part/$label"
+            }
+        }
+        set offset [dict get $table $name/offset/$label]
+        set verdict [dict get $table $name/verdict/$label]
+        if {$verdict != 0 && $verdict != 1} {
+            error "nivora::char: $name/verdict/$label is $verdict, neither 0 nor 1"
+        }
+        if {$label in {pass_end fail_end}} {
+            dict set ends $label [list $offset $verdict]
+        }
+        if {$verdict} {
+            lappend passing $offset
+        } else {
+            lappend failing $offset
+        }
+    }
+
+    lassign [dict get $ends pass_end] pass_offset pass_verdict
+    lassign [dict get $ends fail_end] fail_offset fail_verdict
+    set window [format "%.4g ns and %.4g ns" [expr {$pass_offset / 1e-9}] [expr {$fail_offset / 1e-9}]]
+    if {$pass_verdict == $fail_verdict} {
+        error "nivora::char: $name: both ends of the bracket ($window) [expr {$pass_verdict ? "pass" : "fail"}]"
+    }
+    if {!$pass_verdict} {
+        error "nivora::char: $name: the bracket ($window) passes at its fail end and fails at its pass end"
+    }
+    if {$fail_offset >= $pass_offset} {
+        error "nivora::char: $name: the bracket's fail end lies above its pass end ($window)"
+    }
+    set least [tcl::mathfunc::min {*}$passing]
+    set greatest [tcl::mathfunc::max {*}$failing]
+    if {$greatest >= $least} {
+        error "nivora::char: $name fails at [format %.4g [expr {$greatest / 1e-9}]] ns above a pass at [format %.4g [expr {$least / 1e-9}]] ns"
+    }
+    return [expr {$least / 1e-9}]
+}
+
+# REDUCTION
+proc nivora::char::check_level {what measured expected vdd} {
+    if {abs($measured - $expected) > 0.02 * $vdd} {
+        error "nivora::char: $what ($measured V against $expected V)"
+    }
+}
+
+proc nivora::char::reduce_sequential {recipe corner_name table steps} {
+    variable slews
+    variable loads
+    variable nominal
+    variable constraint_slews
+    set vdd [dict get [corner $corner_name] vdd]
+    set pins [flop_pins $recipe]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set output [dict get $pins output]
+    set load [lindex $loads [dict get $nominal load]]
+    set result [dict create arcs {} capacitance {} leakage {}]
+
+    # LEAKAGE
+    set total 0.0
+    foreach state [leakage_states] {
+        set key [leakage_key $pins $state]
+        if {[dict exists $result leakage $key]} {
+            continue
+        }
+        check_level "$output did not hold its state for leakage $key" [dict get $table held_leakage/$key] \
+            [expr {[dict get $state Q] ? $vdd : 0.0}] $vdd
+        set watts [expr {-[dict get $table leakage/$key] * $vdd}]
+        if {$watts <= 0} {
+            error "nivora::char: leakage $key is $watts W, not positive"
+        }
+        dict set result leakage $key [expr {$watts / 1e-9}]
+        set total [expr {$total + $watts / 1e-9}]
+    }
+    dict set result cell_leakage [expr {$total / [dict size [dict get $result leakage]]}]
+
+    # INPUT PINS
+    # The clock figures are the mean of its two held states. A rising pin
+    # draws charge from its driver, so its charge is negative.
+    set pin_power [dict create]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set window [expr {[flop_window [lindex $slews $i] $load] * 1e-9}]
+        foreach edge {rise fall} {
+            set after [expr {$edge eq "rise" ? 1 : 0}]
+            set energies {}
+            set charges {}
+            foreach state {0 1} {
+                set level [expr {$state ? $vdd : 0.0}]
+                check_level "$output moved while $clock ${edge}s with $data=$state at slew [lindex $slews $i] ns" \
+                    [dict get $table clock_held_$edge/$state/$i] $level $vdd
+                set leakage [leakage_watts $result "$clock=$after,$data=$state,$output=$state"]
+                lappend energies [expr {-$vdd * [dict get $table clock_supply_$edge/$state/$i] - $leakage * $window}]
+                lappend charges [dict get $table clock_pin_$edge/$state/$i]
+            }
+            dict set pin_power $clock ${edge}_power $i [expr {([lindex $energies 0] + [lindex $energies 1]) / 2.0 / 1e-12}]
+            if {$i == [dict get $nominal slew]} {
+                set charge [expr {([lindex $charges 0] + [lindex $charges 1]) / 2.0}]
+                dict set result capacitance $clock $edge [expr {($edge eq "rise" ? -$charge : $charge) / $vdd / 1e-12}]
+            }
+
+            check_level "$output moved while $data ${edge}s at slew [lindex $slews $i] ns" \
+                [dict get $table data_held_$edge/$i] 0.0 $vdd
+            set leakage [leakage_watts $result "$clock=0,$data=$after,$output=0"]
+            set energy [expr {-$vdd * [dict get $table data_supply_$edge/$i] - $leakage * $window}]
+            dict set pin_power $data ${edge}_power $i [expr {$energy / 1e-12}]
+            if {$i == [dict get $nominal slew]} {
+                set charge [dict get $table data_pin_$edge/$i]
+                dict set result capacitance $data $edge [expr {($edge eq "rise" ? -$charge : $charge) / $vdd / 1e-12}]
+            }
+        }
+    }
+    dict set pin_power $data when "!$clock"
+    dict set result pin_power $pin_power
+
+    # CLOCK TO Q
+    # A tool adds the clock pin's own rise energy to every edge, so the arc
+    # keeps only what the edge costs beyond it when Q switches.
+    set tables [dict create]
+    set points {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend points $i/$j [lindex $slews $i] [lindex $loads $j]
+        }
+    }
+    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+        lappend points reference/$i [lindex $constraint_slews $i] $load
+    }
+    foreach {point slew point_load} $points {
+        foreach edge {rise fall} {
+            set high [expr {$edge eq "rise" ? $vdd : 0.0}]
+            set low [expr {$vdd - $high}]
+            set where "at slew $slew ns, load $point_load pF"
+            check_level "$output was not settled before the clock edge for its $edge $where" \
+                [dict get $table start_$edge/$point] $low $vdd
+            check_level "$output did not settle after its $edge $where" \
+                [dict get $table settled_$edge/$point] $high $vdd
+        }
+        if {[string match reference/* $point]} {
+            continue
+        }
+        lassign [split $point /] i j
+        set window [expr {[flop_window $slew $point_load] * 1e-9}]
+        set clock_energy [expr {[dict get $pin_power $clock rise_power $i] * 1e-12}]
+        foreach edge {rise fall} state {1 0} {
+            set leakage [leakage_watts $result "$clock=1,$data=$state,$output=$state"]
+            set energy [expr {-$vdd * [dict get $table supply_$edge/$point] - $leakage * $window - $clock_energy}]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $point_load * 1e-12 * $vdd * $vdd}]
+            }
+            dict set tables cell_$edge $i $j [expr {[dict get $table delay_$edge/$point] / 1e-9}]
+            dict set tables ${edge}_transition $i $j [expr {[dict get $table slew_$edge/$point] / 1e-9}]
+            dict set tables ${edge}_power $i $j [expr {$energy / 1e-12}]
+        }
+    }
+    dict lappend result arcs [dict create output $output input $clock sense non_unate type rising_edge \
+        sides {{}} tables $tables]
+
+    # SETUP, HOLD AND PULSE WIDTH
+    set constraints [dict create]
+    set pulse [dict create]
+    set widths [dict create]
+    dict for {name count} $steps {
+        set value [bisection_result $table $name $count]
+        set parts [split $name /]
+        switch -- [lindex $parts 0] {
+            setup_rise { dict set constraints setup_rising rise_constraint [lindex $parts 1] [lindex $parts 2] $value }
+            setup_fall { dict set constraints setup_rising fall_constraint [lindex $parts 1] [lindex $parts 2] $value }
+            hold_rise { dict set constraints hold_rising rise_constraint [lindex $parts 1] [lindex $parts 2] $value }
+            hold_fall { dict set constraints hold_rising fall_constraint [lindex $parts 1] [lindex $parts 2] $value }
+            pulse_high_rise - pulse_high_fall { dict lappend widths rise_constraint/[lindex $parts 1] $value }
+            pulse_low_rise - pulse_low_fall { dict lappend widths fall_constraint/[lindex $parts 1] $value }
+            default { error "nivora::char: no table takes the bisection $name" }
+        }
+    }
+    dict for {key values} $widths {
+        lassign [split $key /] edge index
+        dict set pulse $edge $index [tcl::mathfunc::max {*}$values]
+    }
+    dict set result constraints $constraints
+    dict set result pulse $pulse
+    return $result
+}
+
+proc nivora::char::leakage_watts {reduced key} {
+    return [expr {[dict get $reduced leakage $key] * 1e-9}]
+}

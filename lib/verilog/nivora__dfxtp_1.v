@@ -1,0 +1,35 @@
+// nivora__dfxtp_1: written by nivora::cell from tcl/nivora/cells/dfxtp_1.tcl
+`timescale 1ns / 1ps
+`celldefine
+module nivora__dfxtp_1 (
+    CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input CLK;
+    input D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg Q;
+    always @(posedge CLK)
+        Q <= D;
+    specify
+        (posedge CLK => (Q +: D)) = (0.327, 0.381);
+        $setuphold(posedge CLK, posedge D, -0.0161784, 0.0692057);
+        $setuphold(posedge CLK, negedge D, 0.0496094, 0.00621745);
+        $width(posedge CLK, 0.253965);
+        $width(negedge CLK, 0.194688);
+    endspecify
+endmodule
+`endcelldefine

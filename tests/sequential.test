@@ -1,0 +1,499 @@
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $root char char.tcl]
+
+set flop_cases [file join [file dirname [info script]] cases]
+set flop_recipe [nivora::char::recipe dfxtp_1]
+
+# DECK AND TABLE
+proc flop_deck {corner_name} {
+    set netlist [file join [scratch_dir] nivora__dfxtp_1.spice]
+    nivora::char::write_file $netlist ".subckt nivora__dfxtp_1 CLK D Q VPWR VGND VPB VNB\n.ends\n"
+    return [nivora::char::sequential_deck dfxtp_1 $::flop_recipe $corner_name $netlist]
+}
+
+# A bisection whose least pass is exactly the boundary (s): the ends lie
+# half a nanosecond either side and the steps below the boundary fail.
+proc flop_bisection {name steps boundary} {
+    set lines [dict create $name/offset/pass_end [expr {$boundary + 5e-10}] $name/verdict/pass_end 1 \
+        $name/offset/fail_end [expr {$boundary - 5e-10}] $name/verdict/fail_end 0 \
+        $name/offset/1 $boundary $name/verdict/1 1]
+    for {set step 2} {$step <= $steps} {incr step} {
+        dict set lines $name/offset/$step [expr {$boundary - $step * 1e-12}]
+        dict set lines $name/verdict/$step 0
+    }
+    return $lines
+}
+
+# Every planned key at a plain figure, Q on the rail each check expects.
+# Each bisection's boundary is its place in the plan in ps, plus 1 ps, so no
+# two are equal. Changes must name planned keys.
+proc flop_table {deck corner_name {changes {}}} {
+    set vdd [dict get [nivora::char::corner $corner_name] vdd]
+    set table [dict create]
+    set place 0
+    dict for {name steps} [dict get $deck steps] {
+        set table [dict merge $table [flop_bisection $name $steps [expr {[incr place] * 1e-12}]]]
+    }
+    foreach key [dict get $deck keys] {
+        if {[dict exists $table $key]} {
+            continue
+        }
+        set parts [split $key /]
+        switch -glob -- [lindex $parts 0] {
+            delay_* { set value 3e-10 }
+            slew_* { set value 4e-11 }
+            start_rise - settled_fall - data_held_* { set value 0.0 }
+            start_fall - settled_rise { set value $vdd }
+            clock_held_* { set value [expr {[lindex $parts 1] ? $vdd : 0.0}] }
+            held_leakage { set value [expr {[string match *Q=1 [lindex $parts 1]] ? $vdd : 0.0}] }
+            supply_* - clock_supply_* - data_supply_* { set value -2e-14 }
+            clock_pin_rise - data_pin_rise { set value -3.6e-15 }
+            clock_pin_fall - data_pin_fall { set value 3.6e-15 }
+            leakage { set value -1e-11 }
+            transients { set value [dict get $deck transients] }
+            default { error "flop_table: no figure for $key" }
+        }
+        dict set table $key $value
+    }
+    dict for {key value} $changes {
+        if {![dict exists $table $key]} {
+            error "flop_table: the deck plans no $key"
+        }
+        dict set table $key $value
+    }
+    return $table
+}
+
+proc flop_table_file {table} {
+    set lines {}
+    dict for {key value} $table {
+        lappend lines "$key $value"
+    }
+    set path [file join [scratch_dir] table.txt]
+    nivora::char::write_file $path "[join $lines \n]\n"
+    return $path
+}
+
+proc flop_reduce {deck table} {
+    return [nivora::char::reduce_sequential $::flop_recipe tt $table [dict get $deck steps]]
+}
+
+set flop_tt [flop_deck tt]
+
+# STEP COUNT
+# 0.002 ns x 2^14 = 32.768 ns
+test sequential-1 {a window of 32.768 ns takes the bound of 14 steps} -body {
+    nivora::char::bisection_steps 32.768
+} -result 14
+
+test sequential-2 {a window just past 32.768 ns needs 15 steps and fails} -body {
+    list [catch {nivora::char::bisection_steps 32.8} message] $message
+} -result {1 {nivora::char: a bisection of 15 steps is past the bound of 14}}
+
+test sequential-3 {a step count of 0 or a garbled one fails} -body {
+    list [catch {nivora::char::check_steps 0} message] $message [catch {nivora::char::check_steps 9x}]
+} -result {1 {nivora::char: a bisection of "0" steps is not a positive count} 1}
+
+test sequential-4 {a window that is not a positive width fails} -body {
+    list [catch {nivora::char::bisection_steps 0} message] $message [catch {nivora::char::bisection_steps {}}]
+} -result {1 {nivora::char: a bisection window of "0" ns is not a positive width} 1}
+
+test sequential-5 {every bisection of the plan reaches 2 ps within the bound} -body {
+    set wide {}
+    foreach entry [nivora::char::bisection_plan] {
+        set width [expr {[dict get $entry neighbour] eq {} ? [dict get $entry high] - [dict get $entry low]
+            : 2.0 * [dict get $entry margin]}]
+        if {$width / 2 ** [dict get $entry steps] > 0.002 || [dict get $entry steps] > 14} {
+            lappend wide [dict get $entry name]
+        }
+    }
+    set wide
+} -result {}
+
+test sequential-6 {each point starts from a neighbour measured before it} -body {
+    set done {}
+    set late {}
+    foreach entry [nivora::char::bisection_plan] {
+        set neighbour [dict get $entry neighbour]
+        if {$neighbour ne {} && $neighbour ni $done} {
+            lappend late [dict get $entry name]
+        }
+        lappend done [dict get $entry name]
+    }
+    list [llength $done] $late
+} -result {48 {}}
+
+# The vector that largest_lines leaves, as ngspice computes it
+proc flop_largest {expressions} {
+    set folder [scratch_dir]
+    set lines [list "* largest_lines" ".control" {*}[nivora::char::largest_lines t_edge $expressions] \
+        "echo \"t_edge \$&t_edge\" > result.txt" "quit" ".endc" ".end"]
+    nivora::char::write_file [file join $folder deck.sp] "[join $lines \n]\n"
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b deck.sp > run.log 2>@1
+    } finally {
+        cd $here
+    }
+    return [dict get [nivora::char::read_table [file join $folder result.txt] t_edge] t_edge]
+}
+
+test sequential-6a {ngspice keeps the latest of the earliest clock edges, in any order} -body {
+    lmap order {{3e-10 5e-10 4e-10} {5e-10 4e-10 3e-10} {4e-10 3e-10 5e-10}} {rounded [flop_largest $order]}
+} -result {5e-10 5e-10 5e-10}
+
+test sequential-6b {Q rises for setup_rise, hold_fall and the pulse widths that capture a rise} -body {
+    lmap entry [nivora::char::bisection_plan] {
+        expr {[dict get $entry clock] == 0 && [dict get $entry data] in {0 {}}
+            ? "[dict get $entry name]=[nivora::char::output_rises $entry]" : [continue]}
+    }
+} -result {setup_rise/0/0=1 setup_fall/0/0=0 hold_rise/0/0=0 hold_fall/0/0=1 pulse_high_rise/0=1 pulse_high_fall/0=0 pulse_low_rise/0=1 pulse_low_fall/0=0}
+
+test sequential-6c {the leakage run measures each of the eight states once} -body {
+    set pins [nivora::char::flop_pins $flop_recipe]
+    set keys [lsearch -all -inline [lmap line [nivora::char::leakage_lines {vdd 1.8 clock clk data d output q} $pins 2e6] {
+        expr {[regexp {^echo "leakage/(\S+) } $line -> key] ? $key : [continue]}
+    }] *]
+    list [llength $keys] [llength [lsort -unique $keys]]
+} -result {8 8}
+
+# BISECTION RESULT
+test sequential-7 {the least passing offset is kept, with the least pass first or last} -body {
+    set early [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
+        s/offset/1 9e-11 s/verdict/1 1 s/offset/2 2e-10 s/verdict/2 1 s/offset/3 5e-11 s/verdict/3 0]
+    set late [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
+        s/offset/1 2e-10 s/verdict/1 1 s/offset/2 5e-11 s/verdict/2 0 s/offset/3 9e-11 s/verdict/3 1]
+    list [rounded [nivora::char::bisection_result $early s 3]] [rounded [nivora::char::bisection_result $late s 3]]
+} -result {0.09 0.09}
+
+test sequential-8 {a fail above a pass fails} -body {
+    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
+        s/offset/1 1e-10 s/verdict/1 1 s/offset/2 1.5e-10 s/verdict/2 0]
+    list [catch {nivora::char::bisection_result $table s 2} message] $message
+} -result {1 {nivora::char: s fails at 0.15 ns above a pass at 0.1 ns}}
+
+test sequential-9 {a bracket that passes at both ends fails} -body {
+    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 1 \
+        s/offset/1 1e-10 s/verdict/1 1]
+    list [catch {nivora::char::bisection_result $table s 1} message] $message
+} -result {1 {nivora::char: s: both ends of the bracket (0.3 ns and -0.1 ns) pass}}
+
+test sequential-10 {a bracket whose ends are exchanged fails} -body {
+    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 0 s/offset/fail_end -1e-10 s/verdict/fail_end 1 \
+        s/offset/1 1e-10 s/verdict/1 1]
+    catch {nivora::char::bisection_result $table s 1}
+} -result 1
+
+test sequential-11 {a verdict other than 0 or 1 fails} -body {
+    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
+        s/offset/1 1e-10 s/verdict/1 0.5]
+    list [catch {nivora::char::bisection_result $table s 1} message] $message
+} -result {1 {nivora::char: s/verdict/1 is 0.5, neither 0 nor 1}}
+
+test sequential-12 {a bisection lacking a step fails} -body {
+    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
+        s/offset/1 1e-10 s/verdict/1 1]
+    list [catch {nivora::char::bisection_result $table s 2} message] $message
+} -result {1 {nivora::char: the table lacks s/offset/2}}
+
+# TABLE FILE
+test sequential-13 {a whole table reads back as written} -body {
+    set table [flop_table $flop_tt tt]
+    expr {[nivora::char::read_sequential_table [flop_table_file $table] $flop_tt] eq $table}
+} -result 1
+
+test sequential-14 {a missing table file fails} -body {
+    list [catch {nivora::char::read_sequential_table [file join [scratch_dir] table.txt] $flop_tt} message] $message
+} -match glob -result {1 {nivora::char: no table file */table.txt}}
+
+test sequential-15 {a missing CLK to Q delay fails} -body {
+    set table [dict remove [flop_table $flop_tt tt] delay_rise/3/4]
+    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] $message
+} -match glob -result {1 {nivora::char: */table.txt lacks 1 measurement(s), the first delay_rise/3/4}}
+
+test sequential-16 {a CLK to Q delay left empty by a failed measurement fails} -body {
+    set table [flop_table $flop_tt tt {delay_fall/0/0 {}}]
+    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] $message
+} -match glob -result {1 {nivora::char: */table.txt line * is not "key value": delay_fall/0/0 }}
+
+test sequential-17 {a garbled offset fails} -body {
+    set table [flop_table $flop_tt tt {setup_rise/1/1/offset/3 1.0e-1x}]
+    catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt}
+} -result 1
+
+test sequential-18 {a bisection one step short fails, naming the count} -body {
+    set steps [dict get $flop_tt steps hold_fall/2/1]
+    set table [dict remove [flop_table $flop_tt tt] hold_fall/2/1/offset/$steps hold_fall/2/1/verdict/$steps]
+    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] \
+        [string match "*gives hold_fall/2/1 [expr {$steps - 1}] bisection steps, and the deck planned $steps" $message]
+} -result {1 1}
+
+test sequential-19 {a bisection one step long fails} -body {
+    set steps [dict get $flop_tt steps pulse_low_fall/2]
+    set extra [expr {$steps + 1}]
+    set table [dict merge [flop_table $flop_tt tt] [dict create pulse_low_fall/2/offset/$extra 1e-10 pulse_low_fall/2/verdict/$extra 1]]
+    catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt}
+} -result 1
+
+# SETUP AGAINST HOLD
+proc flop_constraints {setup hold} {
+    set changes [dict merge [flop_bisection setup_rise/0/0 [dict get $::flop_tt steps setup_rise/0/0] $setup] \
+        [flop_bisection hold_rise/0/0 [dict get $::flop_tt steps hold_rise/0/0] $hold]]
+    set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
+    return [list [rounded [dict get $reduced constraints setup_rising rise_constraint 0 0]] \
+        [rounded [dict get $reduced constraints hold_rising rise_constraint 0 0]]]
+}
+
+test sequential-20 {setup and hold land in their own tables} -body {
+    flop_constraints 9.1e-11 -2.9e-11
+} -result {0.091 -0.029}
+
+test sequential-21 {setup and hold land in their own tables with the values exchanged} -body {
+    flop_constraints -2.9e-11 9.1e-11
+} -result {-0.029 0.091}
+
+test sequential-22 {D rising and D falling land in rise_constraint and fall_constraint} -body {
+    set table [flop_table $flop_tt tt]
+    set reduced [flop_reduce $flop_tt $table]
+    set names {}
+    foreach {bisection type edge} {setup_rise setup_rising rise_constraint setup_fall setup_rising fall_constraint
+            hold_rise hold_rising rise_constraint hold_fall hold_rising fall_constraint} {
+        lappend names [expr {abs([dict get $reduced constraints $type $edge 1 2]
+            - [nivora::char::bisection_result $table $bisection/1/2 [dict get $flop_tt steps $bisection/1/2]]) < 1e-12}]
+    }
+    foreach {edge high} {rise_constraint pulse_high fall_constraint pulse_low} {
+        set widths [lmap capture {rise fall} {
+            nivora::char::bisection_result $table ${high}_$capture/2 [dict get $flop_tt steps ${high}_$capture/2]
+        }]
+        lappend names [expr {[dict get $reduced pulse $edge 2] == [tcl::mathfunc::max {*}$widths]}]
+    }
+    set names
+} -result {1 1 1 1 1 1}
+
+# A pulse width is the greater of its two captures, whichever is greater
+proc flop_pulse {rise fall} {
+    set changes {}
+    foreach capture {rise fall} value [list $rise $fall] {
+        set name pulse_high_$capture/1
+        set changes [dict merge $changes [flop_bisection $name [dict get $::flop_tt steps $name] $value]]
+    }
+    set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
+    return [rounded [dict get $reduced pulse rise_constraint 1]]
+}
+
+test sequential-22a {the high pulse width takes the longer capture when Q rises slower} -body {
+    flop_pulse 1.9e-10 1.7e-10
+} -result 0.19
+
+test sequential-22b {the high pulse width takes the longer capture when Q falls slower} -body {
+    flop_pulse 1.7e-10 1.9e-10
+} -result 0.19
+
+# REDUCTION
+test sequential-23 {Q rising and falling delays become ns in cell_rise and cell_fall} -body {
+    set reduced [flop_reduce $flop_tt [flop_table $flop_tt tt {delay_rise/3/4 2.5e-10 delay_fall/3/4 2.7e-10}]]
+    set tables [dict get [lindex [dict get $reduced arcs] 0] tables]
+    list [rounded [dict get $tables cell_rise 3 4]] [rounded [dict get $tables cell_fall 3 4]] \
+        [rounded [dict get $tables cell_rise 4 3]] [dict get [lindex [dict get $reduced arcs] 0] type]
+} -result {0.25 0.27 0.3 rising_edge}
+
+# Slew 1.5 ns, load 0.0005 pF: window 3.03 ns; leakage 1e-11 A x 1.8 V = 18 pW.
+# The clock pin rises at slew 1.5 ns on 2e-14 C x 1.8 V less 18 pW over the
+# nominal window of 2.5 + 0.5 + 60 x 0.00356533 ns, so 3.599994215e-14 J.
+# Q rise: 1.8 x 5e-14 - 18e-12 x 3.03e-9 - 5e-16 x 1.8^2 - 3.599994215e-14 J
+test sequential-24 {Q's rise energy is less leakage, C V^2 and the clock pin's own rise energy} -body {
+    set reduced [flop_reduce $flop_tt [flop_table $flop_tt tt {supply_rise/6/0 -5e-14}]]
+    list [rounded [dict get $reduced pin_power CLK rise_power 6] 7] \
+        [rounded [dict get [lindex [dict get $reduced arcs] 0] tables rise_power 6 0] 7]
+} -result {0.03599993 0.05238}
+
+# Q fall: 1.8 x 5e-14 - 18e-12 x 3.03e-9 - 3.599994215e-14 J
+test sequential-25 {Q's fall energy has no C V^2 term} -body {
+    set reduced [flop_reduce $flop_tt [flop_table $flop_tt tt {supply_fall/6/0 -5e-14}]]
+    rounded [dict get [lindex [dict get $reduced arcs] 0] tables fall_power 6 0] 7
+} -result 0.054
+
+test sequential-26 {the clock pin's energy and capacitance are the mean of its two held states} -body {
+    set reduced [flop_reduce $flop_tt [flop_table $flop_tt tt {
+        clock_pin_rise/0/2 -3e-15 clock_pin_rise/1/2 -4.2e-15 clock_pin_fall/0/2 3.6e-15 clock_pin_fall/1/2 3.6e-15
+    }]]
+    list [rounded [dict get $reduced capacitance CLK rise]] [rounded [dict get $reduced capacitance CLK fall]] \
+        [rounded [dict get $reduced capacitance D rise]]
+} -result {0.002 0.002 0.002}
+
+test sequential-27 {D's energy is marked as taken with CLK low} -body {
+    dict get [flop_reduce $flop_tt [flop_table $flop_tt tt]] pin_power D when
+} -result !CLK
+
+test sequential-28 {eight leakage states become nW and the cell leakage is their mean} -body {
+    set reduced [flop_reduce $flop_tt [flop_table $flop_tt tt {leakage/CLK=1,D=0,Q=0 -3e-11}]]
+    list [dict size [dict get $reduced leakage]] [rounded [dict get $reduced leakage CLK=1,D=0,Q=0]] \
+        [rounded [dict get $reduced cell_leakage]]
+} -result {8 0.054 0.0225}
+
+test sequential-29 {a leakage that is not positive fails} -body {
+    set table [flop_table $flop_tt tt {leakage/CLK=0,D=1,Q=1 1e-12}]
+    list [catch {flop_reduce $flop_tt $table} message] $message
+} -result {1 {nivora::char: leakage CLK=0,D=1,Q=1 is -1.8e-12 W, not positive}}
+
+test sequential-30 {a leakage state in which Q did not hold fails} -body {
+    set table [flop_table $flop_tt tt {held_leakage/CLK=1,D=1,Q=1 0.0}]
+    list [catch {flop_reduce $flop_tt $table} message] $message
+} -match glob -result {1 {nivora::char: Q did not hold its state for leakage CLK=1,D=1,Q=1 (0.0 V against 1.8* V)}}
+
+test sequential-31 {Q 0.037 V short of its rail after the clock edge fails, and 0.035 V is taken} -body {
+    list [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {settled_rise/2/2 1.763}]} message] $message \
+        [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {settled_rise/2/2 1.765}]}]
+} -match glob -result {1 {nivora::char: Q did not settle after its rise at slew 0.0531329 ns, load 0.00356533 pF (1.763 V against 1.8* V)} 0}
+
+test sequential-32 {Q away from its old level at the clock edge fails} -body {
+    list [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {start_fall/reference/1 0.9}]} message] $message
+} -match glob -result {1 {nivora::char: Q was not settled before the clock edge for its fall at slew 0.5 ns, load 0.00356533 pF (0.9 V against 1.8* V)}}
+
+test sequential-33 {Q moving while CLK toggles with Q held fails} -body {
+    list [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {clock_held_fall/1/4 0.2}]} message] $message
+} -match glob -result {1 {nivora::char: Q moved while CLK falls with D=1 at slew 0.282311 ns (0.2 V against 1.8* V)}}
+
+# DECK
+test sequential-34 {the deck's title line names the cell, the corner and char/char.tcl} -body {
+    lindex [split [dict get $flop_tt text] \n] 0
+} -result {* nivora__dfxtp_1 at tt_025C_1v80: written by char/char.tcl}
+
+test sequential-35 {the transient count adds the grid, references, bisections, pins and leakage} -body {
+    set bisections 0
+    dict for {name steps} [dict get $flop_tt steps] {
+        incr bisections [expr {$steps + 2}]
+    }
+    list [dict size [dict get $flop_tt steps]] [expr {[dict get $flop_tt transients] - $bisections}]
+} -result {48 67}
+
+test sequential-36 {a netlist whose ports are in another order is refused} -body {
+    set netlist [file join [scratch_dir] nivora__dfxtp_1.spice]
+    nivora::char::write_file $netlist ".subckt nivora__dfxtp_1 D CLK Q VPWR VGND VPB VNB\n.ends\n"
+    list [catch {nivora::char::sequential_deck dfxtp_1 $flop_recipe tt $netlist} message] $message
+} -match glob -result {1 {nivora::char: * gives nivora__dfxtp_1 the ports "D CLK Q VPWR VGND VPB VNB", not "CLK D Q VPWR VGND VPB VNB"}}
+
+test sequential-37 {a sequential entry without its clock is refused} -body {
+    list [catch {nivora::char::flop_pins {sequential {output Q next_state D}}} message] $message
+} -result {1 {nivora::char: the sequential entry names no clock}}
+
+# LIBERTY AND VERILOG
+proc flop_liberty {{reduced {}}} {
+    if {$reduced eq {}} {
+        set reduced [nivora::char::read_reduced [file join $::flop_cases char_dfxtp_reduced.tcl]]
+    }
+    return [nivora::char::liberty tt [list [list dfxtp_1 $::flop_recipe $reduced]] tests/sequential.test]
+}
+
+# The group around the first match of the pattern, from its opening brace
+proc flop_group {text pattern} {
+    set found [string first $pattern $text]
+    if {$found < 0} {
+        error "no $pattern"
+    }
+    set start [string last "\{" $text $found]
+    set depth 0
+    for {set i $start} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" {
+                if {[incr depth -1] == 0} {
+                    return [string range $text $start $i]
+                }
+            }
+        }
+    }
+    error "$pattern is not closed"
+}
+
+proc flop_values {group name} {
+    if {![regexp "$name \\(\"\[a-z0-9_\]+\"\\) \\{\[^\\}\]*values\\((\[^;\]*)\\);" $group -> values]} {
+        error "no $name"
+    }
+    return [lmap row [regexp -all -inline {"[^"]*"} $values] {regexp -all -inline {[^", ]+} $row}]
+}
+
+test sequential-38 {the cell holds an ff clocked on CLK with next state D, and Q is IQ} -body {
+    set text [flop_liberty]
+    list [regexp {ff \("IQ","IQ_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*\}} $text] \
+        [regexp {pin \("Q"\) \{\s*direction : output;\s*function : "IQ";} $text] \
+        [regexp {pin \("CLK"\) \{\s*direction : input;\s*clock : true;} $text]
+} -result {1 1 1}
+
+test sequential-39 {setup and hold on D sit under their own timing types} -body {
+    set text [flop_liberty]
+    set setup [flop_group $text "timing_type : setup_rising"]
+    set hold [flop_group $text "timing_type : hold_rising"]
+    list [lindex [flop_values $setup rise_constraint] 0 0] [lindex [flop_values $setup fall_constraint] 0 0] \
+        [lindex [flop_values $hold rise_constraint] 0 0] [lindex [flop_values $hold fall_constraint] 2 1]
+} -result {0.09100000 0.12200000 -0.02900000 -0.02600000}
+
+test sequential-40 {the constraint rows follow the CLK slew and the columns the D slew} -body {
+    set setup [flop_group [flop_liberty] "timing_type : setup_rising"]
+    set rows [flop_values $setup rise_constraint]
+    list [lindex $rows 1 0] [lindex $rows 0 1]
+} -result {0.10100000 0.09200000}
+
+test sequential-41 {the pulse widths are a CLK timing group, high in rise_constraint} -body {
+    set text [flop_liberty]
+    set pulse [flop_group $text "timing_type : min_pulse_width"]
+    list [regexp {pin \("CLK"\).*?timing \(\) \{\s*related_pin : "CLK";\s*timing_type : min_pulse_width;} $text] \
+        [flop_values $pulse rise_constraint] [flop_values $pulse fall_constraint]
+} -result {1 {{0.17100000 0.33500000 0.50000000}} {{0.20500000 0.49200000 0.90300000}}}
+
+test sequential-42 {CLK to Q is a rising_edge arc, and D's energy carries when !CLK} -body {
+    set text [flop_liberty]
+    list [regexp {related_pin : "CLK";\s*timing_sense : non_unate;\s*timing_type : rising_edge;} $text] \
+        [regexp {pin \("D"\).*?internal_power \(\) \{\s*when : "!CLK";\s*rise_power} $text]
+} -result {1 1}
+
+test sequential-43 {a library of logic cells keeps its header, and one with the flip-flop adds three templates} -body {
+    set inv [nivora::char::read_reduced [file join $flop_cases char_inv_reduced.tcl]]
+    set logic [nivora::char::liberty tt [list [list inv_1 [nivora::char::recipe inv_1] $inv]] tests/sequential.test]
+    set both [flop_liberty]
+    lmap text [list $logic $both] {regexp -all {(lu_table_template|power_lut_template) \((energy_7|constraint_3x3|pulse_3)\)} $text}
+} -result {0 3}
+
+test sequential-44 {a constraint table with a missing entry fails} -body {
+    set reduced [nivora::char::read_reduced [file join $flop_cases char_dfxtp_reduced.tcl]]
+    dict unset reduced constraints hold_rising fall_constraint 2 1
+    list [catch {flop_liberty $reduced} message] $message
+} -result {1 {nivora::char: table fall_constraint has no entry at grid point 2 1}}
+
+test sequential-45 {specify takes the nominal delays and the first entry of each constraint} -body {
+    nivora::char::specify_lines [flop_liberty] nivora__dfxtp_1
+} -result {{    specify} {        (posedge CLK => (Q +: D)) = (0.322, 0.422);} {        $setuphold(posedge CLK, posedge D, 0.091, -0.029);} {        $setuphold(posedge CLK, negedge D, 0.122, -0.047);} {        $width(posedge CLK, 0.171);} {        $width(negedge CLK, 0.205);} {    endspecify}}
+
+test sequential-46 {specify fails on a library whose hold group is missing} -body {
+    set text [string map {{timing_type : hold_rising} {timing_type : setup_rising}} [flop_liberty]]
+    list [catch {nivora::char::specify_lines $text nivora__dfxtp_1} message] $message
+} -result {1 {nivora::char: nivora__dfxtp_1 gives D no hold_rising constraint for its rise}}
+
+test sequential-46a {specify fails on a timing type the model can't take} -body {
+    set text [string map {hold_rising hold_falling} [flop_liberty]]
+    list [catch {nivora::char::specify_lines $text nivora__dfxtp_1} message] $message
+} -result {1 {nivora::char: nivora__dfxtp_1 has a timing type hold_falling that the Verilog model can't take}}
+
+test sequential-47 {specify fails on a garbled first setup entry} -body {
+    set text [string map {0.09100000 0.09x00000} [flop_liberty]]
+    list [catch {nivora::char::specify_lines $text nivora__dfxtp_1} message] $message
+} -result {1 {nivora::char: Liberty table rise_constraint holds "0.09x00000" at 0 0}}
+
+test sequential-48 {the Verilog model stores D in Q on the rising edge of CLK} -body {
+    set lines [split [nivora::views::verilog nivora__dfxtp_1 $flop_recipe tcl/nivora/cells/dfxtp_1.tcl] \n]
+    set at [lsearch $lines "    reg Q;"]
+    lrange $lines $at [expr {$at + 2}]
+} -result {{    reg Q;} {    always @(posedge CLK)} {        Q <= D;}}
+
+rename flop_deck {}
+rename flop_largest {}
+rename flop_bisection {}
+rename flop_table {}
+rename flop_table_file {}
+rename flop_reduce {}
+rename flop_constraints {}
+rename flop_liberty {}
+rename flop_group {}
+rename flop_values {}
+unset flop_cases flop_recipe flop_tt

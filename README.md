@@ -7,6 +7,8 @@ Tcl procedures place them, paint the wiring and label the pins, so no cell is
 drawn by hand. The Row template note (`doc/template.md`) gives the template's
 values with the rules behind them, and the Design review table
 (`doc/design_review.rst`) lists the faults found in the plan and their fixes.
+The dfxtp_1 note (`doc/dfxtp_1.md`) gives the flip-flop's circuit, layout and
+figures beside the kit's.
 
 ## Use
 
@@ -23,8 +25,8 @@ From the repository root:
 
 | call | builds | state |
 |---|---|---|
-| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1 and inv_1 |
-| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 (tap_1 gets area and supplies) |
+| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, inv_1 and dfxtp_1 |
+| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 and dfxtp_1 (tap_1 gets area and supplies) |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |

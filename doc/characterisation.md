@@ -86,6 +86,121 @@ Liberty file, as (rise, fall) of the output at slew 0.0531329 ns and load
 Tap and fill cells have no function. They are written with their area and
 supplies only, and a tap is marked `is_physical_only` and `dont_use`.
 
+## Flip-flops
+
+A flip-flop (a recipe with a `sequential` entry, dfxtp_1 so far) is measured
+in one ngspice process a corner as well, but most of its transients belong to
+bisections that the deck runs in its own control loop. Every measured edge
+is preceded by a clock pulse that sets Q, with CLK rising at 0.05 ns and
+falling at 0.3 ns, and D changes at 0.35 ns where a test needs it set
+before the measured edge. Edges that are not under test have a slew of
+0.01 ns. Q drives the table's load for CLK to Q and the nominal load
+(0.00356533 pF) everywhere else. Every window is the logic cell's window
+plus 0.8 ns, because CLK to Q passes two stages before the output inverter
+(about 0.55 ns at ss).
+
+The whole deck uses Gear integration. D of dfxtp_1 drives the diffusion of
+the master transmission gate, and with the trapezoidal rule the current of
+the D source rang at a clock edge until the time step fell below 1e-23 s and
+the transient stopped.
+
+| Liberty figure | measured as |
+|---|---|
+| `cell_rise`, `cell_fall` (`rising_edge`, CLK to Q) | CLK at 50% to Q at 50%, with D settled 0.5 ns before the clock ramp starts and held until CLK falls |
+| `rise_transition`, `fall_transition` | Q between 20% and 80% |
+| Q `rise_power`, `fall_power` | supply energy over the window from the rising CLK edge, less leakage, the load's C V² (Q rising) and the CLK pin's `rise_power` at that slew |
+| CLK `rise_power`, `fall_power` | supply energy less leakage as CLK toggles with Q held, mean of D = Q = 0 and D = Q = 1 |
+| D `rise_power`, `fall_power` | supply energy less leakage as D toggles with CLK low, written with `when : "!CLK"` |
+| pin capacitance | charge into the pin as for logic cells, CLK as the mean of its two states and D with CLK low |
+| `leakage_power` | supply current in each of the eight states of CLK, D and Q |
+| `setup_rising`, `hold_rising` on D | bisection on the push-out criterion below |
+| `min_pulse_width` on CLK | bisection on the same criterion |
+
+Q's arc energy leaves out the clock pin's own rise energy because a power
+tool adds the CLK pin's `rise_power` to every rising edge. The sum of the two
+is then the energy of an edge that switches Q.
+
+### Push-out criterion
+
+A trial passes when Q lies within 10% of the supply of its old rail as the
+clock ramp starts, lies within 10% of its new rail at the end, and crosses
+50% for the last time no later than 1.05 times the reference delay after
+CLK's 50% point. The reference is the clock-to-Q delay at the same clock
+slew and the nominal load with D settled long before and held long after.
+Taking the last crossing fails a Q that glitches and comes back.
+
+| figure | offset bisected | Q |
+|---|---|---|
+| setup, D rising (`rise_constraint`) | D at 50% before CLK at 50%, D held afterwards | rises |
+| setup, D falling (`fall_constraint`) | as above | falls |
+| hold, D rising (`rise_constraint`) | D at 50% after CLK at 50%, D low since 0.35 ns | falls |
+| hold, D falling (`fall_constraint`) | as above, D high since 0.35 ns | rises |
+| pulse width high (`rise_constraint`) | CLK high between its 50% points, D changed at 0.35 ns | rises, and falls in a second bisection |
+| pulse width low (`fall_constraint`) | CLK low between its 50% points, after CLK rose at 0.05 ns and D changed at 0.35 ns | rises at the closing edge, and falls in a second bisection |
+
+Each figure is the least passing offset, and a pulse width is the greater
+of its two bisections. On dfxtp_1 the high pulse that lets Q fall is the
+longer one (254 ps against 149 ps at tt). A negative hold means D may change
+before the clock edge. Setup and hold share the kit's 3 x 3 index for CLK
+(`index_1`) and D (`index_2`), 0.01, 0.5 and 1.5 ns, and the pulse widths
+use the CLK values. A pulse shorter than its full ramp is a triangle that
+does not reach the rail, and the width is still taken between the 50%
+points. Unlike the kit's tables, the widths are not raised to the full ramp.
+
+### Bisection
+
+The first point of each table (both slews 0.01 ns) starts from a window
+that reaches 0.6 ns past the mean of the two full ramps on the failing side
+and 0.8 ns past it on the passing side, -0.62 ns to 0.82 ns. The first pulse
+width window runs from 5 ps to the full ramp plus 1 ns. Every other point
+starts from the result of its neighbour, the point with the previous D slew
+in the same row, or with the previous CLK slew in the first column. Its
+window is that result plus and minus 0.1 ns and 0.4 times the change of
+full ramp between the two points.
+
+- Both ends of the window run first, and the job fails unless the passing
+  end passes and the failing end fails.
+- The step count is fixed for each point, as the least that brings the
+  window below 2 ps, and must not exceed 14. Here it is 9 or 10.
+- Every passing offset must lie above every failing one, or the job fails.
+- Bisection transients have a largest time step of 10 ps. On the kit's hd
+  dfxtp_1 at tt the figures moved by at most 1.5 ps against 5 ps steps, and
+  by up to 5.8 ps at 20 ps steps.
+
+One corner runs 619 transients: 49 for CLK to Q, 3 reference delays, 552
+bisection trials, 14 for the input pins and one for leakage. On the
+extracted nivora__dfxtp_1 one corner took 105 to 107 s on one core, at tt
+and at ss alike.
+
+### Leakage
+
+An operating point can't choose a latch state, so one transient walks the
+eight states and holds each for 2 ms. The supply current is averaged over
+the last 0.5 ms of each hold, with gmin at 1e-15 S. A node that is charged
+by subthreshold current settles roughly as 1/t, and after a 20 ns hold the
+kit's hd dfxtp_1 still read about 1 nA against 7 pA at 10 ms. The leakage
+transient uses Gear integration because the trapezoidal rule still rang
+40 ns after a 17 ps edge once the steps had grown.
+
+### Verilog
+
+The model holds `always @(posedge CLK) Q <= D`. Its `specify` block takes
+CLK to Q at the nominal grid point as for logic cells, and `$setuphold` and
+`$width` from the first entry of each constraint table (both slews
+0.01 ns), written as the Liberty file has them. `yosys read_verilog
+-specify` refuses `$width`, and plain `read_verilog`, Icarus Verilog and
+Verilator read the model.
+
+### Not simulated
+
+- Setup and hold are each measured with the other long, so their interaction
+  is not covered.
+- Constraints and pulse widths are measured at the nominal load only.
+- There is no recovery or removal (dfxtp_1 has no reset), and no
+  metastability or settling time near the boundary.
+- D's energy with CLK high, and any energy of a falling CLK edge beyond the
+  CLK pin's own, are not in the file.
+
 ## Files
 
 | file | contents |
@@ -105,8 +220,9 @@ runs fewer transients than planned.
 Sign-off simulates the Liberty tables again, but we also hold one delay of
 each corner to a first-order estimate that shares nothing with the
 characteriser's deck. `make sim` ends with `tclsh char/crosscheck.tcl CORNER`
-for every corner built. It takes inv_1 at slew 0.01 ns and load 0.0678883 pF,
-where the load dominates and the ramp is short.
+for every corner built, which runs this check and the setup sweep below and
+fails if either fails. The hand RC check takes inv_1 at slew 0.01 ns and load
+0.0678883 pF, where the load dominates and the ramp is short.
 
 - One ngspice operating point run gives the pull-down current with A high and
   Y forced to VDD and VDD/2, and the pull-up current with A low and Y forced
@@ -128,3 +244,27 @@ a factor of 2 or exchanged rise and fall tables are caught. Its run of commit
 | tt | cell_fall | 231.2 | 228.1 | -1.4% |
 | ss | cell_rise | 725.2 | 713.8 | -1.6% |
 | ss | cell_fall | 350.5 | 345.2 | -1.5% |
+
+## Setup sweep
+
+The second check holds the setup of dfxtp_1 for D rising, at both slews
+0.01 ns, to a plain sweep in an ngspice run of its own. The sweep steps D's
+50% point before CLK's in 5 ps steps, on multiples of 5 ps from ten steps
+below the Liberty figure to ten steps above it, with Q on the nominal load.
+A first clock pulse sets Q low, and one more run with D a nanosecond before
+the earliest offset gives the reference delay. An offset passes when Q
+starts low, ends high and its last 50% crossing comes within 1.05 times the
+reference, the criterion of the characteriser.
+
+The passes must all lie above the fails, and the sweep must hold both. The
+Liberty figure must lie above the last fail and at or below the first pass,
+either widened by the bisection's resolution of 2 ps. A factor of 2, or the
+D falling figure in its place, falls outside the bracket.
+
+The check ran on the kit's sky130_fd_sc_hd__dfxtp_1, extracted and wrapped as
+nivora__dfxtp_1, because dfxtp_1 was not yet drawn.
+
+| corner | Liberty (ps) | last fail (ps) | first pass (ps) | D falling figure (ps) |
+|---|---|---|---|---|
+| tt | 91.6 | 90 | 95 | 122.4 |
+| ss | 168.6 | 165 | 170 | 235.8 |
