@@ -149,13 +149,8 @@ proc nivora::crosscheck::slew_share {library path} {
     return [lindex $swing 0]
 }
 
-# Slew and load come from the table's own indices, and the ramp from the
-# file's slew thresholds.
-proc nivora::crosscheck::liberty_point {path} {
-    variable cell
-    variable input
-    variable output
-    variable point
+# The library group of a Liberty file and the cell's group in it
+proc nivora::crosscheck::liberty_cell {path cell} {
     if {![file exists $path]} {
         error "crosscheck: no Liberty file $path: run make sim"
     }
@@ -164,6 +159,18 @@ proc nivora::crosscheck::liberty_point {path} {
     if {[llength $cells] != 1} {
         error "crosscheck: $path holds no cell nivora__$cell"
     }
+    return [list $library [lindex $cells 0]]
+}
+
+# Slew and load come from the table's own indices, and the ramp from the
+# file's slew thresholds.
+proc nivora::crosscheck::liberty_point {path} {
+    variable cell
+    variable input
+    variable output
+    variable point
+    lassign [liberty_cell $path $cell] library found
+    set cells [list $found]
     set pins [nivora::char::liberty_groups [lindex $cells 0 3] pin $output]
     if {[llength $pins] != 1} {
         error "crosscheck: $path gives nivora__$cell no pin $output"
@@ -299,14 +306,8 @@ proc nivora::crosscheck::run {corner_name} {
 proc nivora::crosscheck::setup_figure {path} {
     variable flop
     variable setup_point
-    if {![file exists $path]} {
-        error "crosscheck: no Liberty file $path: run make sim"
-    }
-    set library [lindex [nivora::char::liberty_groups [nivora::char::liberty_parse [nivora::char::read_file $path]] library] 0 3]
-    set cells [nivora::char::liberty_groups $library cell nivora__$flop]
-    if {[llength $cells] != 1} {
-        error "crosscheck: $path holds no cell nivora__$flop"
-    }
+    lassign [liberty_cell $path $flop] library found
+    set cells [list $found]
     set body [lindex $cells 0 3]
     set state [lindex [nivora::char::liberty_groups $body ff] 0 3]
     if {$state eq ""} {

@@ -115,6 +115,16 @@ proc nivora::char::level_lines {input level} {
     return [list "alter @v$input\[pulse\] = \[ $level $level 0 1p 1p 1n 2n \]"]
 }
 
+# The netlist's ports, which must be the recipe's in its order
+proc nivora::char::recipe_ports {netlist full recipe} {
+    set ports [netlist_ports $netlist $full]
+    set expected [dict keys [dict get $recipe ports]]
+    if {$ports ne $expected} {
+        error "nivora::char: $netlist gives $full the ports \"$ports\", not \"$expected\""
+    }
+    return $ports
+}
+
 # One transient a grid point and side state: the input rises, the output
 # settles, the input falls and the output settles again.
 proc nivora::char::deck {cell recipe corner_name netlist} {
@@ -124,11 +134,7 @@ proc nivora::char::deck {cell recipe corner_name netlist} {
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
     set full nivora__$cell
-    set ports [netlist_ports $netlist $full]
-    set expected [dict keys [dict get $recipe ports]]
-    if {$ports ne $expected} {
-        error "nivora::char: $netlist gives $full the ports \"$ports\", not \"$expected\""
-    }
+    set ports [recipe_ports $netlist $full $recipe]
 
     set lines [list "* $full at [corner_label $corner_name]: written by char/char.tcl"]
     lappend lines {*}[model_lines $corner_name]

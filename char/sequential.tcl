@@ -602,11 +602,7 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
     set full nivora__$cell
-    set ports [netlist_ports $netlist $full]
-    set expected [dict keys [dict get $recipe ports]]
-    if {$ports ne $expected} {
-        error "nivora::char: $netlist gives $full the ports \"$ports\", not \"$expected\""
-    }
+    set ports [recipe_ports $netlist $full $recipe]
     set pins [flop_pins $recipe]
     set load [lindex $loads [dict get $nominal load]]
     set context [dict create vdd $vdd clock [string tolower [dict get $pins clock]] \

@@ -38,7 +38,8 @@ are built.
      - The budget is 60 minutes on 2 cores, with a share for each stage.
      - The same timing run (item 2): 28 s in all, with ``make sim`` at 9 s and
        a projection of about 15 minutes for all eleven cells against its
-       20 minute share. It is repeated as each cell is added.
+       20 minute share. It is repeated as each cell is added. At item 3
+       (commit 9b3de5e) the run took 157 s, with ``make sim`` at 128 s.
    * - DR3
      - Three work items were far over three hours. The first alone held the
        template, four view writers, two cells, the configuration and CI.

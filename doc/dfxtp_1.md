@@ -93,3 +93,43 @@ The metal1 levels are not on the template's tracks, because the pads they
 land on are placed by the contact and poly rules. Only the pins must reach
 a track crossing, and each does: D on li x-track 0.24, Q on 6.00 and CLK on
 6.96 through a short tab at 1.665.
+
+## Figures
+
+The figures below are read from the tt Liberty file that `make sim
+CORNERS="tt ss"` wrote at commit 9b3de5e (`lib/liberty/`), beside the kit's
+sky130_fd_sc_hd__dfxtp_1 at tt from the kit's own Liberty file. Both tables
+use the same slew index. Delays are at CLK slew 0.0531 ns and a Q load of
+3.57 fF (ours) or 3.43 fF (the kit's nearest point). Constraints and pulse
+widths are at slews of 0.01 ns.
+
+| figure | nivora__dfxtp_1 | hd dfxtp_1 |
+|---|---|---|
+| area (um2) | 25.57 (16 sites of 0.48 x 3.33) | 20.02 (16 sites of 0.46 x 2.72) |
+| CLK to Q rise / fall (ps) | 327 / 381 | 307 / 297 |
+| Q transition rise / fall (ps) | 74 / 90 | 47 / 30 |
+| setup, D rise / fall (ps) | -16 / 50 | 51 / 103 |
+| hold, D rise / fall (ps) | 69 / 6 | -29 / -47 |
+| pulse width high / low (ps) | 254 / 195 | 169 / 208 |
+| CLK / D capacitance (fF) | 1.99 / 4.80 | 1.79 / 1.68 |
+| leakage, mean of states (pW) | 13.8 | 8.4 |
+
+Our setup and hold are taken at a 5% push-out of CLK to Q, and we read the
+kit's as a 10% push-out (the setup is shorter and the hold longer at 10%),
+so the two columns of constraints are not measured alike. The window
+(setup plus hold) is 53 ps for D rising and 56 ps for D falling in both.
+
+Leaving out the input inverter shows in three places:
+
+- D sees about 4.8 fF with CLK low, because it charges m and the diffusions
+  of the master stage through the open gate, which is almost three times the
+  kit's input.
+- The hold grows with the D slew (69 ps at 0.01 ns, 206 ps at 0.5 ns and
+  580 ps at 1.5 ns for D rising), where the kit's falls. A slow D edge
+  that starts before the clock edge passes onto m while the master gate is
+  still closing, and an inverter would square it first.
+- Q falls 84 ps slower than in the kit's cell. s rises through the slave
+  gate from mb, which the 0.42 um pfet of the mb inverter drives.
+
+For a synchroniser, whose D changes at any time, the window matters less
+than the resolution of the master latch, which the tau study measures.
