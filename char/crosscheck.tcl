@@ -149,6 +149,14 @@ proc nivora::crosscheck::slew_share {library path} {
     return [lindex $swing 0]
 }
 
+proc nivora::crosscheck::extracted_netlist {cell} {
+    set netlist [file join $nivora::char::root build extracted nivora__$cell.spice]
+    if {![file exists $netlist]} {
+        error "crosscheck: no extracted netlist $netlist: run make extract"
+    }
+    return $netlist
+}
+
 # The library group of a Liberty file and the cell's group in it
 proc nivora::crosscheck::liberty_cell {path cell} {
     if {![file exists $path]} {
@@ -261,10 +269,7 @@ proc nivora::crosscheck::run {corner_name} {
     set label "$cell $corner_name"
 
     set figures [liberty_point [file join $root build liberty [nivora::char::liberty_name $corner_name].lib]]
-    set netlist [file join $root build extracted nivora__$cell.spice]
-    if {![file exists $netlist]} {
-        error "crosscheck: no extracted netlist $netlist: run make extract"
-    }
+    set netlist [extracted_netlist $cell]
     set self [self_load [nivora::char::read_file $netlist] nivora__$cell $output]
 
     # DC RUN
@@ -517,10 +522,7 @@ proc nivora::crosscheck::setup_run {corner_name} {
     set label "$flop $corner_name"
 
     set figure [setup_figure [file join $root build liberty [nivora::char::liberty_name $corner_name].lib]]
-    set netlist [file join $root build extracted nivora__$flop.spice]
-    if {![file exists $netlist]} {
-        error "crosscheck: no extracted netlist $netlist: run make extract"
-    }
+    set netlist [extracted_netlist $flop]
 
     set folder [file join $root build crosscheck setup $corner_name]
     file delete -force $folder
