@@ -15,7 +15,7 @@ endif
 TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: views extract sim tables lib test clean
+.PHONY: views extract sim tables block lib test clean
 
 views:
 	$(MAGIC) scripts/views.tcl < /dev/null
@@ -40,6 +40,27 @@ tables: $(TABLES)
 .SECONDEXPANSION:
 $(BUILD)/char/%/reduced.tcl: $(BUILD)/extracted/nivora__$$(notdir $$*).spice $(CHAR_SOURCES)
 	@tclsh char/char.tcl run $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+# BLOCK
+# OpenROAD-flow-scripts on a platform assembled from build/; MAKEFLAGS is
+# cleared because the flow gives CORNERS and other names its own meaning.
+FLOW_WORK = $(CURDIR)/$(BUILD)/block-flow
+FLOW_RESULTS = $(FLOW_WORK)/results/nivora/nivora_block/base
+FLOW = env MAKEFLAGS= MAKELEVEL= $(MAKE) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk NIVORA_ROOT=$(CURDIR) \
+	PLATFORM_DIR=$(CURDIR)/$(BUILD)/platform/nivora WORK_HOME=$(FLOW_WORK) \
+	NUM_CORES=$(shell nproc)
+
+block:
+	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must point at OpenROAD-flow-scripts' flow folder"; exit 1; }
+	tclsh block/platform.tcl $(BUILD)
+	BUILD=$(BUILD) $(MAGIC) block/gds.tcl < /dev/null
+	rm -rf $(FLOW_WORK) $(BUILD)/block
+	$(FLOW)
+	mkdir -p $(BUILD)/block
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
+	klayout -zz -rd gds=$(BUILD)/block/6_final.gds -rd png=$(BUILD)/block/nivora_block.png -r block/picture.py
+	@echo "make block: $(BUILD)/block/6_final.gds, picture in $(BUILD)/block/nivora_block.png"
 
 # Refresh the committed views from a fresh build
 lib: views

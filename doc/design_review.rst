@@ -5,8 +5,8 @@ Each row is a fault found in the plan before design work, worked through a
 concrete case, with its fix and the test or run that covers it. Items are those
 of the Order of work in the Nivora architecture. Items 1 (template, package,
 tap_1, inv_1 and the signoff drawn checks in CI), 2 (characterisation of
-inv_1 at tt and ss, with CI timing) and 3 (dfxtp_1 drawn and characterised)
-are built.
+inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised) and
+4 (the routed block with every cell built so far, and fill_1) are built.
 
 .. list-table:: Review of the architecture
    :header-rows: 1

@@ -622,4 +622,4 @@ test char-66 {library writes every cell from the characterisations in the folder
     list [file tail $path] [regexp -all -inline {cell \("[^"]*"\)} $text] \
         [lindex [lib_rows [lib_cell $text nivora__inv_1] cell_fall] 4 2] \
         [lindex [lib_rows [lib_cell $text nivora__dfxtp_1] cell_fall] 4 2]
-} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}
+} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__fill_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}

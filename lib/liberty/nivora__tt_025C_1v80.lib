@@ -291,6 +291,26 @@ library ("nivora__tt_025C_1v80") {
         }
     }
 
+    cell ("nivora__fill_1") {
+        area : 1.5984;
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : primary_power;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : primary_ground;
+            voltage_name : "VNB";
+        }
+    }
+
     cell ("nivora__inv_1") {
         area : 4.7952;
         cell_leakage_power : 0.00145965;

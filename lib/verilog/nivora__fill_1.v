@@ -1,0 +1,22 @@
+// nivora__fill_1: written by nivora::cell from tcl/nivora/cells/fill_1.tcl
+`timescale 1ns / 1ps
+`celldefine
+module nivora__fill_1 (
+    
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine

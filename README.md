@@ -8,7 +8,8 @@ drawn by hand. The Row template note (`doc/template.md`) gives the template's
 values with the rules behind them, and the Design review table
 (`doc/design_review.rst`) lists the faults found in the plan and their fixes.
 The dfxtp_1 note (`doc/dfxtp_1.md`) gives the flip-flop's circuit, layout and
-figures beside the kit's.
+figures beside the kit's, and the Decisions note (`doc/decisions.md`) records
+choices made where the plan left them open.
 
 ## Use
 
@@ -25,15 +26,16 @@ From the repository root:
 
 | call | builds | state |
 |---|---|---|
-| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, inv_1 and dfxtp_1 |
-| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 and dfxtp_1 (tap_1 gets area and supplies) |
+| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, fill_1, inv_1 and dfxtp_1 |
+| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 and dfxtp_1 (tap_1 and fill_1 get area and supplies) |
+| `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1 and dfxtp_1 |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
 
 The three calls not built yet, the other cells of the first release and the
-specification's `make block` and `make all-corners` targets each have their
-rows in `signoff/pending`.
+specification's `make all-corners` target each have their rows in
+`signoff/pending`.
 
 ## Set-up
 
@@ -46,6 +48,7 @@ Tools needed (the programs on PATH):
 | ngspice | characterisation and benches |
 | KLayout | the via-chain deck and the kit's DRC deck |
 | sky130A kit at `$PDK_ROOT` | technology files, models and kit cells |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys | the routed block |
 | `signoff` | sign-off (see `signoff help`) |
 
 On a fresh machine, with `PDK_ROOT` set:
@@ -53,6 +56,7 @@ On a fresh machine, with `PDK_ROOT` set:
     make views
     make extract
     make sim CORNERS="tt ss"
+    make block
     make test
 
 `make views` draws every built cell and writes its views into `build/`.
@@ -62,6 +66,21 @@ and corner, `JOBS` at a time (default `nproc`). It then writes the Liberty
 files and puts the Verilog delays from the tt Liberty into the models. The
 Characterisation note (`doc/characterisation.md`) gives the method. `make
 test` runs the tcltest suite and ends with a plain `N passed, N failed` line.
+
+`make block` needs the views and the tt Liberty of the steps before it. It
+assembles an OpenROAD platform in `build/platform/nivora` from the sky130hs
+technology files and our own LEF, Liberty and GDS (Magic writes the GDS from
+each `.mag`), then runs OpenROAD-flow-scripts on the top netlist in `block/`
+(a synchroniser array of dfxtp_1 behind an asynchronous input and a chain of
+sixteen inv_1, with tap_1 taps and fill_1 fill). The flow works in
+`build/block-flow`, and the final database, GDS and netlist are copied to
+`build/block/`. A picture of the routed block is left in
+`build/block/nivora_block.png` (drawn by `klayout -zz` with
+`block/picture.py`). To look at the block itself, open it in KLayout with
+
+    klayout build/block/6_final.gds
+
+Routed results are never committed.
 
 The make targets start Magic through the Makefile's `MAGIC` command, and their
 scripts put `tcl/` on the package path themselves. In an interactive session,
@@ -98,7 +117,7 @@ fault not built yet.
     bash .ci/run
 
 The script fails with a clear line when a tool or the kit is missing. It then
-runs `make test`, `make views`, `make extract`, `make sim CORNERS="tt ss"` and
-`signoff run`, printing each stage's wall time, prints `signoff/pending`, and
+runs `make test`, `make views`, `make extract`, `make sim CORNERS="tt ss"`,
+`make block` and `signoff run`, printing each stage's wall time, prints `signoff/pending`, and
 fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. The CI times report
 (`reports/ci-times.md`) records a run on two cores.

@@ -187,3 +187,14 @@ a logic cell checked alone in that style will fail nwell.4, LU.2 and LU.3. The
 kit's tapless sky130_fd_sc_hd__inv_1 shows exactly these three errors when
 checked alone in drc(full) with Magic 8.3.629. The rules are met in a row that
 contains tap_1.
+
+In the routed block the flow places tap_1 every 14 um (`tapcell -distance
+14`), so each row end lies within 15 um of a tap.
+
+## Fill
+
+fill_1 is one site with the rails, the nwell above `nwell_bottom`, the pwell
+below it and the same implant hints as a logic cell, and it holds no device.
+Any gap in a row can be closed with it, so the wells and implants run
+unbroken from tap to tap. Like the kit's fill cells it labels VPB on the nwell
+and VNB on the pwell, and the block's power grid joins them to VPWR and VGND.
