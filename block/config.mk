@@ -2,7 +2,8 @@ export DESIGN_NAME = nivora_block
 export PLATFORM = nivora
 export PLATFORM_DIR = $(NIVORA_ROOT)/build/platform/nivora
 
-# The netlist is structural, so synthesis is skipped: abc would fold the inverter chain away
+# Synthesis would fold the inverter chain away, so the flow takes the
+# structural netlist as it stands
 export SYNTH_NETLIST_FILES = $(NIVORA_ROOT)/block/nivora_block.v
 export VERILOG_FILES = $(NIVORA_ROOT)/block/nivora_block.v
 export SDC_FILE = $(NIVORA_ROOT)/block/nivora_block.sdc

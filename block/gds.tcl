@@ -1,5 +1,5 @@
-# Write the GDS of every built cell into the block's platform.
-# Magic stays at its prompt after a script error, so every failure exits.
+# Magic stays at its prompt after a script error, so every failure must end
+# in an explicit exit status.
 if {[catch {
     set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
     set out [file join $build platform nivora gds]

@@ -1,4 +1,3 @@
-# PNG of the routed block: klayout -zz -rd gds=FILE -rd png=FILE -r block/picture.py
 import os
 import sys
 

@@ -1,7 +1,3 @@
-# Assemble the OpenROAD platform for the block under build/platform/nivora:
-# sky130hs technology files from the flow, the project's own cells from build/.
-# Usage: tclsh block/platform.tcl BUILD_DIR
-
 proc fail {message} {
     puts stderr "platform: $message"
     exit 1

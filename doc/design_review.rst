@@ -31,6 +31,8 @@ inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised) and
        times report, with the extract and sim stages (item 2). Model loading
        measured 0.4 s a process there with the kit's start-up file, so the
        transients, not loading, set the cost.
+       The run of commit d591b0c (item 4) is the first with every stage,
+       the block included, in that order.
    * - DR2
      - The CI budget allowed 120 minutes on 2 cores, twice the specification's
        60 minutes.
@@ -39,7 +41,9 @@ inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised) and
      - The same timing run (item 2): 28 s in all, with ``make sim`` at 9 s and
        a projection of about 15 minutes for all eleven cells against its
        20 minute share. It is repeated as each cell is added. At item 3
-       (commit 9b3de5e) the run took 157 s, with ``make sim`` at 128 s.
+       (commit 9b3de5e) the run took 157 s, with ``make sim`` at 128 s. At
+       item 4 (commit d591b0c), with ``make block`` in CI, it took 250 s,
+       with ``make block`` at 54 s against its 8 minute share.
    * - DR3
      - Three work items were far over three hours. The first alone held the
        template, four view writers, two cells, the configuration and CI.

@@ -2,23 +2,31 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 9b3de5e, with a read-only copy of the locked lists beside the clone. It
-exited 0 with SIGNOFF OPEN and 110 pending rows. The machine was an Intel Xeon
+commit d591b0c, with a read-only copy of the locked lists beside the clone. It
+exited 0 with SIGNOFF OPEN and 105 pending rows. The machine was an Intel Xeon
 at 2.00 GHz.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (204 tests) | 2 | |
+| make test (213 tests) | 2 | |
 | make views | 1 | 2 |
-| signoff extract (`make extract`) | 3 | 3 |
-| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 128 | 20 |
-| make block | not in CI yet | 8 |
-| signoff run | 23 | 25 |
-| whole run | 157 | 60 |
+| signoff extract (`make extract`) | 5 | 3 |
+| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 156 | 20 |
+| make block (platform, GDS, flow and picture) | 54 | 8 |
+| signoff run | 32 | 25 |
+| whole run | 250 | 60 |
 
-The earlier runs, with inv_1 alone, took 28 s (commit 33034de) and 34 s
-(commit 37051ea), with `make sim` at 9 s and 13 s.
+In the block stage the step logs of the flow add up to 9 s (detailed routing
+3 s, the GDS merge 3 s). The rest of the 54 s was not broken down further. The
+block holds 24 logic cells among 1,688 instances, most of them fill_1. Each
+step's database hash in this run equals the one of a `make block` in the
+working tree, so the routed result repeats with the fixed seed.
+
+The run at commit 9b3de5e (item 3, before the block) took 157 s, with `make
+sim` at 128 s and `signoff run` at 23 s. The earlier runs, with inv_1 alone,
+took 28 s (commit 33034de) and 34 s (commit 37051ea), with `make sim` at 9 s
+and 13 s.
 
 ## Cost of one cell at one corner
 
