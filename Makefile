@@ -59,7 +59,8 @@ block:
 	$(FLOW)
 	mkdir -p $(BUILD)/block
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
-	klayout -zz -rd gds=$(BUILD)/block/6_final.gds -rd png=$(BUILD)/block/nivora_block.png -r block/picture.py
+	klayout -zz -rd gds=$(BUILD)/block/6_final.gds -rd lyp=$(BUILD)/platform/nivora/sky130hd.lyp \
+		-rd png=$(BUILD)/block/nivora_block.png -r block/picture.py
 	@echo "make block: $(BUILD)/block/6_final.gds, picture in $(BUILD)/block/nivora_block.png"
 
 # Refresh the committed views from a fresh build

@@ -69,8 +69,8 @@ test` runs the tcltest suite and ends with a plain `N passed, N failed` line.
 
 `make block` needs the views and the tt Liberty of the steps before it. It
 assembles an OpenROAD platform in `build/platform/nivora` from the sky130hs
-technology files and our own LEF, Liberty and GDS (Magic writes the GDS from
-each `.mag`), then runs OpenROAD-flow-scripts on the top netlist in `block/`
+technology files, sky130hd's KLayout files and our own LEF, Liberty and GDS
+(Magic writes the GDS from each `.mag`), then runs OpenROAD-flow-scripts on the top netlist in `block/`
 (a synchroniser array of dfxtp_1 behind an asynchronous input and a chain of
 sixteen inv_1, with tap_1 taps and fill_1 fill). The flow works in
 `build/block-flow`, and the final database, GDS and netlist are copied to
