@@ -45,6 +45,7 @@ $(BUILD)/char/%/reduced.tcl: $(BUILD)/extracted/nivora__$$(notdir $$*).spice $(C
 # OpenROAD-flow-scripts on a platform assembled from build/; MAKEFLAGS is
 # cleared because the flow gives CORNERS and other names its own meaning.
 FLOW_WORK = $(CURDIR)/$(BUILD)/block-flow
+KIT_LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 FLOW_RESULTS = $(FLOW_WORK)/results/nivora/nivora_block/base
 FLOW = env MAKEFLAGS= MAKELEVEL= $(MAKE) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk NIVORA_ROOT=$(CURDIR) \
@@ -59,6 +60,8 @@ block:
 	$(FLOW)
 	mkdir -p $(BUILD)/block
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
+	tclsh block/instances.tcl block/nivora_block.v $(BUILD)/block/6_final.v
+	klayout -zz -rd gds=$(BUILD)/block/6_final.gds -rd lyp=$(KIT_LAYERS) -r block/layers.py
 	klayout -zz -rd gds=$(BUILD)/block/6_final.gds -rd lyp=$(BUILD)/platform/nivora/sky130hd.lyp \
 		-rd png=$(BUILD)/block/nivora_block.png -r block/picture.py
 	@echo "make block: $(BUILD)/block/6_final.gds, picture in $(BUILD)/block/nivora_block.png"

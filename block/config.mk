@@ -13,4 +13,7 @@ export DIE_AREA = 0 0 64.8 66.6
 export CORE_AREA = 4.8 6.66 60.0 59.94
 export PLACE_DENSITY = 0.45
 
+# Every port of the block is a test point, so it keeps no buffer
+export DONT_BUFFER_PORTS = 1
+
 export OR_SEED = 7

@@ -174,3 +174,86 @@ The second review of the plan added two cases.
      - The tau and energy benches, not built yet (item 7). The spec rows
        ``tau_mh_vs_kit``, ``tau_mh_vs_dfxtp`` and ``energy_*`` stay on
        ``signoff/pending``.
+
+The block of item 4 changed the plan's Block section in two ways. The KLayout
+files come from sky130hd, and the flow runs without a buffer, tie or diode
+cell (Decisions note, Block flow). A reviewer given only the specification,
+the plan and that change reported six cases.
+
+.. list-table:: Review of the block change
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - Once buf_4 exists and the no-buffer settings go, the flow buffers
+       every port and its repairs can insert, resize or remove instances of
+       the structural netlist. A chain measured between two block pins would
+       then have a buffer in series, and nothing checks that the routed block
+       still holds each instance as written.
+     - high
+     - Ports are never buffered (``DONT_BUFFER_PORTS = 1`` in the design
+       configuration, not among the no-buffer settings). ``make block``
+       compares the final netlist with ``block/nivora_block.v`` instance by
+       instance and pin by pin, and fails on any change. The structural
+       instances get ``set_dont_touch`` when the resizer returns.
+     - ``block/instances.tcl`` in every ``make block``, and tests block-11
+       to block-19 (a missing, added, rewired or other-master instance, an
+       unreadable statement, a missing file, no module, a repeated name).
+   * - BR2
+     - Antenna repair is skipped for good, since the specification lists no
+       diode cell, and the flow's count of 0 would mean nothing if the LEF
+       carried no gate areas.
+     - medium
+     - The LEF that Magic writes carries ``ANTENNAGATEAREA`` on every input
+       (0.2475 um² on the A pin of inv_1, which is 0.65 x 0.15 plus
+       1.0 x 0.15). The count of the run is recorded. No step fails on it,
+       because signoff's ``routed`` check does not judge antennas and the
+       specification asks for no antenna rule.
+     - The Decisions note (no antenna diode), with the count of the route
+       log at commit d591b0c (0 net and 0 pin violations).
+   * - BR3
+     - A layer that the KLayout file maps wrongly is invisible to both DRC
+       decks. If only via4 and met5 were lost, the rails and met4 straps
+       would still join every row, so LVS could match as well.
+     - medium
+     - ``make block`` runs a layer census of the routed GDS. Every layer must
+       be one that the kit's ``sky130A.lyp`` defines, and mcon, met1 to met5
+       and via to via4 must carry shapes outside the library cells.
+     - ``block/layers.py`` in every ``make block``, and tests block-20 to
+       block-25 (unknown layers such as sky130hs's 7/0 and 11/2, a routed
+       layer with no shape, shapes only inside a cell, a missing GDS or
+       layer list).
+   * - BR4
+     - With tie repair skipped, a constant written into the top netlist
+       before conb_1 exists (an enable or a reset tied high) would leave a
+       gate with no driver, and the LVS netlist would carry the same
+       constant.
+     - medium
+     - Until conb_1 is drawn, the top netlist holds no constant, and a tie
+       becomes a block pin. When conb_1 lands, the flow's tie cell settings
+       name its HI and LO pins.
+     - Test block-10 (no constant while conb_1 is not a recipe) and
+       block-10a (the search finds ``1'b0``).
+   * - BR5
+     - The note said the block meets timing at 5 ns without a run at ss,
+       and the platform loads only the tt Liberty.
+     - low
+     - A one-off OpenSTA run at ss on the final database gave 0.97 ns of
+       setup and 0.42 ns of hold slack, with no limit broken. The hold slack
+       equals clock-to-Q (0.701 ns) minus the hold time (0.281 ns) of the
+       path's two flip-flops, whose clock pins see the same arrival.
+     - The Decisions note (no buffer cell yet), run at commit 46c308a. Not
+       repeated in CI.
+   * - BR6
+     - The stage shares of the CI budget add up to 58 of the 60 minutes,
+       which leaves 2 minutes for ``make test`` and installs.
+     - low
+     - None. The whole run took 250 s at commit d591b0c, and ``make test``
+       2 s of it, so the shares are far from binding. They are looked at
+       again when a stage nears its share.
+     - The CI times report.

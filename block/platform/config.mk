@@ -11,7 +11,6 @@ export FILL_CELLS ?= nivora__fill_1
 # No tie cell and no buffer yet (doc/decisions.md)
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -74,7 +74,10 @@ technology files, sky130hd's KLayout files and our own LEF, Liberty and GDS
 (a synchroniser array of dfxtp_1 behind an asynchronous input and a chain of
 sixteen inv_1, with tap_1 taps and fill_1 fill). The flow works in
 `build/block-flow`, and the final database, GDS and netlist are copied to
-`build/block/`. A picture of the routed block is left in
+`build/block/`. Two checks of our own follow. The final netlist must hold
+every instance of `block/nivora_block.v` as written (`block/instances.tcl`),
+and every layer of the GDS must be one of the kit's, with routing on each
+layer the router draws (`block/layers.py`). A picture of the routed block is left in
 `build/block/nivora_block.png` (drawn by `klayout -zz` with
 `block/picture.py`). To look at the block itself, open it in KLayout with
 

@@ -26,12 +26,23 @@ map the same sky130 layers (met1 to 68/20, via to 68/44, and so on) with the
 current option names. The fault is in the flow's sky130hs platform, which we
 do not change.
 
+Because a layer that neither deck knows passes both DRC checks unseen, `make
+block` then runs a census of the routed GDS (`block/layers.py`). Every layer
+and datatype in it must be one that the kit's KLayout layer properties define,
+and each layer that the router and the power grid draw (mcon, met1 to met5
+and via to via4) must carry shapes outside the library cells.
+
 ### Structural netlist
 
 The top level (`block/nivora_block.v`) instantiates our cells by name and is
 handed to the flow as its synthesised netlist (`SYNTH_NETLIST_FILES`), so
 Yosys does not run. Synthesis would fold the inverter chain away, and every
-instance in the block is meant to be there.
+instance in the block is meant to be there. After routing, `make block` compares the flow's final
+netlist with this one (`block/instances.tcl`), and fails if an instance is
+missing, added, of another cell or wired to another net. The ports are never
+buffered (`DONT_BUFFER_PORTS = 1` in `block/config.mk`), because every block
+pin is a test point, and a buffer in series would change what is measured
+there.
 
 ### No buffer cell yet
 
@@ -43,14 +54,36 @@ without them.
 |---|---|
 | `REMOVE_ABC_BUFFERS = 1` | the floorplan removes buffers instead of repairing timing |
 | `GPL_TIMING_DRIVEN = 0` | global placement is not timing driven |
-| `DONT_BUFFER_PORTS = 1` | no buffers on the ports |
 | `PRE_RESIZE_TCL`, `PRE_CTS_TCL` | `no_buffer.tcl` replaces the slew and capacitance repair and the clock tree builder by a message |
 | `SKIP_CTS_REPAIR_TIMING = 1`, `SKIP_INCREMENTAL_REPAIR = 1` | no timing repair after the clock tree or global routing |
 
 The clock pin therefore drives the eight flip-flops over one routed net, and
-the clock is not balanced. The block is small enough that this holds timing
-at the 5 ns period of `block/nivora_block.sdc`. When buf_4 lands, these
-settings are removed and the flow builds a clock tree.
+the clock is not balanced. With the period of 5 ns in `block/nivora_block.sdc`
+the block still meets timing.
+
+| corner | worst setup slack (ns) | worst hold slack (ns) | source |
+|---|---|---|---|
+| tt | 1.31 | 0.27 | the flow's final report (`6_finish.rpt`) of `make block` at commit d591b0c |
+| ss | 0.97 | 0.42 | OpenSTA on the final database at commit 46c308a, below |
+
+The ss row reads the ss Liberty with the flow's parasitics, which OpenRCX
+extracts at one (typical) corner. Its hold path runs from `sync0_stage1` to
+`sync0_stage2`, with both clock pins reached at 0.253 ns. The slack is
+clock-to-Q (0.701 ns) minus the hold time of the Liberty (0.281 ns), which
+gives the 0.420 ns reported. No pin broke the Liberty's transition,
+capacitance or fanout limits at ss. The run was
+
+    openroad -no_splash -exit ss.tcl
+
+with `ss.tcl` reading `6_final.odb`, `nivora__ss_100C_1v60.lib`,
+`6_final.sdc` and `6_final.spef`, then `set_propagated_clock [all_clocks]`,
+`report_worst_slack` for both checks and `report_check_types -max_slew
+-max_capacitance -max_fanout -violators`. It is not part of `make block`.
+
+When buf_4 lands, the settings of the table above are removed and the flow
+builds a clock tree. The port setting stays. The resizer may then insert or
+change cells, and the instance comparison will report each change, so the
+structural instances must be kept from it (`set_dont_touch`).
 
 ### No tie cell yet
 
@@ -59,10 +92,13 @@ The netlist holds no constant, so the flow's tie fanout repair is skipped
 
 ### No antenna diode
 
-The library has no diode cell, so antenna repair is skipped
-(`SKIP_ANTENNA_REPAIR = 1`). The flow's own antenna check still runs after
-detailed routing and prints its count in the route log. The `routed` check
-of `signoff` does not judge antennas.
+The library has no diode cell, and the specification lists none, so antenna
+repair is skipped (`SKIP_ANTENNA_REPAIR = 1`). The flow's own antenna check
+still runs after detailed routing. It found 0 net and 0 pin violations in the
+route log of `make block` at commit d591b0c. The check reads the gate areas
+that Magic writes into our LEF (`ANTENNAGATEAREA`, for example 0.2475 um² on
+the A pin of inv_1). The `routed` check of `signoff` does not judge antennas,
+and no step of `make block` fails on this count.
 
 ### Die, taps, fill and seed
 
