@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require nivora
+
 proc fail {message} {
     puts stderr "instances: $message"
     exit 1
@@ -8,9 +11,7 @@ proc read_instances {path} {
     if {![file isfile $path]} {
         fail "$path does not exist"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [nivora::views::read_text $path]
 
     regsub -all {//[^\n]*} $text {} text
     regsub -all {/\*.*?\*/} $text {} text

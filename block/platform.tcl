@@ -1,3 +1,8 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require nivora
+interp alias {} read_text {} nivora::views::read_text
+interp alias {} write_text {} nivora::views::write_text
+
 proc fail {message} {
     puts stderr "platform: $message"
     exit 1
@@ -8,19 +13,6 @@ proc need {path hint} {
         fail "$path is missing or empty; $hint"
     }
     return $path
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The MACRO blocks of one cell LEF, without its header and END LIBRARY
