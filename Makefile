@@ -1,5 +1,21 @@
+# install and uninstall only copy the package, so they need neither the kit
+# nor a working char/
+PACKAGE_GOALS = install uninstall
+ifeq ($(MAKECMDGOALS),)
+PACKAGE_ONLY =
+else ifeq ($(filter-out $(PACKAGE_GOALS),$(MAKECMDGOALS)),)
+PACKAGE_ONLY = yes
+endif
+
+ifndef PACKAGE_ONLY
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds sky130A)
+endif
+CELLS := $(shell tclsh char/char.tcl cells)
+LOGIC_CELLS := $(shell tclsh char/char.tcl logic)
+ifeq ($(strip $(CELLS)),)
+$(error tclsh char/char.tcl cells listed no cell; check that tclsh runs and the recipes load)
+endif
 endif
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -7,15 +23,17 @@ BUILD = build
 CORNERS ?= tt ss
 JOBS ?= $(shell nproc)
 
-CELLS := $(shell tclsh char/char.tcl cells)
-LOGIC_CELLS := $(shell tclsh char/char.tcl logic)
-ifeq ($(strip $(CELLS)),)
-$(error tclsh char/char.tcl cells listed no cell; check that tclsh runs and the recipes load)
-endif
 TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: views extract sim tables block lib test clean
+.PHONY: all views extract sim tables block lib test install uninstall clean
+
+# Each step needs the one before, so they run in turn even under make -j
+all:
+	$(MAKE) views
+	$(MAKE) extract
+	$(MAKE) sim
+	$(MAKE) block
 
 views:
 	$(MAGIC) scripts/views.tcl < /dev/null
@@ -77,6 +95,35 @@ lib: views
 
 test:
 	$(MAGIC) tests/all.tcl < /dev/null
+
+# INSTALL
+# PREFIX must be a folder on the auto_path of Magic's Tcl, or on TCLLIBPATH.
+# It is set with = so that a PREFIX exported by another tool is not taken.
+PREFIX = /usr/local/share/tcltk
+PACKAGE_DIR = $(DESTDIR)$(PREFIX)/nivora
+PACKAGE_FILES := $(patsubst tcl/nivora/%,%,$(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl))
+
+# A recipe left from an older install would be loaded with the others, so
+# install names every recipe there that the package lacks.
+install:
+	install -d "$(PACKAGE_DIR)/cells"
+	for file in $(PACKAGE_FILES); do install -m 644 "tcl/nivora/$$file" "$(PACKAGE_DIR)/$$file" || exit 1; done
+	@for recipe in "$(PACKAGE_DIR)"/cells/*.tcl; do \
+	    test -e "tcl/nivora/cells/$${recipe##*/}" || echo "make install: $$recipe is not in this package but will load with it; remove it if it is stale"; \
+	done
+	@echo "make install: package nivora in $(PACKAGE_DIR)"
+
+# Only the files install wrote are removed, so anything else kept in the
+# folder stays.
+uninstall:
+	for file in $(PACKAGE_FILES); do rm -f "$(PACKAGE_DIR)/$$file" || exit 1; done
+	@for folder in "$(PACKAGE_DIR)/cells" "$(PACKAGE_DIR)"; do \
+	    if [ -d "$$folder" ] && [ -n "$$(ls -A "$$folder")" ]; then \
+	        echo "make uninstall: $$folder kept, because it holds files install did not write"; \
+	    elif [ -d "$$folder" ]; then \
+	        rmdir "$$folder" || exit 1; \
+	    fi; \
+	done
 
 clean:
 	rm -rf $(BUILD)

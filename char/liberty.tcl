@@ -138,6 +138,17 @@ proc nivora::char::supply_pins {recipe} {
     return $pins
 }
 
+# The body pin of the well that a rail of this use ties, if the cell has one
+proc nivora::char::bias_pin {supplies use} {
+    set well [dict get {power nwell ground pwell} $use]
+    dict for {port type} [nivora::template::get body_pins] {
+        if {$type eq $well && [dict exists $supplies $port]} {
+            return $port
+        }
+    }
+    return ""
+}
+
 proc nivora::char::liberty_cell {cell recipe reduced} {
     variable slews
     variable loads
@@ -163,12 +174,22 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
     }
 
     # SUPPLIES
-    # VPB and VNB are the bodies, as in the kit, so they go in as supplies
-    # of their own name.
-    dict for {port use} [supply_pins $recipe] {
-        lappend lines "        pg_pin (\"$port\") \{" \
-            "            pg_type : primary_$use;" \
-            "            voltage_name : \"$port\";" "        \}"
+    # VPB and VNB are the bodies, typed as wells the way the kit types them
+    set bodies [nivora::template::get body_pins]
+    set supplies [supply_pins $recipe]
+    dict for {port use} $supplies {
+        lappend lines "        pg_pin (\"$port\") \{"
+        if {[dict exists $bodies $port]} {
+            lappend lines "            pg_type : [dict get $bodies $port];" \
+                "            physical_connection : device_layer;"
+        } else {
+            lappend lines "            pg_type : primary_$use;"
+            set bias [bias_pin $supplies $use]
+            if {$bias ne ""} {
+                lappend lines "            related_bias_pin : \"$bias\";"
+            }
+        }
+        lappend lines "            voltage_name : \"$port\";" "        \}"
     }
     set related [list "related_power_pin : \"VPWR\";" "related_ground_pin : \"VGND\";"]
 

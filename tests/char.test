@@ -623,3 +623,35 @@ test char-66 {library writes every cell from the characterisations in the folder
         [lindex [lib_rows [lib_cell $text nivora__inv_1] cell_fall] 4 2] \
         [lindex [lib_rows [lib_cell $text nivora__dfxtp_1] cell_fall] 4 2]
 } -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__fill_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}
+
+# SUPPLY PINS
+proc lib_pg_pins {text cell} {
+    set pins {}
+    foreach {all port body} [regexp -all -inline {pg_pin \("([^"]+)"\) \{([^\}]*)\}} [lib_cell $text $cell]] {
+        set attributes {}
+        foreach {line name value} [regexp -all -inline -line {^\s*(\w+) : "?([^";]*)"?;$} $body] {
+            lappend attributes $name $value
+        }
+        lappend pins $port $attributes
+    }
+    return $pins
+}
+
+test char-67 {VPB and VNB are typed as nwell and pwell on the device layer} -body {
+    set pins [lib_pg_pins [fixture_liberty] nivora__inv_1]
+    list [dict get $pins VPB] [dict get $pins VNB]
+} -result {{pg_type nwell physical_connection device_layer voltage_name VPB} {pg_type pwell physical_connection device_layer voltage_name VNB}}
+
+test char-68 {VPWR and VGND stay primary supplies, each tied to its own well's bias pin} -body {
+    set pins [lib_pg_pins [fixture_liberty] nivora__inv_1]
+    list [dict get $pins VPWR] [dict get $pins VGND]
+} -result {{pg_type primary_power related_bias_pin VPB voltage_name VPWR} {pg_type primary_ground related_bias_pin VNB voltage_name VGND}}
+
+test char-69 {tap_1 has no bias pin, so its rails name none} -body {
+    lib_pg_pins [fixture_liberty] nivora__tap_1
+} -result {VPWR {pg_type primary_power voltage_name VPWR} VGND {pg_type primary_ground voltage_name VGND}}
+
+test char-70 {a cell with VNB alone ties only VGND to a bias pin} -body {
+    list [nivora::char::bias_pin {VPWR power VGND ground VNB ground} power] \
+        [nivora::char::bias_pin {VPWR power VGND ground VNB ground} ground]
+} -result {{} VNB}

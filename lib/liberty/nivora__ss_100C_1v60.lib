@@ -101,18 +101,22 @@ library ("nivora__ss_100C_1v60") {
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
+            related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
+            related_bias_pin : "VNB";
             voltage_name : "VGND";
         }
         pg_pin ("VPB") {
-            pg_type : primary_power;
+            pg_type : nwell;
+            physical_connection : device_layer;
             voltage_name : "VPB";
         }
         pg_pin ("VNB") {
-            pg_type : primary_ground;
+            pg_type : pwell;
+            physical_connection : device_layer;
             voltage_name : "VNB";
         }
         ff ("IQ","IQ_N") {
@@ -295,18 +299,22 @@ library ("nivora__ss_100C_1v60") {
         area : 1.5984;
         pg_pin ("VPWR") {
             pg_type : primary_power;
+            related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
+            related_bias_pin : "VNB";
             voltage_name : "VGND";
         }
         pg_pin ("VPB") {
-            pg_type : primary_power;
+            pg_type : nwell;
+            physical_connection : device_layer;
             voltage_name : "VPB";
         }
         pg_pin ("VNB") {
-            pg_type : primary_ground;
+            pg_type : pwell;
+            physical_connection : device_layer;
             voltage_name : "VNB";
         }
     }
@@ -324,18 +332,22 @@ library ("nivora__ss_100C_1v60") {
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
+            related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
+            related_bias_pin : "VNB";
             voltage_name : "VGND";
         }
         pg_pin ("VPB") {
-            pg_type : primary_power;
+            pg_type : nwell;
+            physical_connection : device_layer;
             voltage_name : "VPB";
         }
         pg_pin ("VNB") {
-            pg_type : primary_ground;
+            pg_type : pwell;
+            physical_connection : device_layer;
             voltage_name : "VNB";
         }
         pin ("A") {

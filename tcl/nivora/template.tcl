@@ -32,6 +32,7 @@ namespace eval nivora::template {
     variable nwell_bottom 1.66
     variable well_overhang 0.19   ;# nwell past the top, left and right edges
     variable implant_overhang 0.19
+    variable body_pins {VPB nwell VNB pwell}
 
     # DEVICES
     variable lmin 0.15

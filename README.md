@@ -13,16 +13,24 @@ choices made where the plan left them open.
 
 ## Use
 
-From the repository root:
+`make install` (as root) puts the package in `/usr/local/share/tcltk/nivora`,
+a folder on the package path of Magic's Tcl, and `make uninstall` takes those
+files away again. `PREFIX=DIR` installs into `DIR/nivora` instead, and that
+`DIR` must then be on `TCLLIBPATH`. After that the package loads in stock
+Magic from any folder:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-    % lappend auto_path tcl
     % package require nivora
     % nivora::cell inv_1
     % nivora::viachain mcon -links 200
     % nivora::viachain via -links 400
     % nivora::ringosc inv_1 -stages 31 -enable nand2b_1
     % nivora::metachain mh_dfxtp_1
+
+Without an install, `lappend auto_path tcl` from the repository root does the
+same before `package require nivora`. The make targets start Magic through the
+Makefile's `MAGIC` command, and their scripts put `tcl/` on the package path
+themselves.
 
 | call | builds | state |
 |---|---|---|
@@ -51,21 +59,24 @@ Tools needed (the programs on PATH):
 | OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys | the routed block |
 | `signoff` | sign-off (see `signoff help`) |
 
-On a fresh machine, with `PDK_ROOT` set:
+On a fresh machine, with `PDK_ROOT` and `FLOW_HOME` set, two commands do the
+whole set-up:
 
-    make views
-    make extract
-    make sim CORNERS="tt ss"
-    make block
+    make all
     make test
 
-`make views` draws every built cell and writes its views into `build/`.
-`make extract` runs `signoff extract` on the built cells, and `make sim`
-characterises each cell with logic on that netlist, one ngspice job a cell
-and corner, `JOBS` at a time (default `nproc`). It then writes the Liberty
-files and puts the Verilog delays from the tt Liberty into the models. The
-Characterisation note (`doc/characterisation.md`) gives the method. `make
-test` runs the tcltest suite and ends with a plain `N passed, N failed` line.
+`make all` (also the default goal) runs `make views`, `make extract`, `make
+sim` and `make block` in that order, and ends with the routed block and its
+picture. `make test` runs the tcltest suite and ends with a plain `N passed, N
+failed` line. On two cores, TIMES_PLACEHOLDER
+
+The single targets stay for working on one step. `make views` draws every
+built cell and writes its views into `build/`. `make extract` runs `signoff
+extract` on the built cells, and `make sim` characterises each cell with logic
+on that netlist at the corners of `CORNERS` (default `tt ss`), one ngspice job
+a cell and corner, `JOBS` at a time (default `nproc`). It then writes the
+Liberty files and puts the Verilog delays from the tt Liberty into the models.
+The Characterisation note (`doc/characterisation.md`) gives the method.
 
 `make block` needs the views and the tt Liberty of the steps before it. It
 assembles an OpenROAD platform in `build/platform/nivora` from the sky130hs
@@ -84,10 +95,6 @@ layer the router draws (`block/layers.py`). A picture of the routed block is lef
     klayout build/block/6_final.gds
 
 Routed results are never committed.
-
-The make targets start Magic through the Makefile's `MAGIC` command, and their
-scripts put `tcl/` on the package path themselves. In an interactive session,
-`lappend auto_path tcl` from the repository root does the same.
 
 ## Views
 

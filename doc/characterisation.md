@@ -17,6 +17,12 @@ follow the function that the Verilog model and the Liberty file also state.
 `specify` delays from the tt Liberty. `make lib` copies the Liberty files into
 `lib/liberty/`, where the `[[rebuilt]]` check compares them with a fresh build.
 
+The supply pins are typed as in the kit's Liberty files. VPWR and VGND are
+`primary_power` and `primary_ground`, and VPB and VNB are `nwell` and `pwell`
+with `physical_connection : device_layer`. Each rail names the bias pin of its
+own well with `related_bias_pin` when the cell has that pin, so tap_1, which
+has no VPB or VNB, names none.
+
 ## Corners
 
 | corner | models | supply | temperature | Liberty |

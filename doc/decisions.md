@@ -111,3 +111,18 @@ and no step of `make block` fails on this count.
 | fill | fill_1 | one site fills any gap, so rows have no well gap |
 | seed | `OR_SEED = 7` | detailed routing is the flow's only seeded step |
 | cores | `nproc` | |
+
+## Installing the package
+
+`make install` copies `tcl/nivora` into `PREFIX/nivora`, with `PREFIX` at
+`/usr/local/share/tcltk` by default. That folder is on the `auto_path` that
+Magic's Tcl starts with, so `package require nivora` works from any folder
+without a `lappend`. `PREFIX` is set with `=` and not `?=`, because a `PREFIX`
+exported by another toolchain would otherwise move the package off Magic's
+path without notice. Install and uninstall read neither the kit nor `char/`,
+so they run without `PDK_ROOT`.
+
+`make uninstall` removes only the files that the current source would install,
+and keeps a folder that still holds anything else, with a line that says so.
+A recipe left in `PREFIX/nivora/cells` by an older install would load with the
+package, so `make install` names every such file and leaves it in place.
