@@ -13,11 +13,11 @@ choices made where the plan left them open.
 
 ## Use
 
-`make install` (as root) puts the package in `/usr/local/share/tcltk/nivora`,
-a folder on the package path of Magic's Tcl, and `make uninstall` takes those
-files away again. `PREFIX=DIR` installs into `DIR/nivora` instead, and that
-`DIR` must then be on `TCLLIBPATH`. After that the package loads in stock
-Magic from any folder:
+`make install` puts the package in `/usr/local/share/tcltk/nivora`, a folder
+on the package path of Magic's Tcl (write access to it is needed), and `make
+uninstall` takes those files away again. `PREFIX=DIR` installs into
+`DIR/nivora` instead, and that `DIR` must then be on `TCLLIBPATH`. After that
+the package loads in stock Magic from any folder:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
     % package require nivora
@@ -68,7 +68,8 @@ whole set-up:
 `make all` (also the default goal) runs `make views`, `make extract`, `make
 sim` and `make block` in that order, and ends with the routed block and its
 picture. `make test` runs the tcltest suite and ends with a plain `N passed, N
-failed` line. On two cores, TIMES_PLACEHOLDER
+failed` line. On two cores of a clean clone at commit af5df1a, `make all` took
+203 s and `make test` 44 s (CI times report, `reports/ci-times.md`).
 
 The single targets stay for working on one step. `make views` draws every
 built cell and writes its views into `build/`. `make extract` runs `signoff

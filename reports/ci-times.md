@@ -1,27 +1,43 @@
 # CI times
 
 We time CI on two cores because a later machine may have no more. The run
-below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit d591b0c, with a read-only copy of the locked lists beside the clone. It
+below is `HOME=<empty folder> taskset -c 2,3 bash .ci/run` on a clean clone of
+commit af5df1a, with a read-only copy of the locked lists beside the clone. It
 exited 0 with SIGNOFF OPEN and 105 pending rows. The machine was an Intel Xeon
-at 2.00 GHz.
+at 2.00 GHz. The commit after af5df1a changes only this report and the README.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (213 tests) | 2 | |
+| make test (241 tests) | 39 | |
 | make views | 1 | 2 |
 | signoff extract (`make extract`) | 5 | 3 |
-| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 156 | 20 |
-| make block (platform, GDS, flow and picture) | 54 | 8 |
-| signoff run | 32 | 25 |
-| whole run | 250 | 60 |
+| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 139 | 20 |
+| make block (platform, GDS, flow and picture) | 58 | 8 |
+| signoff run | 27 | 25 |
+| whole run | 269 | 60 |
 
-In the block stage the step logs of the flow add up to 9 s (detailed routing
-3 s, the GDS merge 3 s). The rest of the 54 s was not broken down further. The
-block holds 24 logic cells among 1,688 instances, most of them fill_1. Each
-step's database hash in this run equals the one of a `make block` in the
-working tree, so the routed result repeats with the fixed seed.
+`make test` grew from 2 s at commit d591b0c to about 40 s, because the block
+tests start tclsh and KLayout and the install tests start Magic twice.
+
+## Set-up in two commands
+
+The README's two set-up commands were timed on a second clean clone of af5df1a
+at the same time, on the other two cores (`taskset -c 0,1`, empty HOME).
+
+| command | exit | wall time (s) |
+|---|---|---|
+| make all | 0 | 203 |
+| make test | 0 | 44 (241 passed, 0 failed) |
+
+## Earlier runs
+
+At commit d591b0c (the block's first run) CI took 250 s, with `make sim` at
+156 s and `make block` at 54 s. In that block stage the step logs of the flow
+add up to 9 s (detailed routing 3 s, the GDS merge 3 s). The block holds 24
+logic cells among 1,688 instances, most of them fill_1. Each step's database
+hash in that run equalled the one of a `make block` in the working tree, so
+the routed result repeats with the fixed seed.
 
 The run at commit 9b3de5e (item 3, before the block) took 157 s, with `make
 sim` at 128 s and `signoff run` at 23 s. The earlier runs, with inv_1 alone,
