@@ -1,11 +1,6 @@
 # install and uninstall only copy the package, so they need neither the kit
 # nor a working char/
-PACKAGE_GOALS = install uninstall
-ifeq ($(MAKECMDGOALS),)
-PACKAGE_ONLY =
-else ifeq ($(filter-out $(PACKAGE_GOALS),$(MAKECMDGOALS)),)
-PACKAGE_ONLY = yes
-endif
+PACKAGE_ONLY := $(if $(MAKECMDGOALS),$(if $(filter-out install uninstall,$(MAKECMDGOALS)),,yes))
 
 ifndef PACKAGE_ONLY
 ifndef PDK_ROOT

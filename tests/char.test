@@ -625,14 +625,13 @@ test char-66 {library writes every cell from the characterisations in the folder
 } -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__fill_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}
 
 # SUPPLY PINS
+# Each pg_pin of the cell with its attributes, through the project's Liberty reader
 proc lib_pg_pins {text cell} {
+    set library [lindex [nivora::char::liberty_groups [nivora::char::liberty_parse $text] library] 0]
+    set group [lindex [nivora::char::liberty_groups [lindex $library 3] cell $cell] 0]
     set pins {}
-    foreach {all port body} [regexp -all -inline {pg_pin \("([^"]+)"\) \{([^\}]*)\}} [lib_cell $text $cell]] {
-        set attributes {}
-        foreach {line name value} [regexp -all -inline -line {^\s*(\w+) : "?([^";]*)"?;$} $body] {
-            lappend attributes $name $value
-        }
-        lappend pins $port $attributes
+    foreach pin [nivora::char::liberty_groups [lindex $group 3] pg_pin] {
+        lappend pins [lindex $pin 2 0] [concat {*}[lmap item [lindex $pin 3] {lrange $item 1 2}]]
     }
     return $pins
 }
