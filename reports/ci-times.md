@@ -1,21 +1,25 @@
 # CI times
 
 We time CI on two cores because a later machine may have no more. The run
-below is `HOME=<empty folder> taskset -c 2,3 bash .ci/run` on a clean clone of
-commit af5df1a, with a read-only copy of the locked lists beside the clone. It
+below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
+commit d0f62a1, with a read-only copy of the locked lists beside the clone. It
 exited 0 with SIGNOFF OPEN and 105 pending rows. The machine was an Intel Xeon
-at 2.00 GHz. The commit after af5df1a changes only this report and the README.
+at 2.00 GHz. The commit after d0f62a1 changes only this report.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (241 tests) | 39 | |
+| make test (241 tests) | 41 | |
 | make views | 1 | 2 |
-| signoff extract (`make extract`) | 5 | 3 |
-| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 139 | 20 |
-| make block (platform, GDS, flow and picture) | 58 | 8 |
-| signoff run | 27 | 25 |
-| whole run | 269 | 60 |
+| signoff extract (`make extract`) | 4 | 3 |
+| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 148 | 20 |
+| make block (platform, GDS, flow and picture) | 62 | 8 |
+| signoff run | 30 | 25 |
+| whole run | 286 | 60 |
+
+The same script on a clean clone of af5df1a, which differs from d0f62a1 only
+in one test helper and one Makefile condition, took 269 s under `taskset -c
+2,3`.
 
 `make test` grew from 2 s at commit d591b0c to about 40 s, because the block
 tests start tclsh and KLayout and the install tests start Magic twice.
