@@ -8,10 +8,9 @@ module nivora_block (
 );
 
     // SYNCHRONISER ARRAY
-    wire [3:0] meta;
+    wire [3:1] meta;
 
-    nivora__dfxtp_1 sync0_stage1 (.CLK(clk), .D(async_in[0]), .Q(meta[0]));
-    nivora__dfxtp_1 sync0_stage2 (.CLK(clk), .D(meta[0]),     .Q(sync_out[0]));
+    nivora__sync2_1 sync0        (.CLK(clk), .D(async_in[0]), .Q(sync_out[0]));
     nivora__dfxtp_1 sync1_stage1 (.CLK(clk), .D(async_in[1]), .Q(meta[1]));
     nivora__dfxtp_1 sync1_stage2 (.CLK(clk), .D(meta[1]),     .Q(sync_out[1]));
     nivora__dfxtp_1 sync2_stage1 (.CLK(clk), .D(async_in[2]), .Q(meta[2]));

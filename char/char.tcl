@@ -92,7 +92,8 @@ proc nivora::char::characterise {cell corner_name netlist folder} {
         set reduced [reduce $recipe $corner_name $table]
     }
     write_file [file join $folder reduced.tcl] "$reduced\n"
-    return [dict create transients [dict get $deck transients] seconds $seconds]
+    set retries [expr {[dict exists $table retries] ? int([dict get $table retries]) : 0}]
+    return [dict create transients [dict get $deck transients] retries $retries seconds $seconds]
 }
 
 proc nivora::char::read_reduced {path} {
@@ -141,8 +142,8 @@ proc nivora::char::main {arguments} {
             lassign $arguments - cell corner_name
             set cost [characterise $cell $corner_name build/extracted/nivora__$cell.spice \
                 [file join build char $corner_name $cell]]
-            puts [format "char: %s at %s: 1 ngspice process, %d transients, %.1f s" \
-                $cell $corner_name [dict get $cost transients] [dict get $cost seconds]]
+            puts [format "char: %s at %s: 1 ngspice process, %d transients (%d run again with finer steps), %.1f s" \
+                $cell $corner_name [dict get $cost transients] [dict get $cost retries] [dict get $cost seconds]]
         }
         library {
             if {[llength $arguments] != 2} {

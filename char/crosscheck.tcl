@@ -13,6 +13,13 @@ namespace eval nivora::crosscheck {
     variable setup_point {clock 0 data 0}   ;# constraint grid indices
     variable sweep_step 0.005               ;# ns
     variable sweep_reach 10                 ;# steps either side of the Liberty figure
+
+    # Setup and hold check
+    variable synchroniser sync2_1
+    variable hold_point {clock 0 data 0}    ;# constraint grid indices
+    variable hold_inside 0.01               ;# ns, the run inside the Liberty figure
+    variable hold_late 1.5                  ;# ns, D of the reference run beyond the Liberty figure
+    variable hold_lead 1.0                  ;# ns, D of a hold run at its old value before the clock ramp starts
 }
 
 # COMPARISON
@@ -162,7 +169,11 @@ proc nivora::crosscheck::liberty_cell {path cell} {
     if {![file exists $path]} {
         error "crosscheck: no Liberty file $path: run make sim"
     }
-    set library [lindex [nivora::char::liberty_groups [nivora::char::liberty_parse [nivora::char::read_file $path]] library] 0 3]
+    if {[catch {nivora::char::liberty_parse [nivora::char::read_file $path]} parsed]} {
+        regsub {^[a-z:]+: } $parsed {} parsed
+        error "crosscheck: $path can't be read: $parsed"
+    }
+    set library [lindex [nivora::char::liberty_groups $parsed library] 0 3]
     set cells [nivora::char::liberty_groups $library cell nivora__$cell]
     if {[llength $cells] != 1} {
         error "crosscheck: $path holds no cell nivora__$cell"
@@ -370,6 +381,24 @@ proc nivora::crosscheck::sweep_offsets {figure} {
     return $offsets
 }
 
+# Signal ports keep their own names in lower case, and the supplies go to
+# vpwr and vgnd.
+proc nivora::crosscheck::flop_nodes {netlist full signals} {
+    set nodes {}
+    foreach port [nivora::char::netlist_ports $netlist $full] {
+        if {$port in $signals} {
+            lappend nodes [string tolower $port]
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes vgnd
+        } else {
+            error "crosscheck: $full has a port $port this deck does not wire"
+        }
+    }
+    return $nodes
+}
+
 # One transient an offset, and one with D a nanosecond earlier than the
 # earliest for the reference delay. A first clock pulse sets Q low. The delay
 # is measured only where Q ends high, and is 0 otherwise.
@@ -383,18 +412,7 @@ proc nivora::crosscheck::sweep_deck {netlist corner_name figure offsets} {
     set data [dict get $figure data]
     set output [dict get $figure output]
 
-    set nodes {}
-    foreach port [nivora::char::netlist_ports $netlist $full] {
-        if {$port in [list $clock $data $output]} {
-            lappend nodes [string tolower $port]
-        } elseif {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes vgnd
-        } else {
-            error "crosscheck: $full has a port $port this deck does not wire"
-        }
-    }
+    set nodes [flop_nodes $netlist $full [list $clock $data $output]]
     set clock_node [string tolower $clock]
     set data_node [string tolower $data]
     set output_node [string tolower $output]
@@ -540,18 +558,379 @@ proc nivora::crosscheck::setup_run {corner_name} {
     return [dict create pass [dict get $outcome pass] lines [concat $lines [dict get $outcome lines]]]
 }
 
+# SETUP AND HOLD CHECK
+# The synchroniser's setup and hold for both D edges at one point of its
+# tables are held to direct transients in an ngspice run of their own. The
+# figures are bisected on the first stage, so each run is judged at the
+# observe net by the characteriser's rule, and Q is read as well at the edge
+# that brings the captured value out.
+proc nivora::crosscheck::hold_figure {path} {
+    variable synchroniser
+    variable hold_point
+    set roles [dict merge {stages 1} [dict get [nivora::char::recipe $synchroniser] sequential]]
+    set stages [dict get $roles stages]
+    if {![string is integer -strict $stages] || $stages < 2} {
+        error "crosscheck: the setup and hold check needs a cell of several stages, and $synchroniser has \"$stages\""
+    }
+    foreach role {output clock next_state observe} {
+        if {![dict exists $roles $role]} {
+            error "crosscheck: the sequential entry of $synchroniser names no $role"
+        }
+    }
+    set clock [dict get $roles clock]
+    set data [dict get $roles next_state]
+
+    lassign [liberty_cell $path $synchroniser] library found
+    foreach edge {rise fall} {
+        if {[catch {nivora::char::liberty_attribute $library input_threshold_pct_$edge} value]} {
+            error "crosscheck: $path has no input_threshold_pct_$edge"
+        }
+        if {![nivora::char::is_number $value] || $value != 50} {
+            error "crosscheck: $path sets input_threshold_pct_$edge to \"$value\", and the setup and hold runs take 50%"
+        }
+    }
+    set pins [nivora::char::liberty_groups [lindex $found 3] pin $data]
+    if {[llength $pins] != 1} {
+        error "crosscheck: $path gives nivora__$synchroniser no pin $data"
+    }
+
+    # TABLES
+    set clock_index [dict get $hold_point clock]
+    set data_index [dict get $hold_point data]
+    set result [dict create clock $clock data $data output [dict get $roles output] \
+        observe [dict get $roles observe] stages $stages]
+    set clock_slews {}
+    set data_slews {}
+    foreach {kind prefix} {hold {} setup setup/} {
+        set timings [lmap timing [nivora::char::liberty_groups [lindex $pins 0 3] timing] {
+            set attributes [lindex $timing 3]
+            if {[catch {nivora::char::liberty_attribute $attributes timing_type} type] || $type ne "${kind}_rising"
+                    || [catch {nivora::char::liberty_attribute $attributes related_pin} related] || $related ne $clock} {
+                continue
+            }
+            set timing
+        }]
+        if {[llength $timings] != 1} {
+            error "crosscheck: $path gives $data of nivora__$synchroniser [llength $timings] ${kind}_rising groups on $clock"
+        }
+        foreach edge {rise fall} {
+            set tables [nivora::char::liberty_groups [lindex $timings 0 3] ${edge}_constraint]
+            if {[llength $tables] != 1} {
+                error "crosscheck: $path has [llength $tables] ${edge}_constraint tables for the $kind of $data of nivora__$synchroniser"
+            }
+            set table [lindex $tables 0]
+            if {[catch {list [liberty_index $table index_1 $clock_index] [liberty_index $table index_2 $data_index] \
+                    [nivora::char::liberty_entry $table $clock_index $data_index]} read]} {
+                regsub {^[a-z:]+: } $read {} read
+                error "crosscheck: $path, $kind of $data of nivora__$synchroniser: $read"
+            }
+            lassign $read clock_slew data_slew value
+            lappend clock_slews $clock_slew
+            lappend data_slews $data_slew
+            dict set result $prefix$edge $value
+        }
+    }
+    if {[llength [lsort -unique -real $clock_slews]] != 1 || [llength [lsort -unique -real $data_slews]] != 1} {
+        error "crosscheck: the setup and hold tables of nivora__$synchroniser in $path have different indices"
+    }
+    set swing [slew_share $library $path]
+    dict set result clock_slew [lindex $clock_slews 0]
+    dict set result data_slew [lindex $data_slews 0]
+    dict set result clock_ramp [expr {[lindex $clock_slews 0] / $swing}]
+    dict set result data_ramp [expr {[lindex $data_slews 0] / $swing}]
+    return $result
+}
+
+# A hold figure or run is named by D's edge (rise/at), and a setup one by
+# setup/ and the edge (setup/rise/at).
+proc nivora::crosscheck::hold_constraints {} {
+    return {rise fall setup/rise setup/fall}
+}
+
+# Kind, edge and run of a name
+proc nivora::crosscheck::name_parts {name} {
+    set parts [split $name /]
+    if {[lindex $parts 0] ne "setup"} {
+        set parts [linsert $parts 0 hold]
+    }
+    return $parts
+}
+
+# Levels of the observe net before and after the measured edge. D's edge
+# goes from the old value to the new one. A hold run keeps the old value and
+# a setup run takes the new one.
+proc nivora::crosscheck::constraint_levels {name vdd} {
+    lassign [name_parts $name] kind edge
+    set old [expr {$edge eq "rise" ? 0 : $vdd}]
+    set new [expr {$edge eq "rise" ? $vdd : 0}]
+    return [expr {$kind eq "hold" ? [list $new $old] : [list $old $new]}]
+}
+
+# Names and D offsets (ns) of the runs, after CLK for hold and before it for
+# setup. The run at the figure takes it plus the bisection's resolution,
+# because there the first stage's delay lies within a picosecond of its
+# limit, and the two runs' reference delays differed by 0.4 ps at tt.
+proc nivora::crosscheck::hold_runs {figure} {
+    variable hold_inside
+    variable hold_late
+    set runs {}
+    foreach name [hold_constraints] {
+        set value [dict get $figure $name]
+        lappend runs $name/reference [expr {$value + $hold_late}] $name/at [expr {$value + $nivora::char::resolution}] \
+            $name/inside [expr {$value - $hold_inside}]
+    }
+    return $runs
+}
+
+proc nivora::crosscheck::hold_keys {} {
+    set keys {}
+    foreach name [hold_constraints] {
+        foreach run {reference at inside} {
+            foreach part {start end delay before after} {
+                lappend keys $name/$run/$part
+            }
+        }
+    }
+    return $keys
+}
+
+proc nivora::crosscheck::hold_load {} {
+    return [lindex $nivora::char::loads [dict get $nivora::char::nominal load]]
+}
+
+# Times (ns) shared by every run. A first pulse sets the first stage, D
+# changes no earlier than 0.05 ns after that pulse has settled, and the
+# measured edge follows. Every later stage takes the first stage's value one
+# edge after the stage before it, so Q moves at the last edge. Edges other
+# than the measured one have a slew of 0.01 ns.
+proc nivora::crosscheck::hold_timing {figure runs vdd} {
+    variable hold_lead
+    set fast [nivora::char::ramp 0.01]
+    set settle [nivora::char::flop_window 0.01 [hold_load]]
+    set clock_half [expr {[dict get $figure clock_ramp] / 2.0}]
+    set data_half [expr {[dict get $figure data_ramp] / 2.0}]
+    set after {}
+    set before {}
+    foreach {name offset} $runs {
+        if {[lindex [name_parts $name] 0] eq "setup"} {
+            lappend before $offset
+        } else {
+            lappend after $offset
+        }
+    }
+
+    set first 0.1
+    set first_fall [expr {$first + $fast + $settle}]
+    set change [expr {$first_fall + $fast + 0.05}]
+    set settled [expr {$change + $fast}]
+    set edge [expr {max($settled + $hold_lead + $clock_half,
+        $settled + 0.05 + $data_half - [tcl::mathfunc::min {*}$after],
+        $settled + 0.05 + $data_half + [tcl::mathfunc::max {*}$before])}]
+    set fall [expr {max($edge + $clock_half, $edge + [tcl::mathfunc::max {*}$after] + $data_half,
+        $edge - [tcl::mathfunc::min {*}$before] + $data_half) + $settle}]
+
+    set wave [list 0 0 $first 0 [expr {$first + $fast}] $vdd $first_fall $vdd [expr {$first_fall + $fast}] 0 \
+        [expr {$edge - $clock_half}] 0 [expr {$edge + $clock_half}] $vdd]
+    set time $fall
+    for {set k 1} {$k < [dict get $figure stages]} {incr k} {
+        set next [expr {$time + $fast + $settle}]
+        lappend wave $time $vdd [expr {$time + $fast}] 0 $next 0 [expr {$next + $fast}] $vdd
+        set time [expr {$next + $fast + $settle}]
+    }
+    return [dict create edge $edge start [expr {$edge - $clock_half}] end [expr {$fall - 0.001}] \
+        last $next stop $time change $change clock $wave]
+}
+
+# A hold run's D starts at the new value, takes the old one and returns at
+# the offset after CLK. A setup run's D starts at the old value and takes
+# the new one at the offset before CLK.
+proc nivora::crosscheck::hold_data_wave {timing figure name offset vdd} {
+    lassign [name_parts $name] kind edge
+    set old [expr {$edge eq "rise" ? 0 : $vdd}]
+    set new [expr {$edge eq "rise" ? $vdd : 0}]
+    set fast [nivora::char::ramp 0.01]
+    set data_half [expr {[dict get $figure data_ramp] / 2.0}]
+    if {$kind eq "setup"} {
+        set moved [expr {[dict get $timing edge] - $offset}]
+        return [list 0 $old [expr {$moved - $data_half}] $old [expr {$moved + $data_half}] $new]
+    }
+    set change [dict get $timing change]
+    set moved [expr {[dict get $timing edge] + $offset}]
+    return [list 0 $new $change $new [expr {$change + $fast}] $old \
+        [expr {$moved - $data_half}] $old [expr {$moved + $data_half}] $new]
+}
+
+# The runs take the bisection's largest time step and Gear integration.
+# Against 5 ps steps the bisected figures of the kit's dfxtp_1 moved by up
+# to 1.5 ps, a large share of the 10 ps between the two runs.
+proc nivora::crosscheck::hold_deck {netlist corner_name figure} {
+    variable synchroniser
+    set corner [nivora::char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set full nivora__$synchroniser
+    set clock [string tolower [dict get $figure clock]]
+    set data [string tolower [dict get $figure data]]
+    set output [string tolower [dict get $figure output]]
+    set observe xff.[string tolower [dict get $figure observe]]
+    set nodes [flop_nodes $netlist $full [list [dict get $figure clock] [dict get $figure data] [dict get $figure output]]]
+    set runs [hold_runs $figure]
+    set timing [hold_timing $figure $runs $vdd]
+    set middle [nivora::char::format_number [expr {$vdd / 2.0}]]
+    set step [nivora::char::seconds $nivora::char::trial_step]
+    set clock_points [join [nivora::char::nanoseconds [dict get $timing clock]] { }]
+
+    set lines [list "* $full setup and hold runs at [nivora::char::corner_label $corner_name]: written by char/crosscheck.tcl"]
+    lappend lines {*}[nivora::char::model_lines $corner_name]
+    lappend lines ".temp [dict get $corner temp]" ".include $netlist" ""
+    lappend lines "Xff [join $nodes { }] $full" "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0" \
+        "V$clock $clock 0 pwl($clock_points)" "V$data $data 0 pwl(0 0 1n 0)" \
+        "C$output $output 0 [nivora::char::format_number [hold_load]]p" ""
+    lappend lines ".control" "set noaskquit" "option reltol=1e-4 method=gear" "shell rm -f hold.txt"
+    foreach {name offset} $runs {
+        set captured [lindex [constraint_levels $name $vdd] 1]
+        set wave [hold_data_wave $timing $figure $name $offset $vdd]
+        lappend lines "alter @v$data\[pwl\] = [nivora::char::pwl [nivora::char::nanoseconds $wave]]" \
+            "tran $step [nivora::char::seconds [dict get $timing stop]] 0 $step" \
+            "meas tran h_start find v($observe) at=[nivora::char::seconds [dict get $timing start]]" \
+            "meas tran h_end find v($observe) at=[nivora::char::seconds [dict get $timing end]]" \
+            "meas tran h_before find v($output) at=[nivora::char::seconds [dict get $timing last]]" \
+            "meas tran h_after find v($output) at=[nivora::char::seconds [expr {[dict get $timing stop] - 0.001}]]" \
+            "if h_end [expr {$captured == 0 ? "<" : ">"}] $middle" \
+            "meas tran h_delay trig v($clock) val=$middle td=[nivora::char::seconds [dict get $timing start]] rise=1 targ v($observe) val=$middle [expr {$captured == 0 ? "fall" : "rise"}]=last" \
+            "else" "let h_delay = 0" "end"
+        foreach part {start end delay before after} {
+            lappend lines "echo \"$name/$part \$&h_$part\" >> hold.txt"
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# A run has kept the captured value in the first stage when the observe net
+# lies within 10% of the supply of its earlier level as the clock ramp
+# starts and of the captured level before the clock falls, for setup runs
+# as well. It works when its last 50% crossing also comes within the
+# push-out of the reference delay. Q must move between the same two levels
+# at the last edge.
+proc nivora::crosscheck::hold_results {values vdd pushout} {
+    foreach key [hold_keys] {
+        if {![dict exists $values $key] || ![nivora::char::is_number [dict get $values $key]]} {
+            error "crosscheck: the setup and hold runs have no number for $key"
+        }
+    }
+    set near [expr {0.1 * $vdd}]
+    set results [dict create]
+    foreach name [hold_constraints] {
+        lassign [name_parts $name] kind edge
+        lassign [constraint_levels $name $vdd] prior captured
+        set outcome [dict create]
+        foreach run {reference at inside} {
+            lassign [lmap part {start end delay before after} {dict get $values $name/$run/$part}] \
+                start end delay before after
+            dict set outcome $run delay $delay
+            dict set outcome $run kept [expr {abs($start - $prior) < $near && abs($end - $captured) < $near && $delay > 0}]
+            dict set outcome $run q [expr {abs($before - $prior) < $near && abs($after - $captured) < $near}]
+        }
+        if {![dict get $outcome reference kept] || ![dict get $outcome reference q]} {
+            error "crosscheck: the $kind reference run of D [expr {$edge eq "rise" ? "rising" : "falling"}] did not [expr {
+                $kind eq "hold" ? "keep the old value in" : "take the new value into"}] the first stage and Q"
+        }
+        set limit [expr {$pushout * [dict get $outcome reference delay]}]
+        dict set outcome limit $limit
+        foreach run {at inside} {
+            dict set outcome $run works [expr {[dict get $outcome $run kept] && [dict get $outcome $run delay] <= $limit}]
+        }
+        dict set results $name $outcome
+    }
+    return $results
+}
+
+# Each figure must work at its Liberty value, with Q, and must be disturbed
+# at the run inside it.
+proc nivora::crosscheck::hold_verdict {label figure results} {
+    variable hold_inside
+    set data [dict get $figure data]
+    set observe [dict get $figure observe]
+    set output [dict get $figure output]
+    set lines {}
+    set pass 1
+    foreach name [hold_constraints] {
+        lassign [name_parts $name] kind edge
+        set sense [expr {$edge eq "rise" ? "rising" : "falling"}]
+        set level [expr {($edge eq "rise") == ($kind eq "setup")}]
+        lassign [expr {$kind eq "hold" ? {keeps keep} : {takes take}}] verb plain
+        set value [dict get $figure $name]
+        set outcome [dict get $results $name]
+        lappend lines [format "crosscheck %s %s of %s %s (%s_constraint): Liberty %.1f ps, reference delay %.1f ps, limit %.1f ps" \
+            $label $kind $data $sense $edge [expr {1000.0 * $value}] [expr {[dict get $outcome reference delay] / 1e-12}] \
+            [expr {[dict get $outcome limit] / 1e-12}]]
+        foreach run {at inside} offset [list [expr {$value + $nivora::char::resolution}] [expr {$value - $hold_inside}]] {
+            set delay [expr {[dict get $outcome $run delay] / 1e-12}]
+            if {[dict get $outcome $run works]} {
+                set text [format "%s %s %d in %.1f ps" $observe $verb $level $delay]
+            } elseif {[dict get $outcome $run kept]} {
+                set text [format "%s %s %d in %.1f ps, past the limit" $observe $verb $level $delay]
+            } else {
+                set text [format "%s does not %s %d" $observe $plain $level]
+            }
+            if {$run eq "at"} {
+                append text [format ", %s %s %d after edge %d, %s" $output \
+                    [expr {[dict get $outcome at q] ? "shows" : "does not show"}] $level [dict get $figure stages] \
+                    [expr {[dict get $outcome at works] && [dict get $outcome at q] ? "works" : "fails"}]]
+            } else {
+                append text [expr {[dict get $outcome inside works] ? ", undisturbed" : ", disturbed"}]
+            }
+            lappend lines [format "crosscheck %s %s of %s %s at %.1f ps: %s" $label $kind $data $sense [expr {1000.0 * $offset}] $text]
+        }
+        set good [expr {[dict get $outcome at works] && [dict get $outcome at q] && ![dict get $outcome inside works]}]
+        if {!$good} {
+            set pass 0
+        }
+        lappend lines "crosscheck $label $kind of $data $sense: [expr {$good ? "PASS" : "FAIL"}]"
+    }
+    lappend lines "crosscheck $label setup and hold: [expr {$pass ? "PASS" : "FAIL"}]"
+    return [dict create pass $pass lines $lines]
+}
+
+proc nivora::crosscheck::hold_run {corner_name} {
+    variable synchroniser
+    set corner [nivora::char::corner $corner_name]
+    set root $nivora::char::root
+    set label "$synchroniser $corner_name"
+
+    set path [file join $root build liberty [nivora::char::liberty_name $corner_name].lib]
+    set figure [hold_figure $path]
+    set netlist [extracted_netlist $synchroniser]
+
+    set folder [file join $root build crosscheck hold $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    nivora::char::write_file [file join $folder deck.sp] [hold_deck $netlist $corner_name $figure]
+    set seconds [nivora::char::run_ngspice $folder "the setup and hold runs of $label"]
+    set values [nivora::char::read_table [file join $folder hold.txt] [hold_keys]]
+    set results [hold_results $values [dict get $corner vdd] $nivora::char::pushout]
+    set outcome [hold_verdict $label $figure $results]
+    set lines [list [format "crosscheck %s setup and hold of %s at %s slew %g ns, %s slew %g ns, from %s: %d transients, %.1f s" \
+        $label [dict get $figure data] [dict get $figure clock] [dict get $figure clock_slew] \
+        [dict get $figure data] [dict get $figure data_slew] $path [dict size [hold_runs $figure]] $seconds]]
+    return [dict create pass [dict get $outcome pass] lines [concat $lines [dict get $outcome lines]]]
+}
+
 # COMMAND LINE
-# Both checks run even when the first fails, so each prints its verdict.
+# Every check runs even when one before it fails, so each prints its verdict.
 proc nivora::crosscheck::main {arguments} {
     variable cell
     variable flop
+    variable synchroniser
     if {[llength $arguments] > 1} {
         puts stderr "usage: tclsh char/crosscheck.tcl ?CORNER?"
         return 1
     }
     set corner_name [expr {[llength $arguments] ? [lindex $arguments 0] : "tt"}]
     set status 0
-    foreach check {run setup_run} label [list "$cell $corner_name" "$flop $corner_name setup"] {
+    foreach check {run setup_run hold_run} \
+            label [list "$cell $corner_name" "$flop $corner_name setup" "$synchroniser $corner_name setup and hold"] {
         if {[catch {$check $corner_name} outcome]} {
             puts stderr $outcome
             puts "crosscheck $label: FAIL"

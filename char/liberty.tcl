@@ -201,10 +201,18 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
         set pins [flop_pins $recipe]
         set clock [dict get $pins clock]
         set data [dict get $pins data]
-        lappend lines "        ff (\"IQ\",\"IQ_N\") \{" \
-            "            clocked_on : \"$clock\";" \
-            "            next_state : \"$data\";" "        \}"
-        dict set outputs [dict get $pins output] IQ
+        set state IQ
+        set next $data
+        for {set k 1} {$k <= [dict get $pins stages]} {incr k} {
+            if {[dict get $pins stages] > 1} {
+                set state IQ$k
+            }
+            lappend lines "        ff (\"$state\",\"${state}_N\") \{" \
+                "            clocked_on : \"$clock\";" \
+                "            next_state : \"$next\";" "        \}"
+            set next $state
+        }
+        dict set outputs [dict get $pins output] $state
     }
 
     # INPUTS

@@ -12,6 +12,7 @@ namespace eval nivora::char {
     # D edge of the kit's hd dfxtp_1 at ss.
     variable lead 0.5                           ;# ns
     variable prepare {rise 0.05 fall 0.3 data 0.35}   ;# ns, the clock pulse that sets Q first
+    variable first_high 0.5                     ;# ns, the preparing pulse of a first stage bisected alone
     variable leakage_hold 2e6                   ;# ns, each leakage state
     variable flop_delay 0.8                     ;# ns, added to the inverter's window for clock-to-Q
 }
@@ -36,8 +37,113 @@ proc nivora::char::flop_pins {recipe} {
             error "nivora::char: the sequential entry names no $role"
         }
     }
+    set stages 1
+    if {[dict exists $roles stages]} {
+        set stages [dict get $roles stages]
+    }
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "nivora::char: a sequential entry of \"$stages\" stages: give a whole number of at least 1"
+    }
+    set observe {}
+    if {$stages > 1} {
+        if {![dict exists $roles observe] || [dict get $roles observe] eq ""} {
+            error "nivora::char: a sequential entry of $stages stages names no observe net for its first stage"
+        }
+        set observe [dict get $roles observe]
+    }
     return [dict create output [dict get $roles output] clock [dict get $roles clock] \
-        data [dict get $roles next_state]]
+        data [dict get $roles next_state] stages $stages observe $observe]
+}
+
+# PREPARING PULSES
+# Each stage needs its own rising edge before Q follows D. A cell of several
+# stages takes pulses high and low for the settling window, because a later
+# master charges its node from the stage before through a minimum gate,
+# which takes up to half a nanosecond at tt.
+proc nivora::char::prepare_plan {stages {settle 0}} {
+    variable prepare
+    set first [dict get $prepare rise]
+    if {$stages == 1} {
+        return [dict create pulses [list [list $first [dict get $prepare fall]]] data [dict get $prepare data] from $first]
+    }
+    set pulses {}
+    for {set k 0} {$k < $stages} {incr k} {
+        set rise [expr {$first + 2.0 * $k * $settle}]
+        lappend pulses [list $rise [expr {$rise + $settle}]]
+    }
+    set gap [expr {[dict get $prepare data] - [dict get $prepare fall]}]
+    set last [lindex $pulses end 1]
+    return [dict create pulses $pulses data [expr {$last + $gap}] from $last]
+}
+
+# Fall of the last preparing pulse, the time D may change, or the time the
+# settling windows count from: the last rise of a single stage, whose pulse
+# falls within its window, and the last fall of several.
+proc nivora::char::prepare_time {context which} {
+    set plan [dict get $context prepare]
+    switch -- $which {
+        fall { return [lindex [dict get $plan pulses] end 1] }
+        data - from { return [dict get $plan $which] }
+    }
+    error "nivora::char: no preparing time \"$which\""
+}
+
+# The preparing pulses as times (ns) and levels; with stay_high the clock
+# stays up after the last rise.
+proc nivora::char::prepare_wave {context {stay_high 0}} {
+    set vdd [dict get $context vdd]
+    set fast [ramp 0.01]
+    set points {0 0}
+    set pulses [dict get $context prepare pulses]
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        lappend points $rise 0 [expr {$rise + $fast}] $vdd
+        if {!$stay_high || $pulse ne [lindex $pulses end]} {
+            lappend points $fall $vdd [expr {$fall + $fast}] 0
+        }
+    }
+    return $points
+}
+
+# One pulse for each stage after the first, from start on, so that a value
+# taken by the first stage reaches the last before the next edge. Each is
+# high and low for the settling window. With stay_high the last one does
+# not fall, and the end comes after its high window.
+proc nivora::char::capture_pulses {context start {stay_high 0}} {
+    set vdd [dict get $context vdd]
+    set fast [ramp 0.01]
+    set settle [dict get $context settle]
+    set points {}
+    set time $start
+    set count [expr {[dict get $context stages] - 1}]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend points $time 0 [expr {$time + $fast}] $vdd
+        if {$stay_high && $k == $count} {
+            return [dict create points $points end [expr {$time + $settle}]]
+        }
+        lappend points [expr {$time + $settle}] $vdd [expr {$time + $settle + $fast}] 0
+        set time [expr {$time + 2.0 * $settle}]
+    }
+    return [dict create points $points end $time]
+}
+
+# A cell of several stages is bisected on its first stage alone, watched at
+# the observe net, because a later stage re-times whatever the first one
+# took and would hide the first stage's push-out until it neared a period.
+# The observe net sags while the next master charges from it after the
+# clock falls, so a measured edge waits the settling window after a fall.
+proc nivora::char::first_stage {context} {
+    if {[dict get $context stages] == 1} {
+        return $context
+    }
+    variable prepare
+    variable first_high
+    set rise [dict get $prepare rise]
+    set fall [expr {$rise + $first_high}]
+    return [dict merge $context [dict create stages 1 output [dict get $context observe] \
+        recover [dict get $context settle] \
+        prepare [dict create pulses [list [list $rise $fall]] \
+            data [expr {$fall + [dict get $prepare data] - [dict get $prepare fall]}] from $rise]]]
 }
 
 # BISECTION PLAN
@@ -84,7 +190,7 @@ proc nivora::char::pulse_names {} {
 # One entry a grid point, in the order the deck runs them. A first point
 # carries low and high, the fail and pass ends of its window in ns, and any
 # other point its neighbour and margin, the half-width of its window.
-proc nivora::char::bisection_plan {} {
+proc nivora::char::bisection_plan {{stages 1}} {
     variable constraint_slews
     set count [llength $constraint_slews]
     set plan {}
@@ -142,6 +248,23 @@ proc nivora::char::bisection_plan {} {
             lappend plan $entry
         }
     }
+
+    # A later stage drives more than the first, so its pulse widths are
+    # bisected too, watched at the output.
+    if {$stages > 1} {
+        foreach entry $plan {
+            if {[dict get $entry kind] ne "pulse"} {
+                continue
+            }
+            foreach field {name neighbour} {
+                if {[dict get $entry $field] ne {}} {
+                    lassign [split [dict get $entry $field] /] base index
+                    dict set entry $field ${base}_last/$index
+                }
+            }
+            lappend plan [dict set entry stage last]
+        }
+    }
     return $plan
 }
 
@@ -177,7 +300,9 @@ proc nivora::char::largest_lines {vector expressions} {
 # One transient of a bisection. It reads the vector x and the waveforms
 # given, and sets verdict to 1 when Q is still near its old rail at t_start,
 # near the new one at t_end, and its last crossing of the midpoint comes
-# within the limit vector of the clock edge after t_start.
+# within the limit vector of the clock edge after t_start. A transient that
+# stops short is run once more with a tenth of the step, because one trial
+# of sync2_1 at ss stopped on "timestep too small" at the D source.
 proc nivora::char::trial_lines {context sources rises limit} {
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
@@ -190,7 +315,10 @@ proc nivora::char::trial_lines {context sources rises limit} {
         lappend lines "alter @v$source\[pwl\] = $text"
     }
     set step [seconds [dict get $context trial_step]]
+    set fine [seconds [expr {[dict get $context trial_step] / 10.0}]]
     lappend lines "tran $step \$&t_stop 0 $step" "let transients = transients + 1" \
+        "let reached = time\[length(time) - 1\]" "if reached < t_stop - 1e-13" "destroy all" \
+        "tran $fine \$&t_stop 0 $fine" "let retries = retries + 1" "end" \
         "meas tran m_start find v($output) at=\$&t_start" \
         "meas tran m_end find v($output) at=\$&t_end" \
         "let verdict = 0"
@@ -261,23 +389,25 @@ proc nivora::char::range {first last} {
 proc nivora::char::constraint_setup {context entry} {
     variable constraint_slews
     variable lead
-    variable prepare
     set vdd [dict get $context vdd]
     set fast [ramp 0.01]
     set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
     set settle [dict get $context settle]
-    set ready [expr {[dict get $prepare rise] + $settle}]
-    set clear [expr {[dict get $prepare fall] + $fast + 0.05}]
+    set ready [expr {[prepare_time $context from] + $settle}]
+    set clear [expr {[prepare_time $context fall] + $fast + 0.05}]
+    set changed [expr {[prepare_time $context data] + $fast}]
     set half_clock [seconds [expr {$clock_ramp / 2.0}]]
 
     if {[dict get $entry kind] eq "pulse"} {
-        if {[dict get $entry edge] eq "high"} {
+        set high_edge [expr {[dict get $entry edge] eq "high"}]
+        set taken [dict get [capture_pulses $context [expr {$changed + $lead}] [expr {!$high_edge}]] end]
+        if {$high_edge} {
             set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
-                [seconds [expr {[dict get $prepare data] + $fast + $lead + $clock_ramp / 2.0}]]]
+                [seconds [expr {$taken + $clock_ramp / 2.0}]]]
             set last "t_edge + high + $half_clock + [seconds $settle]"
         } else {
             set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
-                "high + [seconds [expr {[dict get $prepare data] + $fast + $lead + $clock_ramp}]]"]
+                "high + [seconds [expr {$taken + $clock_ramp}]]"]
             set last "t_edge + $half_clock + [seconds $settle]"
         }
         set lines [largest_lines t_edge $earliest]
@@ -292,7 +422,6 @@ proc nivora::char::constraint_setup {context entry} {
             "high + [seconds [expr {$clear + $data_ramp / 2.0}]]"]
         set stops [list "t_edge + $half_clock" "t_edge - low + $half_data"]
     } else {
-        set changed [expr {[dict get $prepare data] + $fast}]
         set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
             [seconds [expr {$changed + $lead + $clock_ramp / 2.0}]] \
             "[seconds [expr {$changed + 0.05 + $data_ramp / 2.0}]] - low"]
@@ -303,6 +432,11 @@ proc nivora::char::constraint_setup {context entry} {
     lappend lines "let t_stop = t_stop + [seconds $settle]" "let t_start = t_edge - $half_clock" \
         "let t_end = t_stop - 1e-12"
     return $lines
+}
+
+# Limits of the first stage, or last_ for a pulse watched at the output
+proc nivora::char::limit_stage {entry} {
+    return [expr {[dict exists $entry stage] && [dict get $entry stage] eq "last" ? "last_" : ""}]
 }
 
 # Q rises for setup_rise, hold_fall and the pulses that capture a rise
@@ -317,21 +451,17 @@ proc nivora::char::output_rises {entry} {
 
 proc nivora::char::constraint_trial {context entry} {
     variable constraint_slews
-    variable prepare
+    variable lead
     set vdd [dict get $context vdd]
     set fast [seconds [ramp 0.01]]
     set clock [dict get $context clock]
     set data [dict get $context data]
     set rises [output_rises $entry]
-    set limit limit_[expr {$rises ? "rise" : "fall"}]_[dict get $entry clock]
+    set limit limit_[limit_stage $entry][expr {$rises ? "rise" : "fall"}]_[dict get $entry clock]
     set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
     set half_clock [seconds [expr {$clock_ramp / 2.0}]]
-    set up [seconds [dict get $prepare rise]]
-    set up_end [seconds [expr {[dict get $prepare rise] + [ramp 0.01]}]]
-    set down [seconds [dict get $prepare fall]]
-    set down_end [seconds [expr {[dict get $prepare fall] + [ramp 0.01]}]]
-    set change [seconds [dict get $prepare data]]
-    set change_end [seconds [expr {[dict get $prepare data] + [ramp 0.01]}]]
+    set change [seconds [prepare_time $context data]]
+    set change_end [seconds [expr {[prepare_time $context data] + [ramp 0.01]}]]
     set kind [dict get $entry kind]
 
     if {$kind eq "pulse"} {
@@ -339,8 +469,9 @@ proc nivora::char::constraint_trial {context entry} {
         # still lie x apart.
         set before [expr {$rises ? 0 : $vdd}]
         set data_wave [pwl [list 0 $before $change $before $change_end [expr {$vdd - $before}]]]
+        set start [expr {[prepare_time $context data] + [ramp 0.01] + $lead}]
         if {[dict get $entry edge] eq "high"} {
-            set prefix [list 0 0 $up 0 $up_end $vdd $down $vdd $down_end 0]
+            set prefix [nanoseconds [concat [prepare_wave $context] [dict get [capture_pulses $context $start] points]]]
             set lines [list "let t_a = t_edge - $half_clock" "if x < [seconds $clock_ramp]" \
                 "let t_b = t_edge + x / 2" "let t_c = t_edge + x + $half_clock" \
                 "let peak = $vdd * (0.5 + x / [seconds [expr {2.0 * $clock_ramp}]])" \
@@ -351,7 +482,8 @@ proc nivora::char::constraint_trial {context entry} {
                 "alter @v$clock\[pwl\] = [pwl [list {*}$prefix {$&t_a} 0 {$&t_b} $vdd {$&t_c} $vdd {$&t_d} 0]]" \
                 "end"]
         } else {
-            set prefix [list 0 0 $up 0 $up_end $vdd]
+            set later [dict get [capture_pulses $context $start 1] points]
+            set prefix [nanoseconds [concat [prepare_wave $context [expr {$later eq {}}]] $later]]
             set lines [list "let t_a = t_edge - x - $half_clock" "if x < [seconds $clock_ramp]" \
                 "let t_b = t_edge - x / 2" "let t_c = t_edge + $half_clock" \
                 "let peak = $vdd * (0.5 - x / [seconds [expr {2.0 * $clock_ramp}]])" \
@@ -371,8 +503,7 @@ proc nivora::char::constraint_trial {context entry} {
     set half_data [seconds [expr {$data_ramp / 2.0}]]
     set captured [expr {$rises ? $vdd : 0}]
     set before [expr {$rises ? 0 : $vdd}]
-    set clock_wave [pwl [list 0 0 $up 0 $up_end $vdd $down $vdd $down_end 0 \
-        {$&t_a} 0 {$&t_b} $vdd]]
+    set clock_wave [pwl [list {*}[nanoseconds [prepare_wave $context]] {$&t_a} 0 {$&t_b} $vdd]]
     set setup [list "let t_a = t_edge - $half_clock" "let t_b = t_edge + $half_clock" \
         "alter @v$clock\[pwl\] = $clock_wave"]
     if {$kind eq "setup"} {
@@ -392,28 +523,29 @@ proc nivora::char::constraint_trial {context entry} {
 # edge at t1 gives Q rising, D falls and the edge at t2 gives Q falling.
 proc nivora::char::clock_to_q_lines {context slew load} {
     variable lead
-    variable prepare
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
     set data [dict get $context data]
     set fast [ramp 0.01]
     set clock_ramp [ramp $slew]
     set window [flop_window $slew $load]
-    set first [expr {max([dict get $prepare rise] + [flop_window 0.01 $load], [dict get $prepare data] + $fast + $lead)}]
+    set change [prepare_time $context data]
+    set taken [capture_pulses $context [expr {$change + $fast + $lead}]]
+    set first [expr {max([prepare_time $context from] + [flop_window 0.01 $load], [dict get $taken end])}]
     set clock_down [expr {$first + $window}]
     set data_down [expr {$clock_down + $fast + 0.02}]
-    set second [expr {$data_down + $fast + $lead}]
+    set released [capture_pulses $context [expr {max($data_down + $fast + $lead, $clock_down + [dict get $context recover])}]]
+    set second [dict get $released end]
     set stop [expr {$second + $window}]
-    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
-        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0 \
+    set clock_wave [list {*}[prepare_wave $context] {*}[dict get $taken points] \
         $first 0 [expr {$first + $clock_ramp}] $vdd $clock_down $vdd [expr {$clock_down + $fast}] 0 \
-        $second 0 [expr {$second + $clock_ramp}] $vdd]
-    set data_wave [list 0 0 [dict get $prepare data] 0 [expr {[dict get $prepare data] + $fast}] $vdd \
+        {*}[dict get $released points] $second 0 [expr {$second + $clock_ramp}] $vdd]
+    set data_wave [list 0 0 $change 0 [expr {$change + $fast}] $vdd \
         $data_down $vdd [expr {$data_down + $fast}] 0]
     set step [expr {(0.05 + 5.0 * $load) / 50.0}]
     set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
         "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
-        "alter c[dict get $context output] [format_number $load]p" \
+        "alter [dict get $context load_element] [format_number $load]p" \
         "tran [seconds $step] [seconds $stop] 0 [seconds $step]" "let transients = transients + 1"]
     return [dict create lines $lines edges [dict create rise $first fall $second] window $window]
 }
@@ -458,7 +590,6 @@ proc nivora::char::clock_to_q_measures {context key edges window} {
 # The clock toggles with Q held, once with D and Q low and once with both
 # high; the deck takes both. D toggles with CLK low, so the master follows.
 proc nivora::char::clock_pin_lines {context slew load key} {
-    variable prepare
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
     set data [dict get $context data]
@@ -466,23 +597,23 @@ proc nivora::char::clock_pin_lines {context slew load key} {
     set clock_ramp [ramp $slew]
     set window [flop_window $slew $load]
     set settle [flop_window 0.01 $load]
-    set rise_low [expr {[dict get $prepare rise] + $settle}]
+    set rise_low [expr {[prepare_time $context from] + $settle}]
     set fall_low [expr {$rise_low + $window}]
     set data_up [expr {$fall_low + $window}]
-    set capture [expr {$data_up + $fast + 0.3}]
+    set taken [capture_pulses $context [expr {$data_up + $fast + 0.3}]]
+    set capture [dict get $taken end]
     set fall_high [expr {$capture + $settle}]
     set rise_high [expr {$fall_high + $window}]
     set stop [expr {$rise_high + $window}]
-    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
-        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0 \
+    set clock_wave [list {*}[prepare_wave $context] \
         $rise_low 0 [expr {$rise_low + $clock_ramp}] $vdd $fall_low $vdd [expr {$fall_low + $clock_ramp}] 0 \
-        $capture 0 [expr {$capture + $fast}] $vdd \
+        {*}[dict get $taken points] $capture 0 [expr {$capture + $fast}] $vdd \
         $fall_high $vdd [expr {$fall_high + $clock_ramp}] 0 $rise_high 0 [expr {$rise_high + $clock_ramp}] $vdd]
     set data_wave [list 0 0 $data_up 0 [expr {$data_up + $fast}] $vdd]
     set step [expr {min($clock_ramp / 10.0, 0.005)}]
     set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
         "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
-        "alter c[dict get $context output] [format_number $load]p" \
+        "alter [dict get $context load_element] [format_number $load]p" \
         "tran [seconds $step] [seconds $stop] 0 [seconds $step]" "let transients = transients + 1"]
     foreach {edge state start} [list rise 0 $rise_low fall 0 $fall_low fall 1 $fall_high rise 1 $rise_high] {
         set from [seconds $start]
@@ -497,18 +628,16 @@ proc nivora::char::clock_pin_lines {context slew load key} {
 }
 
 proc nivora::char::data_pin_lines {context slew load key} {
-    variable prepare
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
     set data [dict get $context data]
     set fast [ramp 0.01]
     set data_ramp [ramp $slew]
     set window [flop_window $slew $load]
-    set rise [expr {[dict get $prepare rise] + [flop_window 0.01 $load]}]
+    set rise [expr {[prepare_time $context from] + [flop_window 0.01 $load]}]
     set fall [expr {$rise + $window}]
     set stop [expr {$fall + $window}]
-    set clock_wave [list 0 0 [dict get $prepare rise] 0 [expr {[dict get $prepare rise] + $fast}] $vdd \
-        [dict get $prepare fall] $vdd [expr {[dict get $prepare fall] + $fast}] 0]
+    set clock_wave [prepare_wave $context]
     set data_wave [list 0 0 $rise 0 [expr {$rise + $data_ramp}] $vdd $fall $vdd [expr {$fall + $data_ramp}] 0]
     set step [expr {min($data_ramp / 10.0, 0.005)}]
     set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
@@ -537,6 +666,27 @@ proc nivora::char::leakage_states {} {
     }
 }
 
+# The walk through the states, each with a flag for whether it is measured.
+# A cell of several stages first clocks D low through every stage, and
+# takes one more pulse for each later stage before Q rises.
+proc nivora::char::leakage_walk {stages} {
+    set walk {}
+    for {set k 1} {$k < $stages} {incr k} {
+        lappend walk {{CLK 1 D 0 Q -} 0} {{CLK 0 D 0 Q -} 0}
+    }
+    set index 0
+    foreach state [leakage_states] {
+        if {$index == 5} {
+            for {set k 1} {$k < $stages} {incr k} {
+                lappend walk {{CLK 1 D 1 Q 0} 0} {{CLK 0 D 1 Q 0} 0}
+            }
+        }
+        lappend walk [list $state [expr {$index != 4}]]
+        incr index
+    }
+    return $walk
+}
+
 proc nivora::char::leakage_key {pins state} {
     return [join [list "[dict get $pins clock]=[dict get $state CLK]" \
         "[dict get $pins data]=[dict get $state D]" "[dict get $pins output]=[dict get $state Q]"] ,]
@@ -548,6 +698,7 @@ proc nivora::char::leakage_key {pins state} {
 # trapezoidal rule still rings 40 ns after a 17 ps edge once the steps grow.
 # The current is averaged over the last quarter of each hold.
 proc nivora::char::leakage_lines {context pins hold} {
+    set stages [dict get $context stages]
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
     set data [dict get $context data]
@@ -556,8 +707,8 @@ proc nivora::char::leakage_lines {context pins hold} {
     set previous {CLK 0 D 0}
     set time 0.05
     set measures {}
-    set index 0
-    foreach state [leakage_states] {
+    foreach step [leakage_walk $stages] {
+        lassign $step state measured
         foreach pin {CLK D} {
             set level [dict get $previous $pin]
             set next [dict get $state $pin]
@@ -570,11 +721,10 @@ proc nivora::char::leakage_lines {context pins hold} {
         }
         set previous $state
         set end [expr {$time + $hold}]
-        if {$index != 4} {
+        if {$measured} {
             lappend measures [list leakage/[leakage_key $pins $state] [expr {$end - $hold / 4.0}] $end]
         }
         set time $end
-        incr index
     }
 
     set lines [list "option method=gear" \
@@ -605,9 +755,14 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     set ports [recipe_ports $netlist $full $recipe]
     set pins [flop_pins $recipe]
     set load [lindex $loads [dict get $nominal load]]
+    set output [string tolower [dict get $pins output]]
+    set stages [dict get $pins stages]
     set context [dict create vdd $vdd clock [string tolower [dict get $pins clock]] \
-        data [string tolower [dict get $pins data]] output [string tolower [dict get $pins output]] \
-        settle [flop_window 0.01 $load] trial_step $trial_step]
+        data [string tolower [dict get $pins data]] output $output load_element c$output \
+        observe xdut.[string tolower [dict get $pins observe]] stages $stages recover 0 \
+        prepare [prepare_plan $stages [flop_window 0.01 $load]] settle [flop_window 0.01 $load] \
+        trial_step $trial_step]
+    set first [first_stage $context]
 
     set lines [list "* $full at [corner_label $corner_name]: written by char/char.tcl"]
     lappend lines {*}[model_lines $corner_name]
@@ -632,10 +787,16 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     # VECTORS
     # Vectors made before the first analysis live in the const plot, so
     # they outlast the "destroy all" after each transient.
-    set plan [bisection_plan]
-    set persistent {transients x low high step verdict t_edge t_start t_stop t_end t_a t_b t_c t_d peak}
+    set plan [bisection_plan $stages]
+    set persistent {transients retries reached x low high step verdict t_edge t_start t_stop t_end t_a t_b t_c t_d peak}
+    set watched [list {} reference $first]
+    if {$stages > 1} {
+        lappend watched last_ reference_last $context
+    }
     for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-        lappend persistent limit_rise_$i limit_fall_$i
+        foreach {stage - -} $watched {
+            lappend persistent limit_${stage}rise_$i limit_${stage}fall_$i
+        }
     }
     foreach entry $plan {
         lappend persistent res_[vector_name [dict get $entry name]]
@@ -662,22 +823,25 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     # REFERENCE DELAYS
     # Clock-to-Q with long setup and hold at each constraint slew and the
     # nominal load; the limits are the push-out over them.
-    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-        set run [clock_to_q_lines $context [lindex $constraint_slews $i] $load]
-        lappend lines {*}[dict get $run lines]
-        lappend lines {*}[clock_to_q_measures $context reference/$i [dict get $run edges] [dict get $run window]]
-        foreach edge {rise fall} {
-            lappend lines "let limit_${edge}_$i = $pushout * [dict get $measured delay_$edge/reference/$i]"
+    foreach {stage reference watch} $watched {
+        for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+            set run [clock_to_q_lines $watch [lindex $constraint_slews $i] $load]
+            lappend lines {*}[dict get $run lines]
+            lappend lines {*}[clock_to_q_measures $watch $reference/$i [dict get $run edges] [dict get $run window]]
+            foreach edge {rise fall} {
+                lappend lines "let limit_$stage${edge}_$i = $pushout * [dict get $measured delay_$edge/$reference/$i]"
+            }
+            lappend lines "destroy all"
         }
-        lappend lines "destroy all"
     }
 
     # BISECTIONS
     set steps {}
     foreach entry $plan {
-        set parts [constraint_trial $context $entry]
+        set watch [expr {[limit_stage $entry] eq "" ? $first : $context}]
+        set parts [constraint_trial $watch $entry]
         lappend lines {*}[bisection_lines $entry \
-            [concat [constraint_setup $context $entry] [dict get $parts setup]] [dict get $parts trial]]
+            [concat [constraint_setup $watch $entry] [dict get $parts setup]] [dict get $parts trial]]
         lappend planned {*}[bisection_keys $entry]
         dict set steps [dict get $entry name] [dict get $entry steps]
     }
@@ -694,9 +858,10 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     lappend lines "option gmin=1e-15 abstol=1e-16"
     lappend lines {*}[leakage_lines $context $pins $leakage_hold]
 
-    lappend lines "echo \"transients \$&transients\" >> table.txt" "quit" ".endc" ".end"
-    lappend planned transients
-    set transients [expr {[llength $slews] * [llength $loads] + [llength $constraint_slews] \
+    lappend lines "echo \"transients \$&transients\" >> table.txt" "echo \"retries \$&retries\" >> table.txt" \
+        "quit" ".endc" ".end"
+    lappend planned transients retries
+    set transients [expr {[llength $slews] * [llength $loads] + [llength $watched] / 3 * [llength $constraint_slews] \
         + 2 * [llength $slews] + 1}]
     foreach entry $plan {
         incr transients [expr {[dict get $entry steps] + 2}]
@@ -855,8 +1020,11 @@ proc nivora::char::reduce_sequential {recipe corner_name table steps} {
             lappend points $i/$j [lindex $slews $i] [lindex $loads $j]
         }
     }
-    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-        lappend points reference/$i [lindex $constraint_slews $i] $load
+    set references [expr {[dict get $pins stages] > 1 ? {reference reference_last} : {reference}}]
+    foreach reference $references {
+        for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+            lappend points $reference/$i [lindex $constraint_slews $i] $load
+        }
     }
     foreach {point slew point_load} $points {
         foreach edge {rise fall} {
@@ -868,7 +1036,7 @@ proc nivora::char::reduce_sequential {recipe corner_name table steps} {
             check_level "$output did not settle after its $edge $where" \
                 [dict get $table settled_$edge/$point] $high $vdd
         }
-        if {[string match reference/* $point]} {
+        if {[string match reference* $point]} {
             continue
         }
         lassign [split $point /] i j
@@ -900,8 +1068,12 @@ proc nivora::char::reduce_sequential {recipe corner_name table steps} {
             setup_fall { dict set constraints setup_rising fall_constraint [lindex $parts 1] [lindex $parts 2] $value }
             hold_rise { dict set constraints hold_rising rise_constraint [lindex $parts 1] [lindex $parts 2] $value }
             hold_fall { dict set constraints hold_rising fall_constraint [lindex $parts 1] [lindex $parts 2] $value }
-            pulse_high_rise - pulse_high_fall { dict lappend widths rise_constraint/[lindex $parts 1] $value }
-            pulse_low_rise - pulse_low_fall { dict lappend widths fall_constraint/[lindex $parts 1] $value }
+            pulse_high_rise - pulse_high_fall - pulse_high_rise_last - pulse_high_fall_last {
+                dict lappend widths rise_constraint/[lindex $parts 1] $value
+            }
+            pulse_low_rise - pulse_low_fall - pulse_low_rise_last - pulse_low_fall_last {
+                dict lappend widths fall_constraint/[lindex $parts 1] $value
+            }
             default { error "nivora::char: no table takes the bisection $name" }
         }
     }

@@ -5,8 +5,9 @@ Each row is a fault found in the plan before design work, worked through a
 concrete case, with its fix and the test or run that covers it. Items are those
 of the Order of work in the Nivora architecture. Items 1 (template, package,
 tap_1, inv_1 and the signoff drawn checks in CI), 2 (characterisation of
-inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised) and
-4 (the routed block with every cell built so far, and fill_1) are built.
+inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised),
+4 (the routed block with every cell built so far, and fill_1) and 5 (sync2_1
+and its planted fault) are built.
 
 .. list-table:: Review of the architecture
    :header-rows: 1
@@ -257,3 +258,88 @@ the plan and that change reported six cases.
        2 s of it, so the shares are far from binding. They are looked at
        again when a stage nears its share.
      - The CI times report.
+
+The sync2_1 of item 5 changed the plan's Characterisation section. A cell of
+several stages is bisected on its first stage, watched at an inner net, and
+its pulse widths also on its last stage (Characterisation note, Several
+stages). A reviewer given only the specification, the plan, that section
+and the sync2_1 note reported five cases.
+
+.. list-table:: Review of the sync2_1 change
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The note gave the first stage a whole clock period to resolve. The
+       second master follows the first stage only while CLK is low and
+       charges m2 through a minimum gate for about 0.45 ns at tt, and the
+       net it charged from was sb1, which closes the first slave's keeper
+       loop. m2 loaded the loop in which an unresolved level settles, and at
+       ss the reviewer's estimate left about 25 of the 34 time constants a
+       4 ns clock seemed to give.
+     - high
+     - The first stage keeps its output inverter, so m2 charges from q1 and
+       sb1 drives only the keeper (29 sites in place of 28). The note gives
+       the window as the period less the CLK-to-q1 delay and the second
+       stage's setup. The resolution constant of sync2_1 is not measured.
+     - LVS (40 devices) and DRC of the 29-site cell in ``signoff run``,
+       tests flipflop-5 to flipflop-6a. A transient of the extracted cell at
+       tt kept sb1 above 1.79 V while q1 sagged to 1.54 V. A tau figure for
+       sync2_1 is open, since the tau bench (item 6) measures dfxtp_1.
+   * - SR2
+     - Only the pfets of the shared clock inverters were widened, so the
+       nfet-driven phase edges stay slow on twice dfxtp_1's load, and the
+       second master's keeper holds m2 against q1 until ckd falls.
+     - medium
+     - None in this item. A wider nfet brings the ckb pad within 0.19 um of
+       its diffusion (licon.14), and two fingers would make the cell as wide
+       as two dfxtp_1. At tt ckd trails CLK by 208 ps rising and 232 ps
+       falling, against 149 ps and 178 ps in dfxtp_1, and the first stage's
+       hold for D rising is about twice dfxtp_1's. sync3_1 (item 12) puts
+       three stages on the pair and must widen it.
+     - ``signoff run`` arcs of sync2_1 at tt and ss (delays within 5%, pulse
+       widths), and the setup and hold check in ``make sim``.
+   * - SR3
+     - The high and low pulse widths are bisected one at a time, each after
+       long settling. A clock whose high and low phases both sit at their
+       Liberty widths, which static timing accepts, is never simulated, and
+       the second master may then take q1 late.
+     - medium
+     - None that keeps the pulse width that signoff checks. A low width
+       bisected right after a high phase of the Liberty width, in which q1
+       changes, came to 365 ps at tt and 627 ps at ss, and signoff's arcs
+       check then failed both as too long, because the cell alone works at
+       255 ps and 439 ps. The widths stay as signoff defines them (305 and
+       266 ps at tt, 566 and 412 ps at ss). A transient of the extracted
+       cell with ten clock cycles at both widths and D changing every cycle
+       lost data at both corners: in 4 of 8 cycles Q kept 1 where it should
+       have fallen, or had not fallen below 0.6 V by the next edge. With the
+       low phase at 390 ps (tt) and 660 ps (ss) every cycle was right. A
+       faster hand-over from q1, which needs faster clock phases (SR2), is
+       the fix.
+     - Listed as ``miss:sync2_pulse_pair`` on ``signoff/pending``. The
+       ten-cycle transient was a one-off run and is not repeated in CI.
+   * - SR4
+     - signoff simulates neither the setup nor the hold of sync2_1, and the
+       hold check alone held one of its first-stage figures. Setup tables
+       copied from dfxtp_1 would have passed.
+     - medium
+     - The check in ``char/crosscheck.tcl`` runs the setup of both D edges
+       as well, at the Liberty figure plus 2 ps and 10 ps inside it. The
+       pulse widths of sync2_1 are simulated by signoff's arcs check.
+     - The setup and hold check of sync2_1 at tt and ss in ``make sim``, and
+       its tests in ``tests/crosscheck.test``.
+   * - SR5
+     - The Liberty energy leaves out the first slave and the second master.
+       CLK's energy is taken with Q held and Q's arc with D settled, so s1,
+       sb1, q1, m2 and mb2 switch in no measured window.
+     - low
+     - Stated under Not simulated in the characterisation note. The energy
+       bench (item 7) counts whole clock cycles with the input drive.
+     - signoff's energy items of sync2_1 (CLK, D and Q within a factor of
+       1.35) at tt and ss.

@@ -612,7 +612,7 @@ test char-65 {library stops on a missing logic cell characterisation and writes 
 
 test char-66 {library writes every cell from the characterisations in the folder} -setup {
     set folder [scratch_dir]
-    foreach {cell fixture} {inv_1 char_inv_reduced.tcl dfxtp_1 char_dfxtp_reduced.tcl} {
+    foreach {cell fixture} {inv_1 char_inv_reduced.tcl dfxtp_1 char_dfxtp_reduced.tcl sync2_1 char_dfxtp_reduced.tcl} {
         file mkdir [file join $folder char tt $cell]
         file copy [file join $char_cases $fixture] [file join $folder char tt $cell reduced.tcl]
     }
@@ -622,7 +622,7 @@ test char-66 {library writes every cell from the characterisations in the folder
     list [file tail $path] [regexp -all -inline {cell \("[^"]*"\)} $text] \
         [lindex [lib_rows [lib_cell $text nivora__inv_1] cell_fall] 4 2] \
         [lindex [lib_rows [lib_cell $text nivora__dfxtp_1] cell_fall] 4 2]
-} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__fill_1")} {cell ("nivora__inv_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}
+} -result {nivora__tt_025C_1v80.lib {{cell ("nivora__dfxtp_1")} {cell ("nivora__fill_1")} {cell ("nivora__inv_1")} {cell ("nivora__sync2_1")} {cell ("nivora__tap_1")}} 0.34200000 0.44200000}
 
 # SUPPLY PINS
 # Each pg_pin of the cell with its attributes, through the project's Liberty reader

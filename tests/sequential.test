@@ -51,6 +51,7 @@ proc flop_table {deck corner_name {changes {}}} {
             clock_pin_fall - data_pin_fall { set value 3.6e-15 }
             leakage { set value -1e-11 }
             transients { set value [dict get $deck transients] }
+            retries { set value 0 }
             default { error "flop_table: no figure for $key" }
         }
         dict set table $key $value
@@ -152,7 +153,7 @@ test sequential-6b {Q rises for setup_rise, hold_fall and the pulse widths that 
 
 test sequential-6c {the leakage run measures each of the eight states once} -body {
     set pins [nivora::char::flop_pins $flop_recipe]
-    set keys [lsearch -all -inline [lmap line [nivora::char::leakage_lines {vdd 1.8 clock clk data d output q} $pins 2e6] {
+    set keys [lsearch -all -inline [lmap line [nivora::char::leakage_lines {vdd 1.8 clock clk data d output q stages 1} $pins 2e6] {
         expr {[regexp {^echo "leakage/(\S+) } $line -> key] ? $key : [continue]}
     }] *]
     list [llength $keys] [llength [lsort -unique $keys]]
@@ -486,6 +487,147 @@ test sequential-48 {the Verilog model stores D in Q on the rising edge of CLK} -
     lrange $lines $at [expr {$at + 2}]
 } -result {{    reg Q;} {    always @(posedge CLK)} {        Q <= D;}}
 
+# SEVERAL STAGES
+set sync_recipe [nivora::char::recipe sync2_1]
+
+proc sync_deck {} {
+    set netlist [file join [scratch_dir] nivora__sync2_1.spice]
+    nivora::char::write_file $netlist ".subckt nivora__sync2_1 CLK D Q VPWR VGND VPB VNB\n.ends\n"
+    return [nivora::char::sequential_deck sync2_1 $::sync_recipe tt $netlist]
+}
+
+test sequential-50 {a flip-flop has one stage unless its entry says more} -body {
+    list [dict get [nivora::char::flop_pins $flop_recipe] stages] [dict get [nivora::char::flop_pins $sync_recipe] stages] \
+        [dict get [nivora::char::flop_pins $sync_recipe] observe]
+} -result {1 2 q1}
+
+test sequential-51 {stages of 0, of 1.5 or garbled are refused} -body {
+    lmap stages {0 1.5 two} {
+        catch {nivora::char::flop_pins [list sequential [list output Q clock CLK next_state D stages $stages observe q1]]} message
+        set message
+    }
+} -result {{nivora::char: a sequential entry of "0" stages: give a whole number of at least 1} {nivora::char: a sequential entry of "1.5" stages: give a whole number of at least 1} {nivora::char: a sequential entry of "two" stages: give a whole number of at least 1}}
+
+test sequential-52 {two stages with no observe net are refused} -body {
+    list [catch {nivora::char::flop_pins {sequential {output Q clock CLK next_state D stages 2}}} message] $message
+} -result {1 {nivora::char: a sequential entry of 2 stages names no observe net for its first stage}}
+
+test sequential-53 {one stage keeps its single preparing pulse, and two take one each for the settling window} -body {
+    set two [nivora::char::prepare_plan 2 1.5]
+    list [nivora::char::prepare_plan 1 1.5] [lmap pulse [dict get $two pulses] {lmap time $pulse {rounded $time}}] \
+        [rounded [dict get $two data]] [rounded [dict get $two from]]
+} -result {{pulses {{0.05 0.3}} data 0.35 from 0.05} {{0.05 1.55} {3.05 4.55}} 4.6 4.55}
+
+test sequential-54 {a second stage adds one capture pulse high and low for the settling window} -body {
+    set context {vdd 1.8 settle 1.5 stages 2}
+    set one [nivora::char::capture_pulses [dict replace $context stages 1] 2.0]
+    set two [nivora::char::capture_pulses $context 2.0]
+    list [dict get $one points] [dict get $one end] [lmap value [dict get $two points] {rounded $value}] [dict get $two end]
+} -result {{} 2.0 {2 0 2.01667 1.8 3.5 1.8 3.51667 0} 5.0}
+
+test sequential-55 {the first stage is watched at the observe net with a single pulse} -body {
+    set first [nivora::char::first_stage {vdd 1.8 output q observe xdut.q1 stages 2 recover 0 settle 1.5
+        prepare {pulses {{0.05 1.55} {3.05 4.55}} data 4.6 from 4.55}}]
+    list [dict get $first output] [dict get $first stages] [dict get $first recover] [dict get $first prepare pulses] \
+        [rounded [dict get $first prepare data]]
+} -result {xdut.q1 1 1.5 {{0.05 0.55}} 0.6}
+
+test sequential-55b {the settling windows of several stages count from the last preparing fall} -body {
+    set context {stages 2 prepare {pulses {{0.05 1.55} {3.05 4.55}} data 4.6 from 4.55}}
+    list [nivora::char::prepare_time $context from] [nivora::char::prepare_time $context fall] \
+        [catch {nivora::char::prepare_time $context rise} message] $message
+} -result {4.55 4.55 1 {nivora::char: no preparing time "rise"}}
+
+test sequential-55a {a measured edge of the first stage waits the settling window after the clock falls} -body {
+    set context {vdd 1.8 clock clk data d output q load_element cq observe xdut.q1 stages 2 recover 0 settle 1.5
+        prepare {pulses {{0.05 1.55} {3.05 4.55}} data 4.6 from 4.55}}
+    lmap stage [list [dict replace $context stages 1 prepare {pulses {{0.05 0.3}} data 0.35 from 0.05}] [nivora::char::first_stage $context]] {
+        set run [nivora::char::clock_to_q_lines $stage 0.01 0.0005]
+        set edges [dict get $run edges]
+        rounded [expr {[dict get $edges fall] - [dict get $edges rise] - [dict get $run window]}] 3
+    }
+} -result {0.553 1.5}
+
+test sequential-56 {setup, hold and the first stage's pulses watch q1, and clock-to-Q and the later stage's pulses Q} -body {
+    set text [dict get [sync_deck] text]
+    list [regexp -all {meas tran m_end find v\(xdut\.q1\)} $text] [regexp -all {meas tran m_end find v\(q\)} $text] \
+        [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(q\)[^\n]*\necho "delay_rise/0/0 \$&\1"} $text] \
+        [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(xdut\.q1\)[^\n]*\necho "delay_rise/reference/0 \$&\1"} $text]
+} -result {144 36 1 1}
+
+test sequential-57 {two stages add three references and the later stage's pulse bisections to the count of one} -body {
+    set later 0
+    foreach entry [nivora::char::bisection_plan 2] {
+        if {[dict exists $entry stage]} {
+            incr later [expr {[dict get $entry steps] + 2}]
+        }
+    }
+    list [expr {[dict get [sync_deck] transients] - [dict get $flop_tt transients] - $later}] $later
+} -result {3 136}
+
+# The high pulse width at CLK slew 1 with the first stage at first and the
+# later stage at last (s), the other captures far below both
+proc sync_pulse {first last} {
+    set deck [sync_deck]
+    set changes {}
+    foreach name {pulse_high_rise/1 pulse_high_fall/1 pulse_high_rise_last/1 pulse_high_fall_last/1} \
+            value [list $first 1e-11 $last 1e-11] {
+        set changes [dict merge $changes [flop_bisection $name [dict get $deck steps $name] $value]]
+    }
+    set reduced [nivora::char::reduce_sequential $::sync_recipe tt [flop_table $deck tt $changes] [dict get $deck steps]]
+    return [rounded [dict get $reduced pulse rise_constraint 1]]
+}
+
+test sequential-56a {the high pulse width takes the later stage when it needs the longer pulse} -body {
+    sync_pulse 1.7e-10 2.3e-10
+} -result 0.23
+
+test sequential-56b {the high pulse width takes the first stage when it needs the longer pulse} -body {
+    sync_pulse 2.3e-10 1.7e-10
+} -result 0.23
+
+test sequential-56c {a later stage's reference that did not settle fails} -body {
+    set deck [sync_deck]
+    set table [flop_table $deck tt {settled_rise/reference_last/2 1.7}]
+    list [catch {nivora::char::reduce_sequential $::sync_recipe tt $table [dict get $deck steps]} message] $message
+} -match glob -result {1 {nivora::char: Q did not settle after its rise at slew 1.5 ns*}}
+
+test sequential-56d {a trial that stops short runs once more with a tenth of the step} -body {
+    set lines [nivora::char::trial_lines {vdd 1.8 clock clk output q trial_step 0.01} {} 1 limit_rise_0]
+    set first [lsearch $lines {if reached < t_stop*}]
+    lrange $lines [expr {$first - 3}] [expr {$first + 4}]
+} -result {{tran 1e-11 $&t_stop 0 1e-11} {let transients = transients + 1} {let reached = time[length(time) - 1]} {if reached < t_stop - 1e-13} {destroy all} {tran 1e-12 $&t_stop 0 1e-12} {let retries = retries + 1} end}
+
+test sequential-57a {the later stage's pulse bisections start from their own neighbours} -body {
+    lmap entry [nivora::char::bisection_plan 2] {
+        expr {[dict exists $entry stage] && [string match pulse_high_rise* [dict get $entry name]]
+            ? [list [dict get $entry name] [dict get $entry neighbour]] : [continue]}
+    }
+} -result {{pulse_high_rise_last/0 {}} {pulse_high_rise_last/1 pulse_high_rise_last/0} {pulse_high_rise_last/2 pulse_high_rise_last/1}}
+
+test sequential-58 {the leakage walk of two stages clocks D low twice first and takes two edges before Q rises} -body {
+    set walk [nivora::char::leakage_walk 2]
+    set measured [lmap step $walk {expr {[lindex $step 1] ? [lindex $step 0] : [continue]}}]
+    list [llength $walk] [lmap step [lrange $walk 0 1] {lindex $step 0}] \
+        [lmap step [lrange $walk 7 10] {dict get [lindex $step 0] CLK}] [llength [lsort -unique $measured]] \
+        [string equal $measured [lmap step [nivora::char::leakage_walk 1] {expr {[lindex $step 1] ? [lindex $step 0] : [continue]}}]]
+} -result {13 {{CLK 1 D 0 Q -} {CLK 0 D 0 Q -}} {1 0 1 1} 8 1}
+
+test sequential-59 {one stage walks the nine states with the fifth unmeasured} -body {
+    set walk [nivora::char::leakage_walk 1]
+    list [string equal [lmap step $walk {lindex $step 0}] [lrange [nivora::char::leakage_states] 0 end]] \
+        [lmap step $walk {lindex $step 1}]
+} -result {1 {1 1 1 1 0 1 1 1 1}}
+
+test sequential-60 {two stages chain two ff groups, and Q is the second} -body {
+    set reduced [nivora::char::read_reduced [file join $flop_cases char_dfxtp_reduced.tcl]]
+    set text [nivora::char::liberty tt [list [list sync2_1 $sync_recipe $reduced]] tests/sequential.test]
+    list [regexp {ff \("IQ1","IQ1_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*\}\s*ff \("IQ2","IQ2_N"\) \{\s*clocked_on : "CLK";\s*next_state : "IQ1";\s*\}} $text] \
+        [regexp {pin \("Q"\) \{\s*direction : output;\s*function : "IQ2";} $text] [regexp {"IQ"} $text]
+} -result {1 1 0}
+
+rename sync_deck {}
+rename sync_pulse {}
 rename flop_deck {}
 rename flop_largest {}
 rename flop_bisection {}
@@ -496,4 +638,4 @@ rename flop_constraints {}
 rename flop_liberty {}
 rename flop_group {}
 rename flop_values {}
-unset flop_cases flop_recipe flop_tt
+unset flop_cases flop_recipe flop_tt sync_recipe

@@ -443,6 +443,241 @@ library ("nivora__ss_100C_1v60") {
         }
     }
 
+    cell ("nivora__sync2_1") {
+        area : 46.3536;
+        cell_leakage_power : 0.05062646;
+        leakage_power () {
+            value : 0.04700736;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.04428176;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.04183248;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.04551584;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.05539360;
+            when : "CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.05874208;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.05822176;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.05401680;
+            when : "!CLK&D&Q";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        ff ("IQ1","IQ1_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        ff ("IQ2","IQ2_N") {
+            clocked_on : "CLK";
+            next_state : "IQ1";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            capacitance : 0.00222687;
+            rise_capacitance : 0.00222471;
+            fall_capacitance : 0.00222903;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.02830504, 0.02826288, 0.02819904, 0.02804767, 0.02775886, 0.02740403, 0.02728603");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.03152248, 0.03146488, 0.03139616, 0.03126567, 0.03103270, 0.03067971, 0.03048356");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.56615900, 0.74782600, 1.31599000");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.41203800, 0.72960600, 1.33753000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.00480747;
+            rise_capacitance : 0.00481241;
+            fall_capacitance : 0.00480254;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("-0.00168491, -0.00170814, -0.00176796, -0.00187327, -0.00198167, -0.00201985, -0.00191511");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01032276, 0.01029233, 0.01024575, 0.01016530, 0.01009108, 0.01003903, 0.01002812");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("-0.06376950, 0.15123000, 0.59446000", \
+                        "-0.27043600, -0.06043620, 0.37380900", \
+                        "-0.56841800, -0.35008500, 0.07218100");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.08320310, 0.34153600, 0.89856800", \
+                        "-0.10346400, 0.14820300, 0.69026000", \
+                        "-0.28165400, -0.01165360, 0.47649700");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.21757800, 0.31924500, 0.86878900", \
+                        "0.41924500, 0.45257800, 0.95420600", \
+                        "0.70974000, 0.57307300, 0.95341100");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.02021480, -0.14978500, -0.33696000", \
+                        "0.18188200, -0.05145180, -0.27306600", \
+                        "0.35408200, 0.08574870, -0.25865200");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ2";
+            max_capacitance : 0.18128400;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.58521800, 0.60171300, 0.63916500, 0.72174800, 0.90871200, 1.39040000, 2.67623000", \
+                        "0.59077200, 0.60727100, 0.64473600, 0.72736400, 0.91448600, 1.39575000, 2.68049000", \
+                        "0.60356300, 0.62006400, 0.65753500, 0.74018300, 0.92739300, 1.40904000, 2.69276000", \
+                        "0.63323900, 0.64974200, 0.68721500, 0.76987300, 0.95712200, 1.43899000, 2.72377000", \
+                        "0.70249200, 0.71899600, 0.75647200, 0.83913600, 1.02641000, 1.50840000, 2.79414000", \
+                        "0.85595500, 0.87246300, 0.90994600, 0.99262700, 1.17994000, 1.66196000, 2.94766000", \
+                        "1.11746000, 1.13399000, 1.17152000, 1.25428000, 1.44167000, 1.92370000, 3.20937000");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.06555170, 0.08007150, 0.11660300, 0.20554500, 0.44428500, 1.11418000, 2.92192000", \
+                        "0.06555100, 0.08007070, 0.11660400, 0.20554400, 0.44428500, 1.11418000, 2.92193000", \
+                        "0.06555210, 0.08007250, 0.11660300, 0.20554300, 0.44428300, 1.11418000, 2.92192000", \
+                        "0.06555360, 0.08007340, 0.11660500, 0.20554600, 0.44428200, 1.11418000, 2.92191000", \
+                        "0.06555530, 0.08007280, 0.11660600, 0.20554600, 0.44428300, 1.11417000, 2.92192000", \
+                        "0.06556370, 0.08008480, 0.11661600, 0.20555000, 0.44428600, 1.11418000, 2.92192000", \
+                        "0.06565450, 0.08018040, 0.11670700, 0.20560800, 0.44429200, 1.11418000, 2.92193000");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.67154800, 0.69418300, 0.74196700, 0.82894300, 0.97003500, 1.23069000, 1.80749000", \
+                        "0.67715400, 0.69979400, 0.74759000, 0.83461200, 0.97586300, 1.23608000, 1.81164000", \
+                        "0.69000800, 0.71264900, 0.76045100, 0.84749400, 0.98883400, 1.24943000, 1.82393000", \
+                        "0.71957000, 0.74221000, 0.79001200, 0.87705600, 1.01843000, 1.27925000, 1.85479000", \
+                        "0.78786100, 0.81049800, 0.85829000, 0.94531400, 1.08669000, 1.34763000, 1.92410000", \
+                        "0.93921300, 0.96183900, 1.00961000, 1.09659000, 1.23796000, 1.49898000, 2.07555000", \
+                        "1.20164000, 1.22428000, 1.27205000, 1.35901000, 1.50044000, 1.76157000, 2.33842000");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.10209000, 0.11594300, 0.14476800, 0.19219600, 0.28734100, 0.53469800, 1.22727000", \
+                        "0.10209100, 0.11594300, 0.14476900, 0.19219600, 0.28733200, 0.53468900, 1.22730000", \
+                        "0.10209200, 0.11594400, 0.14477000, 0.19219600, 0.28734300, 0.53470400, 1.22726000", \
+                        "0.10208900, 0.11594100, 0.14476700, 0.19219400, 0.28734300, 0.53468900, 1.22725000", \
+                        "0.10207000, 0.11592300, 0.14475100, 0.19218800, 0.28733800, 0.53469200, 1.22727000", \
+                        "0.10201600, 0.11587600, 0.14471400, 0.19218600, 0.28734500, 0.53468200, 1.22727000", \
+                        "0.10222600, 0.11610200, 0.14498700, 0.19249400, 0.28752600, 0.53473200, 1.22727000");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01681760, 0.01684469, 0.01689931, 0.01698191, 0.01701173, 0.01699661, 0.01735124", \
+                        "0.01682984, 0.01685693, 0.01691283, 0.01699559, 0.01705629, 0.01697477, 0.01708300", \
+                        "0.01682200, 0.01684957, 0.01690515, 0.01698935, 0.01705757, 0.01704501, 0.01688444", \
+                        "0.01682408, 0.01685149, 0.01690755, 0.01699175, 0.01706253, 0.01707317, 0.01702940", \
+                        "0.01682664, 0.01685388, 0.01690963, 0.01699382, 0.01706605, 0.01708677, 0.01709260", \
+                        "0.01691104, 0.01693796, 0.01699322, 0.01707742, 0.01715236, 0.01717277, 0.01716740", \
+                        "0.01708255, 0.01710884, 0.01716362, 0.01724862, 0.01732996, 0.01734988, 0.01737491");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01482562, 0.01493025, 0.01516977, 0.01558991, 0.01590234, 0.01628174, 0.01639615", \
+                        "0.01485146, 0.01495433, 0.01519129, 0.01558055, 0.01594946, 0.01617639, 0.01622711", \
+                        "0.01487194, 0.01497065, 0.01520313, 0.01558695, 0.01595603, 0.01618471, 0.01621063", \
+                        "0.01492538, 0.01501513, 0.01522745, 0.01559255, 0.01596131, 0.01620935, 0.01632007", \
+                        "0.01497418, 0.01504601, 0.01522505, 0.01555511, 0.01591827, 0.01617863, 0.01632471", \
+                        "0.01501890, 0.01506338, 0.01519217, 0.01546719, 0.01581371, 0.01607951, 0.01626015", \
+                        "0.01503779, 0.01505602, 0.01513426, 0.01534928, 0.01567436, 0.01595040, 0.01610960");
+                }
+            }
+        }
+    }
+
     cell ("nivora__tap_1") {
         area : 1.5984;
         is_physical_only : true;

@@ -443,6 +443,241 @@ library ("nivora__tt_025C_1v80") {
         }
     }
 
+    cell ("nivora__sync2_1") {
+        area : 46.3536;
+        cell_leakage_power : 0.02506205;
+        leakage_power () {
+            value : 0.03013992;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.02608488;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.02587680;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.02185812;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01994724;
+            when : "CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.02407464;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.02430630;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.02820852;
+            when : "!CLK&D&Q";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        ff ("IQ1","IQ1_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        ff ("IQ2","IQ2_N") {
+            clocked_on : "CLK";
+            next_state : "IQ1";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            capacitance : 0.00226900;
+            rise_capacitance : 0.00226657;
+            fall_capacitance : 0.00227143;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.03571502, 0.03563807, 0.03551963, 0.03525080, 0.03480871, 0.03460025, 0.03507227");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.04015355, 0.04003925, 0.03986060, 0.03961553, 0.03926515, 0.03903707, 0.03949325");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.30533900, 0.48777700, 0.77004000");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    values("0.26582000, 0.57413600, 1.04599000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.00479218;
+            rise_capacitance : 0.00481335;
+            fall_capacitance : 0.00477100;
+            max_transition : 1.50000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                when : "!CLK";
+                rise_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("-0.00215021, -0.00221343, -0.00230842, -0.00236418, -0.00230126, -0.00193941, -0.00090982");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    values("0.01289851, 0.01284711, 0.01272388, 0.01266624, 0.01261542, 0.01267547, 0.01313894");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("-0.05817060, 0.08682940, 0.13923800", \
+                        "-0.21317100, -0.04150390, 0.05732420", \
+                        "-0.35242800, -0.15909500, 0.03107420");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.04401040, 0.29067700, 0.72192700", \
+                        "-0.09265630, 0.15067700, 0.55946600", \
+                        "-0.16453100, 0.09713540, 0.46849000");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.12939500, 0.28606100, 0.78020200", \
+                        "0.27939500, 0.35106100, 0.76284500", \
+                        "0.41266300, 0.34432900, 0.64680300");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01000000, 0.50000000, 1.50000000");
+                    index_2("0.01000000, 0.50000000, 1.50000000");
+                    values("0.02161460, -0.09005210, -0.19337200", \
+                        "0.13494800, -0.05671880, -0.17052100", \
+                        "0.20682300, -0.05984380, -0.23953100");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ2";
+            max_capacitance : 0.18128400;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.34583700, 0.35604700, 0.37960900, 0.43416700, 0.56565300, 0.91214500, 1.83758000", \
+                        "0.35061400, 0.36082800, 0.38440200, 0.43899900, 0.57060500, 0.91652500, 1.84133000", \
+                        "0.36166300, 0.37187900, 0.39545700, 0.45007100, 0.58175400, 0.92801900, 1.85170000", \
+                        "0.38742400, 0.39764000, 0.42122000, 0.47584200, 0.60756200, 0.95403100, 1.87914000", \
+                        "0.44559900, 0.45581600, 0.47939900, 0.53402800, 0.66577200, 1.01229000, 1.93713000", \
+                        "0.54137500, 0.55159800, 0.57518900, 0.62983800, 0.76162800, 1.10816000, 2.03308000", \
+                        "0.66570800, 0.67594600, 0.69956800, 0.75426800, 0.88612600, 1.23267000, 2.15778000");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.03944510, 0.04906440, 0.07431920, 0.13944300, 0.31775900, 0.80894200, 2.12601000", \
+                        "0.03944500, 0.04906740, 0.07432420, 0.13944300, 0.31776300, 0.80894000, 2.12602000", \
+                        "0.03944650, 0.04906710, 0.07432160, 0.13944000, 0.31776300, 0.80894400, 2.12600000", \
+                        "0.03944250, 0.04906420, 0.07432360, 0.13944400, 0.31776300, 0.80894300, 2.12602000", \
+                        "0.03944290, 0.04906080, 0.07432110, 0.13944100, 0.31776200, 0.80894000, 2.12602000", \
+                        "0.03945730, 0.04907650, 0.07432590, 0.13944300, 0.31776200, 0.80894300, 2.12601000", \
+                        "0.03952230, 0.04914440, 0.07439370, 0.13948400, 0.31777000, 0.80893900, 2.12602000");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.37733700, 0.39119000, 0.42072600, 0.47552500, 0.56585100, 0.73546800, 1.11411000", \
+                        "0.38213100, 0.39598800, 0.42553500, 0.48037200, 0.57081900, 0.73989100, 1.11822000", \
+                        "0.39317200, 0.40702900, 0.43658100, 0.49143200, 0.58195400, 0.75137100, 1.12810000", \
+                        "0.41868300, 0.43254000, 0.46208800, 0.51693500, 0.60747700, 0.77706400, 1.15488000", \
+                        "0.47566300, 0.48950400, 0.51901900, 0.57381900, 0.66434900, 0.83400500, 1.21195000", \
+                        "0.57106700, 0.58489300, 0.61436200, 0.66908900, 0.75962100, 0.92936000, 1.30798000", \
+                        "0.69792700, 0.71178000, 0.74127500, 0.79603100, 0.88665400, 1.05652000, 1.43522000");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.06016870, 0.06945900, 0.08887420, 0.12084800, 0.18379300, 0.34508000, 0.79509900", \
+                        "0.06016970, 0.06945850, 0.08887440, 0.12084700, 0.18379100, 0.34507100, 0.79515400", \
+                        "0.06016630, 0.06945820, 0.08887170, 0.12084800, 0.18379500, 0.34507300, 0.79511200", \
+                        "0.06015410, 0.06944210, 0.08885880, 0.12083300, 0.18378400, 0.34506400, 0.79515300", \
+                        "0.06008500, 0.06937210, 0.08879220, 0.12079500, 0.18377600, 0.34505800, 0.79514900", \
+                        "0.06011570, 0.06939960, 0.08881710, 0.12084200, 0.18378800, 0.34505000, 0.79513800", \
+                        "0.06057780, 0.06985490, 0.08926920, 0.12124900, 0.18403600, 0.34519100, 0.79512100");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.02115235, 0.02117970, 0.02123966, 0.02133771, 0.02136803, 0.02149978, 0.02156938", \
+                        "0.02116882, 0.02119689, 0.02125847, 0.02135742, 0.02144156, 0.02139313, 0.02155093", \
+                        "0.02115352, 0.02118195, 0.02124479, 0.02134518, 0.02144084, 0.02148817, 0.02133817", \
+                        "0.02115109, 0.02117970, 0.02124236, 0.02134491, 0.02144543, 0.02153380, 0.02172760", \
+                        "0.02120041, 0.02122902, 0.02129222, 0.02139549, 0.02150052, 0.02158528, 0.02167288", \
+                        "0.02137682, 0.02140525, 0.02146916, 0.02157514, 0.02168862, 0.02177212, 0.02156452", \
+                        "0.02164799, 0.02167660, 0.02174052, 0.02185045, 0.02197438, 0.02205428, 0.02207168");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
+                    index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
+                    values("0.01919952, 0.01921194, 0.01930751, 0.01962052, 0.01988293, 0.02029992, 0.02035515", \
+                        "0.01922139, 0.01923399, 0.01933082, 0.01961053, 0.01996078, 0.02013207, 0.02020548", \
+                        "0.01921365, 0.01922589, 0.01932722, 0.01961017, 0.01996366, 0.02017149, 0.02015040", \
+                        "0.01920330, 0.01921536, 0.01931111, 0.01959244, 0.01995295, 0.02018561, 0.02037171", \
+                        "0.01910286, 0.01911293, 0.01920581, 0.01948120, 0.01984639, 0.02009435, 0.02020053", \
+                        "0.01898747, 0.01899431, 0.01907729, 0.01933504, 0.01969645, 0.01996547, 0.02022987", \
+                        "0.01889432, 0.01889395, 0.01895947, 0.01918590, 0.01953723, 0.01982533, 0.02005247");
+                }
+            }
+        }
+    }
+
     cell ("nivora__tap_1") {
         area : 1.5984;
         is_physical_only : true;

@@ -9,6 +9,7 @@ source [file join $nivora::root template.tcl]
 source [file join $nivora::root devices.tcl]
 source [file join $nivora::root draw.tcl]
 source [file join $nivora::root layout.tcl]
+source [file join $nivora::root flipflop.tcl]
 source [file join $nivora::root views.tcl]
 
 proc nivora::recipe {name body} {

@@ -108,8 +108,24 @@ proc nivora::views::verilog {full recipe recipe_path} {
     if {[dict exists $recipe sequential] && [dict size [dict get $recipe sequential]] > 0} {
         set roles [dict get $recipe sequential]
         set output [dict get $roles output]
-        lappend lines "    reg $output;" "    always @(posedge [dict get $roles clock])" \
-            "        $output <= [dict get $roles next_state];"
+        set clock [dict get $roles clock]
+        set stages [expr {[dict exists $roles stages] ? [dict get $roles stages] : 1}]
+        if {$stages == 1} {
+            lappend lines "    reg $output;" "    always @(posedge $clock)" \
+                "        $output <= [dict get $roles next_state];"
+        } else {
+            set registers {}
+            for {set k 1} {$k < $stages} {incr k} {
+                lappend registers stage$k
+            }
+            lappend lines "    reg [join [concat $registers $output] {, }];" "    always @(posedge $clock) begin"
+            set next [dict get $roles next_state]
+            foreach register [concat $registers $output] {
+                lappend lines "        $register <= $next;"
+                set next $register
+            }
+            lappend lines "    end"
+        }
     }
     lappend lines "endmodule" "`endcelldefine"
     return "[join $lines \n]\n"

@@ -8,7 +8,8 @@ drawn by hand. The Row template note (`doc/template.md`) gives the template's
 values with the rules behind them, and the Design review table
 (`doc/design_review.rst`) lists the faults found in the plan and their fixes.
 The dfxtp_1 note (`doc/dfxtp_1.md`) gives the flip-flop's circuit, layout and
-figures beside the kit's, and the Decisions note (`doc/decisions.md`) records
+figures beside the kit's, the sync2_1 note (`doc/sync2_1.md`) the two-stage
+synchroniser built from the same stages, and the Decisions note (`doc/decisions.md`) records
 choices made where the plan left them open.
 
 ## Use
@@ -34,9 +35,9 @@ themselves.
 
 | call | builds | state |
 |---|---|---|
-| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, fill_1, inv_1 and dfxtp_1 |
-| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1 and dfxtp_1 (tap_1 and fill_1 get area and supplies) |
-| `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1 and dfxtp_1 |
+| `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
+| `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1, dfxtp_1 and sync2_1 (tap_1 and fill_1 get area and supplies) |
+| `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
@@ -83,7 +84,8 @@ The Characterisation note (`doc/characterisation.md`) gives the method.
 assembles an OpenROAD platform in `build/platform/nivora` from the sky130hs
 technology files, sky130hd's KLayout files and our own LEF, Liberty and GDS
 (Magic writes the GDS from each `.mag`), then runs OpenROAD-flow-scripts on the top netlist in `block/`
-(a synchroniser array of dfxtp_1 behind an asynchronous input and a chain of
+(a synchroniser array of one sync2_1 and three pairs of dfxtp_1 behind an
+asynchronous input, and a chain of
 sixteen inv_1, with tap_1 taps and fill_1 fill). The flow works in
 `build/block-flow`, and the final database, GDS and netlist are copied to
 `build/block/`. Two checks of our own follow. The final netlist must hold

@@ -206,6 +206,50 @@ Verilator read the model.
   metastability or settling time near the boundary.
 - D's energy with CLK high, and any energy of a falling CLK edge beyond the
   CLK pin's own, are not in the file.
+- In a cell of several stages, the energy of a value passing from one stage
+  to the next (the first slave, the output between the stages and the next
+  master) falls in no measured window, because CLK is measured with Q held
+  and Q's arc with D settled.
+
+### Several stages
+
+A cell of several stages, such as sync2_1, names their count and the net
+that holds the first stage's output in its `sequential` entry (`stages 2
+observe q1`). Q follows D one rising edge per stage later, and the deck
+changes as follows.
+
+- Each preparing pulse of dfxtp_1 becomes one pulse per stage, high and low
+  for the settling window (the flip-flop window at slew 0.01 ns and the
+  nominal load, about 1.5 ns). One more pulse per later stage comes between
+  a D change and the measured edge. A later master charges its node from
+  the stage before through a minimum transmission gate, which took about
+  0.45 ns at tt on sync2_1, and pulses of 0.5 ns left Q unset at ss.
+- Setup, hold and the pulse widths are bisected on the first stage alone,
+  watched at the observe net (`xdut.q1`) against reference delays to that
+  net. A later stage takes whatever the first one resolved a clock period
+  later, so Q's delay would not move until the first stage's delay neared
+  the period. The first stage is prepared by one pulse 0.5 ns high, and its
+  reference edge after a falling clock waits the settling window, because
+  the observe net sags by up to 0.27 V at tt while the next master charges
+  from it.
+- The pulse widths are bisected a second time on the last stage, watched at
+  Q, with the stage before already holding the new value and with
+  reference delays to Q. Each Liberty width is the greatest of its four
+  bisections. On sync2_1 the second stage set the high width at tt and ss
+  and the low width at ss.
+- Each width is taken with the other phase long, as signoff's arcs check
+  takes it. A clock with both phases at their Liberty widths is not
+  covered, and on sync2_1 it lost data (Design review, SR3).
+- The leakage walk clocks D low through every stage first, and gives one
+  more pulse per later stage before Q rises.
+- The Liberty cell holds one ff group per stage (`IQ1` takes D, `IQ2` takes
+  `IQ1`), and Q's function is the last. The Verilog model chains one
+  register per stage.
+
+signoff's arcs check does not simulate the setup and hold of such a cell
+("no allowed input sequence shows them"). The setup and hold check below
+holds one point of each of sync2_1's setup and hold tables to a second
+simulation.
 
 ## Files
 
@@ -226,8 +270,8 @@ runs fewer transients than planned.
 Sign-off simulates the Liberty tables again, but we also hold one delay of
 each corner to a first-order estimate that shares nothing with the
 characteriser's deck. `make sim` ends with `tclsh char/crosscheck.tcl CORNER`
-for every corner built, which runs this check and the setup sweep below and
-fails if either fails. The hand RC check takes inv_1 at slew 0.01 ns and load
+for every corner built, which runs this check, the setup sweep and the
+setup and hold check of sync2_1 below, and fails if any of them fails. The hand RC check takes inv_1 at slew 0.01 ns and load
 0.0678883 pF, where the load dominates and the ramp is short.
 
 - One ngspice operating point run gives the pull-down current with A high and
@@ -274,3 +318,80 @@ nivora__dfxtp_1, because dfxtp_1 was not yet drawn.
 |---|---|---|---|---|
 | tt | 91.6 | 90 | 95 | 122.4 |
 | ss | 168.6 | 165 | 170 | 235.8 |
+
+## Setup and hold check of sync2_1
+
+Sign-off does not simulate the setup and hold of nivora__sync2_1, because no
+allowed input sequence shows them. The third check therefore holds the setup
+and hold of sync2_1 for both D edges, at both slews 0.01 ns, to direct
+transients in an ngspice run of its own. The figures are bisected on the
+first stage, so each run is judged at the first stage's output q1 by the
+push-out criterion, and Q is read as well.
+
+D's edge under test goes from the old value to the new one (0 to 1 for
+`rise_constraint`, 1 to 0 for `fall_constraint`). A hold run must keep the
+old value in the first stage, and a setup run must take the new one.
+
+- In a hold run a first clock pulse sets q1 to the new value. D then takes
+  the old value, the measured edge starts at least 1 ns later, and D returns
+  to the new value at the run's offset after CLK.
+- In a setup run the first pulse sets q1 to the old value, and D takes the
+  new value at the run's offset before CLK. A negative setup places D after
+  the clock edge.
+
+The clock falls once q1 has settled and rises once more, and Q, on the
+nominal load, must then move to the value that q1 captured. Each of the
+four figures has three runs, with the offset measured between the 50%
+points as in the Liberty file:
+
+| run | offset | requirement |
+|---|---|---|
+| reference | Liberty figure plus 1.5 ns | q1 and Q capture the value, and q1 gives the reference delay |
+| at the figure | Liberty figure plus 2 ps | q1 passes the criterion, and Q shows the captured value after the second edge |
+| inside | Liberty figure less 10 ps | q1 fails the criterion |
+
+The run at the figure adds the bisection's resolution of 2 ps, as the setup
+sweep does. At the figure itself the first stage's delay lies within about
+a picosecond of its limit. On an earlier layout of the cell the check's
+reference delay differed from the characteriser's by 0.4 ps at tt, which
+was enough to fail the hold of D rising there.
+The runs use the bisection's 10 ps time step and Gear integration, because
+the run inside lies only 10 ps from the figure. A figure more than 2 ps
+short fails at the figure, and one that is 10 ps or more too long leaves
+the run inside undisturbed. Exchanged `rise_constraint` and
+`fall_constraint` tables, of setup or of hold, fail at the edge whose figure
+comes out short, and at both edges when the two figures lie more than 10 ps
+apart.
+
+- The check runs one grid point and one corner a call, and `make sim` calls
+  it for tt and ss. The other eight points and the ff corner are not
+  checked. The pulse widths of sync2_1 are simulated by signoff's arcs
+  check instead.
+- Q drives the nominal load only, and the second stage's own timing against
+  q1 is not checked.
+- The setup of D falling has the flattest push-out of the four. Its delay
+  grew by only 4.7 ps at tt and 4.9 ps at ss over the 12 ps between the run
+  at the figure and the run inside, so the run at the figure came within
+  0.5 ps and 0.2 ps of its limit.
+
+One call runs 12 transients in about 7 s on one core. On the Liberty that
+`make sim CORNERS="tt ss"` wrote at commit COMMIT, `tclsh char/crosscheck.tcl
+tt` and `ss` passed, with these runs:
+
+| corner | figure | Liberty (ps) | at the figure plus 2 ps | 10 ps inside |
+|---|---|---|---|---|
+| tt | hold, D rising | 129.4 | q1 in 394.1 ps, limit 396.0 ps | q1 in 407.1 ps |
+| tt | hold, D falling | 21.6 | q1 in 350.2 ps, limit 363.0 ps | q1 takes the new value |
+| tt | setup, D rising | -58.2 | q1 in 359.6 ps, limit 363.0 ps | q1 in 404.2 ps |
+| tt | setup, D falling | 44.0 | q1 in 395.4 ps, limit 395.9 ps | q1 in 400.1 ps |
+| ss | hold, D rising | 217.6 | q1 in 703.8 ps, limit 705.6 ps | q1 in 717.9 ps |
+| ss | hold, D falling | 20.2 | q1 in 606.9 ps, limit 619.1 ps | q1 in 741.7 ps |
+| ss | setup, D rising | -63.8 | q1 in 617.1 ps, limit 619.2 ps | q1 in 639.0 ps |
+| ss | setup, D falling | 83.2 | q1 in 705.4 ps, limit 705.6 ps | q1 in 710.3 ps |
+
+A copy of that Liberty with the two setup tables exchanged failed at both
+corners and at both edges. The run inside of D rising stayed within the
+push-out, and at the figure of D falling q1 kept the old value. A copy of an
+earlier Liberty with the two hold tables exchanged failed at both corners.
+The first stage of sync2_1 holds D rising far longer than dfxtp_1 (69.2 ps
+at tt), because its clock inverters drive both stages.

@@ -57,9 +57,10 @@ without them.
 | `PRE_RESIZE_TCL`, `PRE_CTS_TCL` | `no_buffer.tcl` replaces the slew and capacitance repair and the clock tree builder by a message |
 | `SKIP_CTS_REPAIR_TIMING = 1`, `SKIP_INCREMENTAL_REPAIR = 1` | no timing repair after the clock tree or global routing |
 
-The clock pin therefore drives the eight flip-flops over one routed net, and
-the clock is not balanced. With the period of 5 ns in `block/nivora_block.sdc`
-the block still meets timing.
+The clock pin therefore drives every flip-flop over one routed net (eight
+dfxtp_1 in the runs below, six dfxtp_1 and one sync2_1 since sync2_1 joined
+the array), and the clock is not balanced. With the period of 5 ns in
+`block/nivora_block.sdc` the block still met timing in those runs.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | source |
 |---|---|---|---|
