@@ -246,6 +246,13 @@ changes as follows.
   `IQ1`), and Q's function is the last. The Verilog model chains one
   register per stage.
 
+sync2_1 runs 758 transients a corner, the 619 of a single stage plus three
+reference delays to Q and 136 trials of the later stage's pulse widths. Its
+longer waveforms and twice the devices took 428 s at tt and 472 s at ss on
+one core in the CI run of commit 64fe636. At ss one trial stopped on "timestep too small" at the D source,
+so every bisection trial that stops short is run once more with a tenth of
+the step, and the job reports how many were.
+
 signoff's arcs check does not simulate the setup and hold of such a cell
 ("no allowed input sequence shows them"). The setup and hold check below
 holds one point of each of sync2_1's setup and hold tables to a second
@@ -375,7 +382,7 @@ apart.
   0.5 ps and 0.2 ps of its limit.
 
 One call runs 12 transients in about 7 s on one core. On the Liberty that
-`make sim CORNERS="tt ss"` wrote at commit COMMIT, `tclsh char/crosscheck.tcl
+`make sim CORNERS="tt ss"` wrote at commit 64fe636, `tclsh char/crosscheck.tcl
 tt` and `ss` passed, with these runs:
 
 | corner | figure | Liberty (ps) | at the figure plus 2 ps | 10 ps inside |

@@ -78,7 +78,7 @@ characterisation note).
 ## Figures
 
 The table gives the tt Liberty figures of both flip-flops that
-`make sim CORNERS="tt ss"` wrote at commit COMMIT (`lib/liberty/`). Delays
+`make sim CORNERS="tt ss"` wrote at commit 64fe636 (`lib/liberty/`). Delays
 are at CLK slew 0.0531 ns and a Q load of 3.57 fF. Constraints and pulse
 widths are at slews of 0.01 ns.
 

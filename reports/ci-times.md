@@ -2,24 +2,29 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit d0f62a1, with a read-only copy of the locked lists beside the clone. It
-exited 0 with SIGNOFF OPEN and 105 pending rows. The machine was an Intel Xeon
-at 2.00 GHz. The commit after d0f62a1 changes only this report.
+commit 64fe636 (sync2_1), with a read-only copy of the locked lists beside the
+clone. It exited 0 with SIGNOFF OPEN and 94 pending rows. The machine was an
+Intel Xeon at 2.00 GHz. The commit after 64fe636 changes only this report and
+fills that commit into two notes.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (241 tests) | 41 | |
+| make test (309 tests) | 35 | |
 | make views | 1 | 2 |
-| signoff extract (`make extract`) | 4 | 3 |
-| make sim (inv_1 and dfxtp_1 at tt and ss, with both cross-checks) | 148 | 20 |
-| make block (platform, GDS, flow and picture) | 62 | 8 |
-| signoff run | 30 | 25 |
-| whole run | 286 | 60 |
+| signoff extract (`make extract`) | 5 | 3 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 750 | 20 |
+| make block (platform, GDS, flow and picture) | 63 | 8 |
+| signoff run (with the fault `sync2_d_clk_swapped`) | 68 | 25 |
+| whole run | 922 | 60 |
 
-The same script on a clean clone of af5df1a, which differs from d0f62a1 only
-in one test helper and one Makefile condition, took 269 s under `taskset -c
-2,3`.
+In `make sim` the two sync2_1 jobs took 428 s (tt) and 472 s (ss) and ran
+side by side after the dfxtp_1 jobs, so they set the stage's time. The
+Liberty files that the run wrote were equal, byte for byte, to the ones
+committed in `lib/liberty/`.
+
+The previous record, at commit d0f62a1 (before sync2_1), took 286 s, with
+`make sim` at 148 s and `signoff run` at 30 s.
 
 `make test` grew from 2 s at commit d591b0c to about 40 s, because the block
 tests start tclsh and KLayout and the install tests start Magic twice.
@@ -56,10 +61,12 @@ and 13 s.
 | inv_1 at ss | 1 | 49 | 6.9 |
 | dfxtp_1 at tt | 1 | 619 | 106.6 |
 | dfxtp_1 at ss | 1 | 619 | 104.6 |
+| sync2_1 at tt | 1 | 758 | 427.6 |
+| sync2_1 at ss | 1 | 758 | 471.9 |
 
 The inv_1 jobs were timed at commit 33034de and the dfxtp_1 jobs in `make sim
-CORNERS="tt ss" JOBS=4` at commit 9b3de5e. Each pair ran at once, one job a
-core. Loading the kit's combined models
+CORNERS="tt ss" JOBS=4` at commit 9b3de5e, and the sync2_1 jobs in the CI run
+of commit 64fe636 above. Each pair ran at once, one job a core. Loading the kit's combined models
 took about 0.4 s a process here (an operating point alone, with the kit's
 start-up file), not the 7 s that the architecture gives, so the transients set
 the cost. The models under `libs.tech/ngspice` took 32 s to load, which is why
@@ -81,11 +88,15 @@ other flip-flops are scaled by their size against dfxtp_1.
 | dfxtp_1 | measured | 211 |
 | mh_dfxtp_1 | 1.3 | 274 |
 | dfrtp_1 | 1.5 (recovery and removal too) | 317 |
-| sync2_1 | 1.8 | 380 |
-| sync3_1 | 2.6 | 549 |
-| total | | 1800 |
+| sync2_1 | measured | 900 |
+| sync3_1 | 1.6 of sync2_1 | 1440 |
+| total | | 3230 |
 
-On two cores that is about 15 minutes, inside the 20 minute share of `make
-sim`. The longest single job (sync3_1 at ss, about 275 s) is shorter than
-the rest put together, so the two cores stay busy. The setup sweep of the
+sync2_1 took 2.4 times its projection. Its two stages have twice the
+devices, and every waveform carries one preparing pulse per stage and one
+capture pulse per later stage, each held for the settling window of about
+1.5 ns. On two cores the total is about 27 minutes, past the 20 minute
+share of `make sim`, so the stage must be split or sped up before sync3_1
+is added (shorter capture pulses, or the constraint bisections of a later
+stage in a job of their own). The setup sweep of the
 cross-check adds 23 short transients a corner for each flip-flop.
