@@ -669,7 +669,8 @@ proc nivora::crosscheck::constraint_levels {name vdd} {
 # Names and D offsets (ns) of the runs, after CLK for hold and before it for
 # setup. The run at the figure takes it plus the bisection's resolution,
 # because there the first stage's delay lies within a picosecond of its
-# limit, and the two runs' reference delays differed by 0.4 ps at tt.
+# limit, less than the reference delays of this deck and of the
+# characteriser's can differ (0.4 ps at tt on an earlier layout).
 proc nivora::crosscheck::hold_runs {figure} {
     variable hold_inside
     variable hold_late
