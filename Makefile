@@ -21,7 +21,7 @@ JOBS ?= $(shell nproc)
 TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: all views extract sim tables block lib test install uninstall clean
+.PHONY: all views extract sim tables block lib test tau-report install uninstall clean
 
 # Each step needs the one before, so they run in turn even under make -j
 all:
@@ -88,8 +88,29 @@ lib: views
 	cp $(BUILD)/nivora__*.v lib/verilog/
 	cp $(BUILD)/liberty/*.lib lib/liberty/
 
-test:
-	$(MAGIC) tests/all.tcl < /dev/null
+# The plots of the studies are drawn with matplotlib, which the machine
+# lacks, so it goes into a virtual environment of its own from PyPI
+PLOT_VENV = $(BUILD)/venv
+PLOT_PYTHON = $(PLOT_VENV)/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+
+test: $(PLOT_PYTHON)
+	PLOT_PYTHON=$(abspath $(PLOT_PYTHON)) $(MAGIC) tests/all.tcl < /dev/null
+
+# STUDIES
+# signoff run holds the benches to the specification's rows; these targets
+# run one bench alone and rewrite its report from that run. The report names
+# the commit, with -dirty for a tree with changes not yet committed.
+TAU_COMMAND = signoff sim signoff/nivora.toml tau --corner tt
+TAU_RUN = $(BUILD)/signoff/nivora.sim.tau/spec/tau/tt
+
+tau-report: $(PLOT_PYTHON)
+	$(TAU_COMMAND)
+	tclsh studies/tau/report.tcl $(TAU_RUN) "$$(git describe --always --dirty)" "$(TAU_COMMAND)"
+	$(PLOT_PYTHON) studies/tau/plot.py $(TAU_RUN) reports/tau.png
 
 # INSTALL
 # PREFIX must be a folder on the auto_path of Magic's Tcl, or on TCLLIBPATH.

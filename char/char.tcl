@@ -28,7 +28,7 @@ proc nivora::char::logic_cells {} {
 # NGSPICE
 # deck.sp in the folder runs with the kit's start-up file, as the file's own
 # header asks, and one thread. A non-zero exit or an error line fails.
-proc nivora::char::run_ngspice {folder label} {
+proc nivora::char::spice_folder {folder} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "nivora::char: PDK_ROOT is not set"
@@ -38,16 +38,11 @@ proc nivora::char::run_ngspice {folder label} {
         error "nivora::char: no ngspice start-up file $spinit"
     }
     write_file [file join $folder .spiceinit] "[read_file $spinit]set num_threads=1\n"
-
-    set started [clock milliseconds]
     set env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    } finally {
-        cd $here
-    }
+}
+
+# status and message are those of the catch around the ngspice run
+proc nivora::char::check_run {folder label status message} {
     set log [file join $folder run.log]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
     set reported [regexp -line {^\s*(Error|ERROR|Fatal|FATAL)\M.*$} $text line]
@@ -55,6 +50,20 @@ proc nivora::char::run_ngspice {folder label} {
         set reason [expr {$reported ? [string trim $line] : $message}]
         error "nivora::char: ngspice failed on $label: $reason; see $log"
     }
+    return $text
+}
+
+proc nivora::char::run_ngspice {folder label} {
+    spice_folder $folder
+    set started [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    check_run $folder $label $status $message
     return [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 

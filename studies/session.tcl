@@ -1,0 +1,246 @@
+# Sessions of the study benches. Every session drives its flip-flop through
+# the bench's own two-device driver, reads exactly one definition of each
+# subcircuit, and runs ngspice with one thread in its own folder, two
+# sessions at a time. The kit's cells come from its SPICE netlist, cut out at
+# run time, and a deck that holds a kit cell cut this way never includes
+# signoff's netlist, which holds the extracted copy under the same name.
+source [file join [file dirname [file dirname [file normalize [info script]]]] char char.tcl]
+
+namespace eval nivora::study {
+    variable parallel 2
+    # drv: nfet and pfet widths and the length, in um
+    variable driver {nfet 0.65 pfet 1.0 length 0.15}
+    variable kit_spice {sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice}
+    # Flip-flop pins to the bench's nets. Bodies go to the rails.
+    variable pin_nets {CLK clk D d Q q VPWR vpwr VGND vgnd VPB vpwr VNB vgnd}
+}
+
+interp alias {} nivora::study::read_file {} nivora::char::read_file
+interp alias {} nivora::study::write_file {} nivora::char::write_file
+interp alias {} nivora::study::is_number {} nivora::char::is_number
+
+# The driver, an inverter between its own supply vdrv and the ground node
+proc nivora::study::driver_text {} {
+    variable driver
+    set length [dict get $driver length]
+    return [join [list \
+        "* drv: the bench's input driver, one nfet and one pfet" \
+        ".subckt drv in out vdrv vss" \
+        "XMN out in vss vss sky130_fd_pr__nfet_01v8 w=[dict get $driver nfet] l=$length" \
+        "XMP out in vdrv vdrv sky130_fd_pr__pfet_01v8_hvt w=[dict get $driver pfet] l=$length" \
+        ".ends drv"] \n]
+}
+
+# NETLISTS
+# The lines from ".subckt CELL" to the next ".ends". A cell defined twice or
+# not at all is refused, as is one with no end.
+proc nivora::study::cut_subckt {text cell source} {
+    set lines [split $text \n]
+    set starts {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase -- {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
+            lappend starts $index
+        }
+        incr index
+    }
+    if {[llength $starts] == 0} {
+        error "nivora::study: $source holds no subcircuit $cell"
+    }
+    if {[llength $starts] > 1} {
+        error "nivora::study: $source defines $cell [llength $starts] times"
+    }
+    set first [lindex $starts 0]
+    for {set index $first} {$index < [llength $lines]} {incr index} {
+        if {[regexp -nocase {^\s*\.ends\M} [lindex $lines $index]]} {
+            return [join [lrange $lines $first $index] \n]
+        }
+    }
+    error "nivora::study: $source has no .ends after the subcircuit $cell"
+}
+
+proc nivora::study::kit_cell {cell} {
+    global env
+    variable kit_spice
+    if {![info exists env(PDK_ROOT)]} {
+        error "nivora::study: PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) {*}$kit_spice]
+    if {![file exists $path]} {
+        error "nivora::study: no kit netlist $path"
+    }
+    return [cut_subckt [read_file $path] $cell $path]
+}
+
+# signoff writes "* CELL, extracted by Magic" on the line above each
+# extracted subcircuit. A netlist used as extracted without it is refused,
+# since a schematic in its place would pass every other check.
+proc nivora::study::check_extracted {text cell source} {
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase -- {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
+            set above [expr {$index > 0 ? [string trim [lindex $lines [expr {$index - 1}]]] : ""}]
+            if {$above ne "* $cell, extracted by Magic"} {
+                error "nivora::study: $cell in $source lacks signoff's line \"* $cell, extracted by Magic\", so it is not the netlist that signoff extracted"
+            }
+            return [cut_subckt $text $cell $source]
+        }
+        incr index
+    }
+    error "nivora::study: $source holds no subcircuit $cell"
+}
+
+proc nivora::study::subckt_ports {text cell} {
+    if {![regexp -line -nocase -- "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "nivora::study: no subcircuit $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# The instance line of a flip-flop, with its ports in the subcircuit's order
+proc nivora::study::instance {name text cell {extra {}}} {
+    variable pin_nets
+    set nets [dict merge $pin_nets $extra]
+    set words [list $name]
+    foreach port [subckt_ports $text $cell] {
+        set key [lsearch -inline -nocase -exact [dict keys $nets] $port]
+        if {$key eq ""} {
+            error "nivora::study: $cell has a port $port that the bench does not drive"
+        }
+        lappend words [dict get $nets $key]
+    }
+    lappend words $cell
+    return [join $words " "]
+}
+
+# The subcircuit under another name, with inner nets added to its ports, so
+# that a deck can drive them. A net the subcircuit lacks is refused.
+proc nivora::study::expose {text cell name nets} {
+    set lines [split $text \n]
+    set words [regexp -all -inline {\S+} [join [lrange $lines 1 end] " "]]
+    foreach net $nets {
+        if {$net ni $words} {
+            error "nivora::study: $cell has no net $net"
+        }
+    }
+    set ports [subckt_ports $text $cell]
+    return [join [list ".subckt $name [join [concat $ports $nets] { }]" {*}[lrange $lines 1 end-1] ".ends $name"] \n]
+}
+
+# LOGS
+# ngspice keeps the first of two definitions and only warns, so a session
+# that saw a second one has run another netlist than its label says.
+proc nivora::study::check_log {text label} {
+    if {[regexp -line -nocase {^.*redefinition of \.subckt.*$} $text line]} {
+        error "nivora::study: $label read a subcircuit twice: [string trim $line]"
+    }
+    return $text
+}
+
+# SESSIONS
+# Each job is a dict of label and folder, and the folder holds deck.sp. Up to
+# parallel sessions run at once; every job runs, and then the first failure
+# is raised. The result is each label's seconds.
+proc nivora::study::run_sessions {jobs} {
+    variable parallel
+    variable pending $jobs
+    variable running 0
+    variable outcomes [dict create]
+    if {[llength $jobs] == 0} {
+        error "nivora::study: no session to run"
+    }
+    foreach job $jobs {
+        nivora::char::spice_folder [dict get $job folder]
+        file delete [file join [dict get $job folder] run.log]
+    }
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $parallel && [llength $pending] > 0} {
+            start_session [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+        }
+        vwait [namespace current]::running
+    }
+    set seconds [dict create]
+    set failures {}
+    foreach job $jobs {
+        set label [dict get $job label]
+        lassign [dict get $outcomes $label] status message elapsed
+        if {[catch {
+            set text [nivora::char::check_run [dict get $job folder] $label $status $message]
+            check_log $text $label
+        } failure]} {
+            lappend failures $failure
+        }
+        dict set seconds $label $elapsed
+    }
+    if {$failures ne {}} {
+        error [join $failures \n]
+    }
+    return $seconds
+}
+
+proc nivora::study::start_session {job} {
+    variable running
+    set folder [dict get $job folder]
+    set log [open [file join $folder run.log] w]
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open "|ngspice -b deck.sp 2>@1" r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list [namespace current]::end_session $channel $log \
+        [dict get $job label] [clock milliseconds]]
+    incr running
+}
+
+# Copies what the session printed into its log, and notes its exit at the end
+proc nivora::study::end_session {channel log label started} {
+    variable running
+    variable outcomes
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict set outcomes $label [list $status $message [expr {([clock milliseconds] - $started) / 1000.0}]]
+    incr running -1
+}
+
+# FIGURES
+proc nivora::study::figure_line {name value} {
+    if {![is_number $value] && ![string is double -strict $value]} {
+        error "nivora::study: figure $name is \"$value\", not a number"
+    }
+    if {![is_number [format %.6g $value]]} {
+        error "nivora::study: figure $name is $value, not a finite number"
+    }
+    return "$name = [format %.6g $value]"
+}
+
+# The environment that signoff gives a command
+proc nivora::study::signoff_env {} {
+    global env
+    set values [dict create]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "nivora::study: $name is not set; run the bench with signoff sim or signoff run"
+        }
+        dict set values $name $env($name)
+    }
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![file exists [dict get $values $name]]} {
+            error "nivora::study: $name names [dict get $values $name], which does not exist"
+        }
+    }
+    if {![is_number [dict get $values SIGNOFF_VDD]] || [dict get $values SIGNOFF_VDD] <= 0} {
+        error "nivora::study: SIGNOFF_VDD is \"[dict get $values SIGNOFF_VDD]\", not a supply"
+    }
+    return $values
+}
