@@ -101,14 +101,18 @@ test: $(PLOT_PYTHON)
 	PLOT_PYTHON=$(abspath $(PLOT_PYTHON)) $(MAGIC) tests/all.tcl < /dev/null
 
 # STUDIES
-# signoff run holds the benches to the specification's rows; these targets
-# run one bench alone and rewrite its report from that run. The report names
+# signoff run holds the benches to the specification's rows; this target
+# runs one bench alone and rewrites its report from that run. The report names
 # the commit, with -dirty for a tree with changes not yet committed.
 TAU_COMMAND = signoff sim signoff/nivora.toml tau --corner tt
 TAU_RUN = $(BUILD)/signoff/nivora.sim.tau/spec/tau/tt
 
+# signoff sim exits with 1 while the rows of mh_dfxtp_1 have no figure, so
+# its status is not taken; the report fails by itself when the bench left no
+# figures in the run's folder.
 tau-report: $(PLOT_PYTHON)
-	$(TAU_COMMAND)
+	rm -rf $(TAU_RUN)
+	-$(TAU_COMMAND)
 	tclsh studies/tau/report.tcl $(TAU_RUN) "$$(git describe --always --dirty)" "$(TAU_COMMAND)"
 	$(PLOT_PYTHON) studies/tau/plot.py $(TAU_RUN) reports/tau.png
 
