@@ -6,8 +6,10 @@ concrete case, with its fix and the test or run that covers it. Items are those
 of the Order of work in the Nivora architecture. Items 1 (template, package,
 tap_1, inv_1 and the signoff drawn checks in CI), 2 (characterisation of
 inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised),
-4 (the routed block with every cell built so far, and fill_1) and 5 (sync2_1
-and its planted fault) are built.
+4 (the routed block with every cell built so far, and fill_1), 5 (sync2_1
+and its planted fault) and 6 (the tau bench on dfxtp_1 and the kit's
+dfxtp_1) are built. The order of work now has fourteen items (DR13 and DR20
+below); the rows give the numbers of that order.
 
 .. list-table:: Review of the architecture
    :header-rows: 1
@@ -57,27 +59,33 @@ and its planted fault) are built.
      - The tau study picked the mh_dfxtp_1 circuit only after it was drawn and
        characterised, so a change of circuit repeated both (about 960 runs).
      - medium
-     - Candidates are compared on schematics with ``signoff sim
-       signoff/nivora.toml tau --schematic``, and only the winner is drawn.
-     - Item 6, the schematic comparison table.
+     - Candidates are compared on schematics through the tau and energy
+       benches, and only the winner is drawn. DR21 replaced the plan's
+       ``--schematic`` run.
+     - Item 8, the candidate table.
    * - DR5
      - The second checks of tau and energy ran in ``make test`` on extracted
        netlists that CI had not built yet, so they failed or ran the study
        twice.
      - medium
-     - They are ``post`` scripts of the benches and print figures bounded by
-       the spec rows ``tau_kick_check`` and ``energy_cv2_check``. ``make
-       test`` keeps only the synthetic cases.
-     - Item 7, spec rows ``tau_kick_check`` and ``energy_cv2_check`` (on
-       ``signoff/pending`` until then).
+     - The benches print the second checks as figures bounded by the spec
+       rows ``tau_kick_check`` and ``energy_cv2_check``; since a command
+       bench takes no ``post`` script, each command computes its own (DR15).
+       ``make test`` keeps only the synthetic cases.
+     - The tau bench (item 6) prints the kick checks of dfxtp_1 and the kit
+       cell; ``tau_kick_check`` waits for mh_dfxtp_1 (item 8) and
+       ``energy_cv2_check`` for the energy bench (item 7), both on
+       ``signoff/pending``.
    * - DR6
      - The kit's dfxtp_1 was simulated from its plain netlist and ours from
        extraction, so the study and the signoff bench judged different
        netlists, and the kit cell had no wiring capacitance.
      - high
      - All three flip-flops come from ``signoff extract``. IR7-2 brings the
-       plain kit netlist back as the reference for the limits.
-     - Item 7, the tau and energy benches.
+       plain kit netlist back as the reference for the tau limits, and DR14
+       keeps the extracted kit cell as the reference for energy.
+     - The tau bench (item 6) runs the kit cell both ways; the energy bench
+       is item 7.
    * - DR7
      - Chain method 3 forced 1 mA through minimum switches. A 0.42 um nfet
        saturates near 0.3 mA, and de-embedding against a zero-link wrapper
@@ -86,18 +94,20 @@ and its planted fault) are built.
      - A force nfet and a sense nfet at each end, 10 to 100 uA, and R =
        (V_senseA - V_senseB) / I, so the sense switches carry no current and
        add no error.
-     - Item 8, the chains bench on a 2-link chain.
+     - Item 10, the chains bench on a 2-link chain.
    * - DR8
      - A 5% tolerance cannot hold on an mcon chain. li1 is 12.8 ohm/sq against
-       9.3 ohm per mcon, so a minimum strap adds about 7 ohm per cut and
-       method 3 reads about three quarters above methods 1 and 2. The
-       review's own 200-link probe (5,555 ohm against 1,860) reads about
-       three times as high, so the strap estimate must be settled by the
-       chains study.
+       9.3 ohm per mcon, and a 200-link probe chain with minimum straps read
+       5,555 ohm by method 3 against 1,860 ohm by methods 1 and 2, about three
+       times as much. The finding's first text said 77% above, which its own
+       probe contradicts; the design review corrected it.
      - high
-     - Method 3 less the strap resistance from the drawn squares is judged at
-       10% for mcon chains and 5% for via chains. The raw spread is printed.
-     - Item 8, spec rows ``chain_mcon_200`` and ``chain_mcon_200_raw``.
+     - Method 3 less the strap resistance is judged at 10% for mcon chains
+       and 5% for via chains, and the raw spread is printed. Since the
+       corrected figure is about a third of the raw one, the straps come from
+       a Magic extraction of the same chain with the cuts at zero resistance,
+       and the squares estimate is checked against it within 5% (DR19).
+     - Item 10, spec rows ``chain_mcon_200`` and ``chain_mcon_200_raw``.
    * - DR9
      - Fitting the settling time against ln(t0 + 10^k) gives tau 10^3 to 10^4
        times too large, and offsets near 1 fs sit below ngspice's default
@@ -105,8 +115,10 @@ and its planted fault) are built.
      - high
      - Regress on ln(offset - t0), set ``reltol=1e-6 vntol=1e-9
        abstol=1e-15``, and fail unless r² is at least 0.995 and dropping the
-       smallest offset moves tau by under 5%.
-     - Item 7, the synthetic fit case in ``make test``.
+       smallest offset moves tau by under 5%; DR22 adds the largest.
+     - Item 6: tests tau-fit-1 to tau-fit-11 in ``tests/tau.test`` (a known
+       tau to 0.1%, r² at 0.9949 and 0.9951, drop-one changes of 5.1% and
+       4.9%), and the bench's run, whose three fits pass (tau report).
    * - DR10
      - The one-node C/gm cross-check is off by 1.6 to 1.9 on correct
        flip-flops, because forward and feedback gm of the kit's master latch
@@ -115,7 +127,10 @@ and its planted fault) are built.
      - Kick the resolving latch by 1 uV from its metastable point and fit the
        growth from 10 uV to 10 mV. The two values of tau must agree within
        20%.
-     - Item 7, spec row ``tau_kick_check``.
+     - Item 6 runs the kick on two master latches: the kit cell's agrees with
+       its fit within 1.0%, and dfxtp_1's is 32% above its fit, listed as
+       ``miss:tau_dfxtp_kick`` (tau note, TB1 below). The spec row
+       ``tau_kick_check`` waits for mh_dfxtp_1 (item 8).
    * - DR11
      - A chain marker on a layer of the project's own would not reach the GDS,
        because Magic writes only the layers its GDS style knows and
@@ -123,7 +138,7 @@ and its planted fault) are built.
      - high
      - The marker is ``fillblock`` after ``tech unlock fillblock`` (GDS 62/24
        and the other fill-block layers), checked against the kit's DRC deck.
-     - Item 8, signoff drc on the chain cells.
+     - Item 10, signoff drc on the chain cells.
    * - DR12
      - An odd link count was accepted, although both pads on the top metal
        need an even count, and ``-stages 1`` was accepted, although one stage
@@ -132,7 +147,7 @@ and its planted fault) are built.
      - Links must be even in 2 to 20000 and stages odd and at least 3.
        Anything else raises a Tcl error and writes nothing.
      - Argument tests one past each limit in ``make test``, added with
-       ``nivora::viachain`` (item 8) and ``nivora::ringosc`` (item 9).
+       ``nivora::viachain`` (item 10) and ``nivora::ringosc`` (item 11).
 
 The second review of the plan added two cases.
 
@@ -152,10 +167,9 @@ The second review of the plan added two cases.
        moves about 14 fJ per cycle into the clock driver, and can pass both
        ``energy_mh`` rows while using more energy than the kit cell.
      - high
-     - Planned. Each cell's total includes its input drive energy, either as
-       the characterised pin capacitance times V² per CLK cycle and per D
-       transition, or as the supply charge of identical input driver
-       inverters in the bench.
+     - Planned. Each input is driven by the bench's own inverter on a supply
+       of its own, and the energy per cycle counts that supply less the
+       energy of an unloaded twin of the driver.
      - The energy bench, not built yet (item 7). ``nivora:spec:energy_mh_a0``,
        ``nivora:spec:energy_mh_a1`` and ``nivora:spec:energy_dfxtp_a1`` stay
        on ``signoff/pending``.
@@ -167,14 +181,208 @@ The second review of the plan added two cases.
        cell at 44 ps scores 0.79 and passes while being no better than the
        reference the specification asks for.
      - high
-     - Planned. The tau and energy benches also run the kit's SPICE netlist
-       (``sky130_fd_sc_hd.spice``) and print its values and ratios beside the
-       extracted ones. The limits are held to the plain-netlist reference,
-       and a miss is listed. This reverses part of the DR6 fix, which kept
-       only the extracted kit cell.
-     - The tau and energy benches, not built yet (item 7). The spec rows
-       ``tau_mh_vs_kit``, ``tau_mh_vs_dfxtp`` and ``energy_*`` stay on
-       ``signoff/pending``.
+     - The tau bench runs the kit's SPICE netlist (cut out of
+       ``sky130_fd_sc_hd.spice`` at run time) as the reference of the tau
+       limits, and prints the extracted kit cell beside it. This reverses
+       part of the DR6 fix. For energy, DR14 keeps the extracted kit cell as
+       the reference.
+     - Item 6: the tau bench at tt gives 44.3 ps from the kit's SPICE netlist
+       and 68.1 ps from its extraction (tau report). The spec rows
+       ``tau_mh_vs_kit`` and ``tau_mh_vs_dfxtp`` wait for mh_dfxtp_1, and
+       ``energy_*`` for the energy bench, on ``signoff/pending``.
+
+Later reviews of the plan, before and after the first landing, changed it
+again. DR13 came with the second review; one fresh reviewer reported DR14 to
+DR18, and later reviews DR19 to DR24. Each was checked against the kit files
+or a probe before the plan changed.
+
+.. list-table:: Later changes of the plan
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The order of work chose mh_dfxtp_1 on schematics with the tau bench,
+       but built that bench in a later item.
+     - medium
+     - The tau bench comes first, on dfxtp_1 and the kit cell (item 6), then
+       the energy bench (item 7, DR20), then the mh_dfxtp_1 choice (item 8).
+     - The order of work: item 6 landed before items 7 and 8.
+   * - DR14
+     - The kit's SPICE netlist gives W and L only. With equal drivers and
+       5 fF on Q at tt, the kit dfxtp_1 drew 22.3 fJ (activity 0) and
+       55.4 fJ (activity 1) from it, against 49.8 fJ and 100.3 fJ extracted,
+       and the kit's tt Liberty gives 40.5 fJ of CLK internal energy a cycle.
+       Held to the plain figure, the kit cell itself would score about 2 on
+       the energy rows.
+     - high
+     - Energy is held to the kit cell's extracted netlist, and the plain
+       figure is printed beside it. tau stays held to the SPICE netlist,
+       which the specification names for that comparison.
+     - The energy bench (item 7).
+   * - DR15
+     - signoff refuses a bench with both ``command`` and ``post``, and
+       ``signoff validate`` does not catch it, so second checks planned as
+       post scripts would fail the run.
+     - high
+     - Each command computes its second check itself and prints it as a
+       figure.
+     - Item 6: the tau bench prints ``dfxtp_kick_error_pct`` and
+       ``kit_kick_error_pct`` from its own kick runs (tests tau-kick-1 to
+       tau-kick-5 and tau-figures-3); its ``[[bench]]`` entry has no
+       ``post``.
+   * - DR16
+     - A driver from our library exists only in ``$SIGNOFF_NETLIST``, and a
+       kit driver needs the kit file in sessions that already hold the
+       extracted kit dfxtp_1. ngspice keeps the first of two definitions and
+       only warns, so the extracted kit figure could silently equal the plain
+       one.
+     - high
+     - A two-device driver written in the bench, only the kit's dfxtp_1
+       subcircuit in the plain deck, and a command that fails on any
+       "redefinition of .subckt" line.
+     - Item 6: tests tau-log-1 and tau-log-2 (an ngspice session with a
+       subcircuit defined twice fails in ngspice's own words), tau-bench-1
+       (the plain kit deck never includes ``$SIGNOFF_NETLIST``),
+       tau-netlist-1 and tau-deck-2.
+   * - DR17
+     - The kick check, which the locked row applies to mh_dfxtp_1's resolving
+       latch, was to be built before that latch was chosen.
+     - medium
+     - The tau bench builds the kick check on dfxtp_1's master latch, and the
+       mh_dfxtp_1 item points it at each candidate.
+     - Item 6: the kick runs on the master latches of dfxtp_1 and of the kit
+       cell, from a list that takes each latch's nodes and pin levels
+       (tau note, Kick check).
+   * - DR18
+     - Four sessions at the probe's 3.3 minutes each take at least 6.6
+       minutes on 2 cores, and 48 bisection steps resolve t0 far below the
+       solver's floor.
+     - medium
+     - 24 bisection steps from a 600 ps window, under 2 minutes a session, two
+       sessions at a time.
+     - Item 6: the three sessions took 47 to 61 s each and the kick runs 2 s
+       (run of ``make tau-report`` at commit 60ee29f); the bench's time in
+       CI is in the CI times report.
+   * - DR19
+     - The corrected mcon figure is about a third of the raw one, so a strap
+       estimate good to 5% moves it by about 9.9% (5% of 3,695 ohm over
+       1,860 ohm).
+     - medium
+     - The straps come from a zero-cut Magic extraction of the same chain in
+       every run, and the squares estimate is its cross-check. Whether Magic
+       takes a zero contact resistance is settled by the first chain run.
+     - The three-way chains study (item 10).
+   * - DR20
+     - The mh_dfxtp_1 choice went on tau alone, with the energy bench after
+       it, so a stronger loop with larger clocked devices could pass tau and
+       fail energy once drawn.
+     - medium
+     - The energy bench comes first (item 7), the candidates go through both
+       benches on their schematics (item 8), and the winner is drawn after
+       (item 9).
+     - Item 8's candidate table.
+   * - DR21
+     - ``signoff sim ... --schematic`` writes the schematic of every cell of
+       the bench, so the kit's extracted dfxtp_1 (50.0 / 100.7 fJ, 64.1 ps)
+       becomes its SPICE netlist (22.4 / 55.7 fJ, 44.6 ps) and our dfxtp_1
+       its CDL (27.4 ps). A parasitic estimate calibrated against those
+       passes with no parasitics at all, and the redefinition guard never
+       fires.
+     - high
+     - No ``--schematic``. mh_dfxtp_1 gets ``layout = ""`` until drawn, and a
+       ``[vars]`` entry picks the candidate. A command fails unless every
+       netlist it reports as extracted carries signoff's "extracted by Magic"
+       title line.
+     - Item 6: tests tau-netlist-4 (our CDL and the kit's SPICE netlist in
+       the extracted place fail) and tau-bench-3 (a kit cell without the
+       title line fails). Item 8's calibration rows.
+   * - DR22
+     - Offsets of 10^k s from k = -13 ran past the end of the log law: on the
+       kit's dfxtp_1, k = -13 to -11 gives 31.9 ps with r² 0.959, so a
+       correct cell fails, or a knee biases tau unseen, since the drop-one
+       test looked at the small end only.
+     - high
+     - Nine offsets at quarter decades from 1e-14 s to 1e-12 s, and the
+       drop-one test at both ends.
+     - Item 6: tests tau-deck-4 (the offsets), tau-fit-6 (the largest
+       dropped) and tau-fit-7 (a knee inside the offsets fails); the kit's
+       SPICE netlist gave 44.3 ps with r² 0.9999 and drop-one changes of
+       -0.36% and -0.05% (tau report).
+   * - DR23
+     - An estimate 15% low passed calibration, so a candidate picked at 32 ps
+       could extract at 37.6 ps, over the 35.7 ps limit. Extraction raised
+       tau by 1.95 for our dfxtp_1 and 1.44 for the kit's, so one wire figure
+       can miss one of them.
+     - medium
+     - The estimate must come within 10% on both our dfxtp_1 and the kit's
+       (junction geometry from its extracted netlist), which the 32 ps and
+       0.9 bounds absorb.
+     - Item 8's calibration rows. The tau bench gives the extracted
+       references: 59.5 ps for dfxtp_1 and 68.1 ps for the kit cell.
+   * - DR24
+     - The report put ``make sim`` at about 42 minutes once mh_dfxtp_1,
+       sync3_1, dfrtp_1 and the core cells are added. Its premise was wrong
+       (15 minutes was the projection for all eleven cells), but the ff
+       corner would add half again.
+     - low
+     - ff stays in ``make all-corners``, not in CI. If the measured stage
+       passes 12 minutes, delay tables move to one transient per slew with
+       seven copies of the cell, one on each load.
+     - The CI times report after each cell. ``make sim`` took 750 to 838 s in
+       the CI runs of commits 64fe636 and 93eb5bf (item 5), past the 12
+       minutes. The delay tables have not moved yet; that comes before the
+       next cell joins ``make sim`` (mh_dfxtp_1, item 9).
+
+Building the tau bench (item 6) brought three findings of its own.
+
+.. list-table:: Findings of the tau bench
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TB1
+     - The kick check of dfxtp_1's master latch gives 78.5 ps against the
+       59.5 ps of its fit, 32% above, past the 20% the locked row allows
+       mh_dfxtp_1. In a capture near t0 the second clock phase ckd is at
+       1.72 V 300 ps after CLK and the slave opens with s still high, so the
+       master does not pass its static balance point, and captures 1e-14 s
+       apart drift with a time constant of 24 to 48 ps before settling
+       towards the static 85 ps (tau note).
+     - medium
+     - None in this item: the kick and the fit measure what they should, and
+       the kit cell agrees within 1%. The fitted tau of dfxtp_1 is that of a
+       latch whose clock phase still settles. mh_dfxtp_1 must settle its
+       clock phases early in the capture, or its kick check fails the same
+       way.
+     - Listed as ``miss:tau_dfxtp_kick`` on ``signoff/pending``; the tau
+       bench prints ``dfxtp_kick_error_pct`` in every ``signoff run``.
+   * - TB2
+     - With transient steps of up to 2 ps, the kit's SPICE netlist gave
+       42.9 ps with r² 0.9942, a failed fit: the settling times at the two
+       smallest offsets were 12 ps too short, from solver noise at t0.
+     - high
+     - Steps of at most 1 ps: 44.28 ps with r² 0.9999 in 58 s (0.5 ps gave
+       44.34 ps with r² 1.0000 in 109 s).
+     - The bench's run in every ``signoff run``; test tau-deck-1 holds the
+       step in the deck.
+   * - TB3
+     - ngspice prints and substitutes vector values to six digits, so a D
+       edge written into the source as text near 1.2 ns moves in steps of
+       1 fs, a hundred times the bisection's resolution.
+     - high
+     - The D source's corners come from a vector (``alter @vdin[pwl] =
+       dw``), which keeps full precision, and the command works t0 out again
+       from the verdicts and compares it with ngspice's.
+     - Tests tau-table-1 and tau-table-12.
 
 The block of item 4 changed the plan's Block section in two ways. The KLayout
 files come from sky130hd, and the flow runs without a buffer, tie or diode

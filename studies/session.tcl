@@ -1,17 +1,9 @@
-# Sessions of the study benches. Every session drives its flip-flop through
-# the bench's own two-device driver, reads exactly one definition of each
-# subcircuit, and runs ngspice with one thread in its own folder, two
-# sessions at a time. The kit's cells come from its SPICE netlist, cut out at
-# run time, and a deck that holds a kit cell cut this way never includes
-# signoff's netlist, which holds the extracted copy under the same name.
 source [file join [file dirname [file dirname [file normalize [info script]]]] char char.tcl]
 
 namespace eval nivora::study {
     variable parallel 2
-    # drv: nfet and pfet widths and the length, in um
-    variable driver {nfet 0.65 pfet 1.0 length 0.15}
+    variable driver {nfet 0.65 pfet 1.0 length 0.15}     ;# um
     variable kit_spice {sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice}
-    # Flip-flop pins to the bench's nets. Bodies go to the rails.
     variable pin_nets {CLK clk D d Q q VPWR vpwr VGND vgnd VPB vpwr VNB vgnd}
 }
 
@@ -19,7 +11,6 @@ interp alias {} nivora::study::read_file {} nivora::char::read_file
 interp alias {} nivora::study::write_file {} nivora::char::write_file
 interp alias {} nivora::study::is_number {} nivora::char::is_number
 
-# The driver, an inverter between its own supply vdrv and the ground node
 proc nivora::study::driver_text {} {
     variable driver
     set length [dict get $driver length]
@@ -32,8 +23,6 @@ proc nivora::study::driver_text {} {
 }
 
 # NETLISTS
-# The lines from ".subckt CELL" to the next ".ends". A cell defined twice or
-# not at all is refused, as is one with no end.
 proc nivora::study::cut_subckt {text cell source} {
     set lines [split $text \n]
     set starts {}
@@ -72,9 +61,8 @@ proc nivora::study::kit_cell {cell} {
     return [cut_subckt [read_file $path] $cell $path]
 }
 
-# signoff writes "* CELL, extracted by Magic" on the line above each
-# extracted subcircuit. A netlist used as extracted without it is refused,
-# since a schematic in its place would pass every other check.
+# A schematic in the place of signoff's extraction would pass every other
+# check, so its title line above the subcircuit is required.
 proc nivora::study::check_extracted {text cell source} {
     set lines [split $text \n]
     set index 0
@@ -98,7 +86,6 @@ proc nivora::study::subckt_ports {text cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
-# The instance line of a flip-flop, with its ports in the subcircuit's order
 proc nivora::study::instance {name text cell {extra {}}} {
     variable pin_nets
     set nets [dict merge $pin_nets $extra]
@@ -114,8 +101,7 @@ proc nivora::study::instance {name text cell {extra {}}} {
     return [join $words " "]
 }
 
-# The subcircuit under another name, with inner nets added to its ports, so
-# that a deck can drive them. A net the subcircuit lacks is refused.
+# Inner nets as extra ports, under a new name
 proc nivora::study::expose {text cell name nets} {
     set lines [split $text \n]
     set words [regexp -all -inline {\S+} [join [lrange $lines 1 end] " "]]
@@ -139,9 +125,7 @@ proc nivora::study::check_log {text label} {
 }
 
 # SESSIONS
-# Each job is a dict of label and folder, and the folder holds deck.sp. Up to
-# parallel sessions run at once; every job runs, and then the first failure
-# is raised. The result is each label's seconds.
+# Every job runs before any failure is raised, so that all logs are left.
 proc nivora::study::run_sessions {jobs} {
     variable parallel
     variable pending $jobs
@@ -198,7 +182,6 @@ proc nivora::study::start_session {job} {
     incr running
 }
 
-# Copies what the session printed into its log, and notes its exit at the end
 proc nivora::study::end_session {channel log label started} {
     variable running
     variable outcomes
@@ -224,7 +207,6 @@ proc nivora::study::figure_line {name value} {
     return "$name = [format %.6g $value]"
 }
 
-# The environment that signoff gives a command
 proc nivora::study::signoff_env {} {
     global env
     set values [dict create]

@@ -336,7 +336,8 @@ test tau-log-1 {a log with a redefined subcircuit fails} -body {
     list [catch {nivora::study::check_log "Circuit: x\nWarning: redefinition of .subckt sky130_fd_sc_hd__dfxtp_1, ignored\n" kit} message] $message
 } -match glob -result {1 {*kit read a subcircuit twice*}}
 
-# The session runner runs in tclsh (tests/cases/tau_sessions.tcl)
+# The Tcl inside Magic has no clock command, which the session runner times
+# its sessions with, so these tests run it in tclsh
 proc tau_sessions {decks} {
     set words {}
     foreach {label text} $decks {

@@ -1,10 +1,3 @@
-"""Draws reports/tau.png from one run of the tau bench: ts against the
-data-to-clock offset past t0 (log axis) for each netlist, with the straight
-line of its fit. The fit is drawn from a least-squares line of the points,
-which must give the tau that the bench printed to 0.1%.
-
-    python studies/tau/plot.py RUN_FOLDER OUT.png
-"""
 import csv
 import math
 import os

@@ -1,8 +1,3 @@
-# Writes reports/tau.md from the folder of one run of the tau bench (its
-# tau_figures.txt and tau_points.csv) and the commit that the run was made
-# from. reports/tau.png is drawn by studies/tau/plot.py from the same folder.
-#
-#   tclsh studies/tau/report.tcl RUN_FOLDER COMMIT COMMAND [OUT]
 source [file join [file dirname [file normalize [info script]]] tau.tcl]
 
 namespace eval nivora::tau_report {
@@ -17,7 +12,6 @@ namespace eval nivora::tau_report {
     }
 }
 
-# "name = number" lines; a line of another form or a repeated name fails
 proc nivora::tau_report::read_figures {text} {
     set figures [dict create]
     set number 0
@@ -44,7 +38,6 @@ proc nivora::tau_report::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# netlist,offset_s,ts_s rows, grouped by netlist in the order met
 proc nivora::tau_report::read_points {text} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "netlist,offset_s,ts_s"} {
@@ -69,7 +62,8 @@ proc nivora::tau_report::markdown {figures points commit command} {
     variable kicks
     set lines [list "# tau bench" "" \
         "Written by \`studies/tau/report.tcl\` from the run of \`$command\` at commit $commit," \
-        "at tt (1.80 V, 25 C). Each netlist ran in one ngspice session with" \
+        "with \`reports/tau.png\` drawn from the same run by \`studies/tau/plot.py\`," \
+        "both at tt (1.80 V, 25 C). Each netlist ran in one ngspice session with" \
         "\`$nivora::tau::options\`, a transient step of at most [format %g [expr {$nivora::tau::largest_step * 1e12}]] ps," \
         "the bench's two-device driver on CLK and D, and [format %g $nivora::tau::load] fF on Q. The tipping" \
         "offset t0 was bisected in $nivora::tau::steps steps from a 600 ps window, and ts (CLK 50% to Q 50%)" \

@@ -1,51 +1,46 @@
-# The tau bench: the resolution constant of flip-flops after extraction,
-# fitted from settling time against the log of the data-to-clock offset, and
-# checked on the master latch of dfxtp_1 by the growth of a kick from its
-# metastable point (architecture, sections "Studies" and "tau"). signoff runs
-# it as a command bench at tt and reads the "name = number" lines it prints.
-#
-#   tclsh studies/tau/tau.tcl          (under signoff sim or signoff run)
 source [file join [file dirname [file dirname [file normalize [info script]]]] session.tcl]
 package require math::statistics
 
 namespace eval nivora::tau {
-    # Bisection of the tipping offset t0: D's source edge this long before
-    # CLK's, the failing end first, in ns
-    variable window {-0.2 0.4}
+    # Bisection
+    variable window {-0.2 0.4}      ;# ns of D's source edge before CLK's, failing end first
     variable steps 24
-    # Settling sweep: offsets from t0 on the capturing side, in s
-    variable first_offset 1e-14
+
+    # Sweep past t0
+    variable first_offset 1e-14     ;# s
     variable offset_count 9
-    # One transient: CLK rises and falls once so that Q starts low, then
-    # rises at capture; Q must still be low at ready. Times in ns.
-    variable prepare {0.1 0.5}
+
+    # Transient, times in ns
+    variable prepare {0.1 0.5}      ;# CLK up and down, so that Q starts low
     variable capture 1.2
-    variable ready 1.15
+    variable ready 1.15             ;# Q still low here
     variable stop 3.7
     variable ramp 0.02              ;# ns, 0 to 100% of each source edge
-    variable largest_step 1e-12     ;# s; at 2 ps the kit cell's smallest offsets were noisy (r² 0.994)
+    variable largest_step 1e-12     ;# s; 2 ps left the kit cell's fit at r² 0.994
     variable load 5                 ;# fF on Q
     variable options "reltol=1e-6 vntol=1e-9 abstol=1e-15"
-    # A fit passes with r² at least r2_least and drop-one changes under
-    # drop_most percent at both ends.
+
+    # Fit limits
     variable r2_least 0.995
-    variable drop_most 5.0
-    # Kick check: the latch held at its balance point, moved by kick volts
-    # and let go; its growth is fitted between the kick levels.
-    variable kick 1e-6
+    variable drop_most 5.0          ;# percent, at either end
+
+    # Kick check
+    variable kick 1e-6              ;# V
     variable kick_levels {1e-5 1e-2}
     variable balance_steps 50
     variable kick_stop 3e-9
     variable kick_step 1e-12
-    # The netlists: label, cell, and where the cell comes from
+
+    # Sessions: label, cell, source
     variable sessions {
         dfxtp          nivora__dfxtp_1          extracted
         kit            sky130_fd_sc_hd__dfxtp_1 plain
         kit_extracted  sky130_fd_sc_hd__dfxtp_1 extracted
     }
-    # The master latch each kick check holds: the session whose fit it is
-    # compared with, its two nodes, the first driven, and the pin levels
-    # (fractions of the supply) that close its loop
+
+    # Master latches, keyed by the session whose fit each is held to. The first
+    # node is driven; pins are held at fractions of the supply that close the
+    # loop and open the slave.
     variable kicks {
         dfxtp {cell nivora__dfxtp_1 kind extracted nodes {m mb} pins {CLK 1 D 0}}
         kit {cell sky130_fd_sc_hd__dfxtp_1 kind plain nodes {a_466_413# a_634_159#} pins {CLK 1 D 0}}
@@ -76,8 +71,7 @@ proc nivora::tau::number {value} {
 }
 
 # DECK
-# Keys of one transient: its verdict (1 captured, 0 not, 2 undecided), Q
-# before the capturing edge, Q at the end, and the time the transient reached
+# verdict: 1 captured, 0 missed, 2 undecided
 proc nivora::tau::trial_keys {prefix {settling 0}} {
     set keys [lmap field {verdict ready final reached} {set _ $prefix/$field}]
     if {$settling} {
@@ -100,8 +94,7 @@ proc nivora::tau::planned_keys {} {
     return $keys
 }
 
-# One transient at the offset vector x. In the key, $&step stands for the
-# step that ngspice counts.
+# One transient at the offset vector x
 proc nivora::tau::trial_lines {key vdd {settling 0}} {
     variable capture
     variable ready
@@ -110,6 +103,8 @@ proc nivora::tau::trial_lines {key vdd {settling 0}} {
     variable largest_step
     set half [seconds [expr {$ramp / 2.0}]]
     set middle [format %.6g [expr {$vdd / 2.0}]]
+    # ngspice writes a vector into text with six digits, which would round
+    # the edge near 1.2 ns to 1 fs, so the source takes the vector itself.
     set lines [list \
         "let dw\[2\] = [seconds $capture] - x - $half" \
         "let dw\[4\] = [seconds $capture] - x + $half" \
@@ -150,8 +145,6 @@ proc nivora::tau::source_pwl {edges vdd} {
     return "pwl([join $words { }])"
 }
 
-# The deck of one session. dut is the file that defines cell, and text its
-# subcircuit.
 proc nivora::tau::deck {label cell text dut header vdd} {
     variable window
     variable steps
@@ -193,10 +186,7 @@ proc nivora::tau::deck {label cell text dut header vdd} {
 }
 
 # RESULTS
-# The table must hold every planned key and no other. Each transient must
-# reach its end and start from Q low; each verdict must be decided; the two
-# ends of the window must differ; every sweep point must capture. t0 is
-# worked out again from the verdicts, as ngspice did.
+# t0 is worked out again from the verdicts, to catch a misread table
 proc nivora::tau::read_results {path vdd} {
     variable window
     variable steps
@@ -246,9 +236,7 @@ proc nivora::tau::read_results {path vdd} {
 }
 
 # FIT
-# points is a list of offset (s) and settling time (s). tau is minus the
-# slope of ts on ln(offset), in ps, with r² and the change of tau in percent
-# when the smallest and when the largest offset is dropped.
+# points: offset and settling time pairs in s; tau in ps
 proc nivora::tau::regress {points} {
     set xs {}
     set ys {}
@@ -297,7 +285,6 @@ proc nivora::tau::fit {points} {
         drop_large [expr {100.0 * ($large - $tau) / $tau}]]
 }
 
-# The reasons a fit fails, empty when it passes
 proc nivora::tau::judge {fit} {
     variable r2_least
     variable drop_most
@@ -315,10 +302,8 @@ proc nivora::tau::judge {fit} {
 }
 
 # KICK CHECK
-# The latch's first node is held by a source through a switch. The balance
-# point is bisected where the source's current changes sign between 0.2 and
-# 0.8 of the supply; the source then sits a kick above it, and the switch
-# opens at 1.5 ps.
+# The first node is held through a switch at its balance point, bisected
+# between 0.2 and 0.8 of the supply, plus the kick; the switch opens at 1.5 ps.
 proc nivora::tau::kick_deck {label cell text dut header vdd nodes pins} {
     variable kick
     variable balance_steps
@@ -361,10 +346,7 @@ proc nivora::tau::kick_deck {label cell text dut header vdd nodes pins} {
     return [join $lines \n]\n
 }
 
-# growth: the text wrdata wrote, lines of time and the growth of the first
-# node from its balance point. Each kick level is crossed upwards; the time
-# of the first crossing is interpolated, and tau is the slope of those times
-# on the log of the levels, in ps.
+# growth: wrdata's lines of time and rise above the balance point
 proc nivora::tau::kick_fit {growth} {
     set samples {}
     set number 0
@@ -419,8 +401,6 @@ proc nivora::tau::kick_error {kick_tau fitted_tau} {
 }
 
 # BENCH
-# A cell's subcircuit: from signoff's netlist, which must say it extracted
-# it, or cut from the kit's SPICE netlist
 proc nivora::tau::cell_text {kind cell netlist_text netlist} {
     switch -- $kind {
         extracted {
@@ -475,7 +455,6 @@ proc nivora::tau::prepare {signoff} {
     return [dict create jobs $jobs plan $plan vdd $vdd]
 }
 
-# Figures in the order they are printed, and the reasons any fit failed
 proc nivora::tau::figures {fits kick_fits} {
     set figures {}
     set failures {}

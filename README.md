@@ -38,6 +38,7 @@ themselves.
 | `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
 | `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1, dfxtp_1 and sync2_1 (tap_1 and fill_1 get area and supplies) |
 | `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
+| `make tau-report` | the tau bench alone, and its report in `reports/tau.md` and `reports/tau.png` | built on dfxtp_1 and the kit's dfxtp_1; mh_dfxtp_1 is not chosen yet |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
@@ -59,6 +60,7 @@ Tools needed (the programs on PATH):
 | sky130A kit at `$PDK_ROOT` | technology files, models and kit cells |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys | the routed block |
 | `signoff` | sign-off (see `signoff help`) |
+| Python 3 with `venv` | the studies' plots: `make test` puts matplotlib from PyPI into `build/venv` the first time |
 
 On a fresh machine, with `PDK_ROOT` and `FLOW_HOME` set, two commands do the
 whole set-up:
@@ -100,6 +102,20 @@ layer the router draws (`block/layers.py`). A picture of the routed block is lef
     klayout build/block/6_final.gds
 
 Routed results are never committed.
+
+## Studies
+
+Each study is a command bench of `signoff/nivora.toml` that prints its
+figures as `name = number`, and `signoff run` holds them to the
+specification's rows. The tau bench (`studies/tau/`) fits the resolution
+constant of dfxtp_1 and of the kit's sky130_fd_sc_hd__dfxtp_1, from the
+kit's SPICE netlist and from its extraction, with a kick check on each master
+latch. `signoff sim signoff/nivora.toml tau --corner tt` prints its figures,
+and `make tau-report` rewrites the tau report (`reports/tau.md`, with
+`reports/tau.png`) from a run of its own. The tau note (`doc/tau.md`) gives
+the method and the results. The energy, chains, ring-oscillator and
+metachain benches, and the rows that need mh_dfxtp_1, are on
+`signoff/pending`.
 
 ## Views
 
