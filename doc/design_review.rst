@@ -127,8 +127,8 @@ below); the rows give the numbers of that order.
      - Kick the resolving latch by 1 uV from its metastable point and fit the
        growth from 10 uV to 10 mV. The two values of tau must agree within
        20%.
-     - Item 6 runs the kick on two master latches: the kit cell's agrees with
-       its fit within 1.0%, and dfxtp_1's is 32% above its fit, listed as
+     - Item 6 runs the kick on two master latches: the kit cell's is 4.5%
+       above its fit, and dfxtp_1's 42.7% above, listed as
        ``miss:tau_dfxtp_kick`` (tau note, TB1 below). The spec row
        ``tau_kick_check`` waits for mh_dfxtp_1 (item 8).
    * - DR11
@@ -310,9 +310,10 @@ or a probe before the plan changed.
      - Nine offsets at quarter decades from 1e-14 s to 1e-12 s, and the
        drop-one test at both ends.
      - Item 6: tests tau-deck-4 (the offsets), tau-fit-6 (the largest
-       dropped) and tau-fit-7 (a knee inside the offsets fails); the kit's
-       SPICE netlist gave 44.3 ps with r² 0.9999 and drop-one changes of
-       -0.36% and -0.05% (tau report).
+       dropped) and tau-fit-7 (a knee to 12 ps inside the offsets fails); the
+       kit's SPICE netlist gave 44.3 ps with r² 0.9999 and drop-one changes
+       of -0.36% and -0.05% (tau report). A knee to 30 ps still passes, 5.5%
+       low (TB4).
    * - DR23
      - An estimate 15% low passed calibration, so a candidate picked at 32 ps
        could extract at 37.6 ps, over the 35.7 ps limit. Extraction raised
@@ -338,7 +339,9 @@ or a probe before the plan changed.
        minutes. The delay tables have not moved yet; that comes before the
        next cell joins ``make sim`` (mh_dfxtp_1, item 9).
 
-Building the tau bench (item 6) brought three findings of its own.
+Building the tau bench (item 6) brought findings of its own. TB1 to TB3 came
+from its runs. A reviewer given the bench, its plan and the run's files
+reported TB4 to TB7, each shown by a run or a synthetic case.
 
 .. list-table:: Findings of the tau bench
    :header-rows: 1
@@ -350,8 +353,8 @@ Building the tau bench (item 6) brought three findings of its own.
      - Fix
      - Covered by
    * - TB1
-     - The kick check of dfxtp_1's master latch gives 78.5 ps against the
-       59.5 ps of its fit, 32% above, past the 20% the locked row allows
+     - The kick check of dfxtp_1's master latch gives 84.9 ps against the
+       59.5 ps of its fit, 42.7% above, past the 20% the locked row allows
        mh_dfxtp_1. In a capture near t0 the second clock phase ckd is at
        1.72 V 300 ps after CLK and the slave opens with s still high, so the
        master does not pass its static balance point, and captures 1e-14 s
@@ -359,8 +362,8 @@ Building the tau bench (item 6) brought three findings of its own.
        towards the static 85 ps (tau note).
      - medium
      - None in this item: the kick and the fit measure what they should, and
-       the kit cell agrees within 1%. The fitted tau of dfxtp_1 is that of a
-       latch whose clock phase still settles. mh_dfxtp_1 must settle its
+       the kit cell agrees within 4.5%. The fitted tau of dfxtp_1 is that of
+       a latch whose clock phase still settles. mh_dfxtp_1 must settle its
        clock phases early in the capture, or its kick check fails the same
        way.
      - Listed as ``miss:tau_dfxtp_kick`` on ``signoff/pending``; the tau
@@ -383,6 +386,47 @@ Building the tau bench (item 6) brought three findings of its own.
        dw``), which keeps full precision, and the command works t0 out again
        from the verdicts and compares it with ngspice's.
      - Tests tau-table-1 and tau-table-12.
+   * - TB4
+     - r² of at least 0.995 and drop-one changes under 5% pass a slope that
+       drifts smoothly. dfxtp_1's fit passes with 64.3 ps on the five
+       smallest offsets and 54.3 ps on the five largest. The architecture's
+       knee for the kit cell (43 ps, then 30 ps past 10^-12.5 s) passes at
+       40.6 ps, and a kick growth bent by a factor of 10 passes 11% low.
+     - high
+     - The fits of both halves are printed for every netlist. A limit on
+       their difference would fail dfxtp_1's fit today and changes the
+       plan's method, so it is not set in this item.
+     - Tests tau-miss-1 to tau-miss-3, listed as ``miss:tau_fit_curvature``,
+       and tau-fit-7a for the halves.
+   * - TB5
+     - The first kick moved the node 1 uV above its balance point in the
+       operating point, so every other node sat at its DC value for that
+       level, about 10 uV away along the loop. The growth's first decade ran
+       faster than the latch's, and the fit from 10 uV read 44.7 ps (kit)
+       and 78.5 ps (dfxtp_1) against 46.3 ps and 84.9 ps.
+     - medium
+     - The transient starts at the balance point, and the holding source
+       steps by 1 uV just before the switch opens, so the kicked node alone
+       moves. The growth then has one rate from 10 uV on (drop-one changes
+       under 0.1%), and the kick fit is held to the settling fit's limits.
+     - The bench's run (tau report); tests tau-kick-2, tau-kick-2a,
+       tau-kick-6 and tau-figures-2b.
+   * - TB6
+     - The kick error was printed with its sign, and the locked row
+       ``tau_kick_check`` sets only a maximum, so a kick 33% below its fit
+       would pass.
+     - medium
+     - ``kick_error_pct`` figures are printed without their sign, and the
+       signed value as ``kick_difference_pct``.
+     - Test tau-figures-2a.
+   * - TB7
+     - The report placed settling times by their order in the points file,
+       so swapped rows printed under the wrong offsets, and the test of two
+       sessions at a time passed with any count.
+     - low
+     - The report checks each point's offset against the bench's, and the
+       session runner counts the sessions that run at once.
+     - Tests tau-report-2a and tau-log-4.
 
 The block of item 4 changed the plan's Block section in two ways. The KLayout
 files come from sky130hd, and the flow runs without a buffer, tie or diode

@@ -130,6 +130,7 @@ proc nivora::study::run_sessions {jobs} {
     variable parallel
     variable pending $jobs
     variable running 0
+    variable peak 0
     variable outcomes [dict create]
     if {[llength $jobs] == 0} {
         error "nivora::study: no session to run"
@@ -166,6 +167,7 @@ proc nivora::study::run_sessions {jobs} {
 
 proc nivora::study::start_session {job} {
     variable running
+    variable peak
     set folder [dict get $job folder]
     set log [open [file join $folder run.log] w]
     set here [pwd]
@@ -180,6 +182,7 @@ proc nivora::study::start_session {job} {
     fileevent $channel readable [list [namespace current]::end_session $channel $log \
         [dict get $job label] [clock milliseconds]]
     incr running
+    set peak [expr {max($peak, $running)}]
 }
 
 proc nivora::study::end_session {channel log label started} {

@@ -45,3 +45,19 @@ proc lef_pin_layers {text pin} {
     }
     return [lsort -unique [regexp -all -inline -line {LAYER\s+\S+} $body]]
 }
+
+# LISTED MISSES
+# A case that fails today stays in and runs. It passes while its failure is
+# listed on signoff/pending as row, and fails once the case passes, so that
+# the row is dropped then.
+proc listed_miss {row outcome expected} {
+    set listed [expr {[lsearch -exact [lmap line [split [read_text signoff/pending] \n] {lindex $line 0}] $row] >= 0}]
+    if {$outcome eq $expected} {
+        return [expr {$listed ? "the case passes now: drop $row from signoff/pending" : "passes"}]
+    }
+    if {$listed} {
+        puts "listed miss: $row"
+        return "listed as $row"
+    }
+    return "fails, and $row is not on signoff/pending"
+}

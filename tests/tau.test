@@ -104,6 +104,45 @@ test tau-fit-7 {a knee inside the offsets is caught} -body {
     expr {[tau_reasons $points] ne {}}
 } -result 1
 
+# The architecture's knee for the kit cell (43 ps per e-fold, 30 ps past
+# 10^-12.5 s) and a slope drifting evenly from 72 to 48 ps, as dfxtp_1's does
+# from 67 to 50 ps. Both should fail, and both pass r² and the drop-one test.
+proc tau_knee_points {} {
+    set knee 3.1622776601683795e-13
+    set points {}
+    foreach offset [nivora::tau::offsets] {
+        lappend points $offset [expr {1e-9 - 43e-12 * log(min($offset, $knee) / 1e-14) - 30e-12 * log(max($offset, $knee) / $knee)}]
+    }
+    return $points
+}
+
+proc tau_drift_points {} {
+    set span [expr {log(100.0)}]
+    set points {}
+    foreach offset [nivora::tau::offsets] {
+        set x [expr {log($offset / 1e-14)}]
+        lappend points $offset [expr {1e-9 - 1e-12 * (72.0 * $x - 12.0 * $x * $x / $span)}]
+    }
+    return $points
+}
+
+test tau-fit-7a {the halves of the offsets show a knee and a drifting slope} -body {
+    set results {}
+    foreach points [list [tau_knee_points] [tau_drift_points] [tau_points 44.0]] {
+        set fit [nivora::tau::fit $points]
+        lappend results [format %.1f [dict get $fit lower]] [format %.1f [dict get $fit upper]]
+    }
+    set results
+} -result {43.0 36.5 66.0 54.0 44.0 44.0}
+
+test tau-miss-1 {a knee of 43 to 30 ps inside the offsets fails the fit} -body {
+    listed_miss miss:tau_fit_curvature [expr {[tau_reasons [tau_knee_points]] ne {}}] 1
+} -result {listed as miss:tau_fit_curvature}
+
+test tau-miss-2 {a slope drifting from 72 to 48 ps fails the fit} -body {
+    listed_miss miss:tau_fit_curvature [expr {[tau_reasons [tau_drift_points]] ne {}}] 1
+} -result {listed as miss:tau_fit_curvature}
+
 test tau-fit-8 {an offset of zero or below fails} -body {
     set results {}
     foreach offset {0 -1e-14} {
@@ -363,13 +402,13 @@ test tau-log-3 {sessions run two at a time, and a failing one is named} -body {
     list [string match {failed: *ngspice failed on two*} $output] [string match {*on one*} $output] [string match {*on three*} $output]
 } -result {1 0 0}
 
-test tau-log-4 {sessions that pass all report} -body {
+test tau-log-4 {three sessions run two at a time and all report} -body {
     set decks {}
     foreach label {one two three} {
         lappend decks $label "* $label\nV1 n 0 1\nR1 n 0 1k\n.control\nop\n.endc\n.end\n"
     }
     tau_sessions $decks
-} -result {ran: one two three}
+} -result {ran: one two three, at most 2 at once}
 
 # KICK CHECK
 proc tau_growth {tau {changes {}}} {
@@ -390,9 +429,14 @@ test tau-kick-1 {the kick fit recovers a known tau to 0.1%} -body {
     list [expr {abs([dict get $fit tau] - 44.0) < 0.044}] [expr {[dict get $fit r2] > 0.9999}]
 } -result {1 1}
 
-test tau-kick-2 {a kick that falls below its balance point fails} -body {
-    list [catch {nivora::tau::kick_fit [tau_growth 44.0 {100 -1e-6}]} message] $message
-} -match glob -result {1 {*fell below its balance point*}}
+test tau-kick-2 {a kick that falls below its balance point once grown fails} -body {
+    list [catch {nivora::tau::kick_fit [tau_growth 44.0 {150 -1e-6}]} message] $message
+} -match glob -result {1 {*fell below its balance point at 1.5*e-10 s}}
+
+test tau-kick-2a {noise about the balance point before the kick is taken} -body {
+    set fit [nivora::tau::kick_fit [tau_growth 44.0 {0 -1e-16 1 1e-16 2 -2e-16}]]
+    expr {abs([dict get $fit tau] - 44.0) < 0.044}
+} -result 1
 
 test tau-kick-3 {a kick that never reaches 10 mV fails} -body {
     list [catch {nivora::tau::kick_fit [tau_growth 135.0]} message] $message
@@ -404,9 +448,29 @@ test tau-kick-4 {a garbled kick line fails, as does an empty file} -body {
 } -match glob -result {1 1 {*is not "time growth"*} {*wrote no growth}}
 
 test tau-kick-5 {the kick difference keeps its sign in both orders} -body {
-    list [format %.2f [nivora::tau::kick_error 60.0 50.0]] [format %.2f [nivora::tau::kick_error 50.0 60.0]] \
-        [catch {nivora::tau::kick_error 50.0 0} message] $message
+    list [format %.2f [nivora::tau::kick_difference 60.0 50.0]] [format %.2f [nivora::tau::kick_difference 50.0 60.0]] \
+        [catch {nivora::tau::kick_difference 50.0 0} message] $message
 } -match glob -result {20.00 -16.67 1 {*"0" is not a time constant}}
+
+# A 44 ps growth that gains a further factor over its first few hundred ps,
+# as when more than the kicked node moves at the kick
+proc tau_bent_growth {factor} {
+    set lines {}
+    for {set i 0} {$i <= 1500} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend lines [format " %.8e  %.8e " $t [expr {1e-6 * exp($t / 44e-12) * (1.0 + $factor - $factor * exp(-$t / 100e-12))}]]
+    }
+    return [join $lines \n]
+}
+
+test tau-kick-6 {a kick growth bent by a factor of 20 fails its r²} -body {
+    set fit [nivora::tau::kick_fit [tau_bent_growth 19.0]]
+    list [format %.1f [dict get $fit tau]] [nivora::tau::judge $fit]
+} -result {36.8 {{r² 0.99400 is under 0.995}}}
+
+test tau-miss-3 {a kick growth bent by a factor of 10 fails its fit} -body {
+    listed_miss miss:tau_fit_curvature [expr {[nivora::tau::judge [nivora::tau::kick_fit [tau_bent_growth 9.0]]] ne {}}] 1
+} -result {listed as miss:tau_fit_curvature}
 
 # FIGURES
 test tau-figures-1 {ratios put our cell over the kit's, whichever is larger} -body {
@@ -427,6 +491,23 @@ test tau-figures-2 {a failed fit is named and its figures still print} -body {
     set outcome [nivora::tau::figures $fits {}]
     list [dict get $outcome figures] [dict get $outcome failures]
 } -result {{tau_kit_ps 44.0 r2_kit 0.99 drop_small_kit_pct 6.0 drop_large_kit_pct 0.0} {{kit: r² 0.99000 is under 0.995} {kit: dropping the smallest offset moves tau by +6.00%, not under 5%}}}
+
+test tau-figures-2a {the kick error is printed without its sign, the difference with it} -body {
+    set results {}
+    foreach kick {40.0 80.0} {
+        set fits [dict create dfxtp [dict create tau 60.0 r2 0.999 drop_small 1.0 drop_large -1.0]]
+        set kicks [dict create dfxtp [dict create tau $kick r2 0.999 drop_small 0.5 drop_large -0.5]]
+        set figures [dict get [nivora::tau::figures $fits $kicks] figures]
+        lappend results [format %.2f [dict get $figures dfxtp_kick_error_pct]] [format %.2f [dict get $figures dfxtp_kick_difference_pct]]
+    }
+    set results
+} -result {33.33 -33.33 33.33 33.33}
+
+test tau-figures-2b {a kick fit that fails its gates is named} -body {
+    set fits [dict create kit [dict create tau 44.0 r2 0.999 drop_small 1.0 drop_large -1.0]]
+    set kicks [dict create kit [dict create tau 45.0 r2 0.99 drop_small 0.5 drop_large -0.5]]
+    dict get [nivora::tau::figures $fits $kicks] failures
+} -result {{kick kit: r² 0.99000 is under 0.995}}
 
 test tau-figures-3 {a kick check with no fit to compare fails} -body {
     list [catch {nivora::tau::figures {} {dfxtp {tau 50.0 r2 1.0}}} message] $message
@@ -463,6 +544,11 @@ test tau-report-2 {a missing figure fails the report} -body {
     set folder [tau_run_copy {{r2_kit = } {r2_kitx = }}]
     list [catch {nivora::tau_report::main [list $folder abc1234 x [file join $folder tau.md]]} message] $message
 } -match glob -result {1 {*printed no figure r2_kit}}
+
+test tau-report-2a {a point written at another offset fails the report} -body {
+    set folder [tau_run_copy {} {{kit,1e-14,} {kit,2e-14,}}]
+    list [catch {nivora::tau_report::main [list $folder abc1234 x [file join $folder tau.md]]} message] $message
+} -match glob -result {1 {*point 1 of kit is at 2e-14 s, not at the bench's offset 1e-14 s}}
 
 test tau-report-3 {a garbled figure line and a short points file fail the report} -body {
     set first [tau_run_copy {{tau_kit_ps = } {tau_kit_ps = x}}]

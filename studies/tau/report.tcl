@@ -70,26 +70,28 @@ proc nivora::tau_report::markdown {figures points commit command} {
         "was taken at nine offsets, quarter decades from 1e-14 s to 1e-12 s past t0 on the" \
         "capturing side (D rising). tau is minus the slope of ts on ln(offset). A fit" \
         "passes with r² at least $nivora::tau::r2_least and both drop-one changes under $nivora::tau::drop_most%." "" \
-        "| netlist | tau (ps) | r² | drop smallest | drop largest | fit |" \
-        "|---|---|---|---|---|---|"]
+        "| netlist | tau (ps) | r² | drop smallest | drop largest | fit | tau, 1e-14 to 1e-13 s | tau, 1e-13 to 1e-12 s |" \
+        "|---|---|---|---|---|---|---|---|"]
     foreach {label words} $netlists {
         set fit [dict create tau [figure $figures tau_${label}_ps] r2 [figure $figures r2_$label] \
             drop_small [figure $figures drop_small_${label}_pct] drop_large [figure $figures drop_large_${label}_pct]]
         set verdict [expr {[nivora::tau::judge $fit] eq {} ? "passes" : "fails"}]
-        lappend lines [format "| %s | %.1f | %.4f | %+.2f%% | %+.2f%% | %s |" $words [dict get $fit tau] \
-            [dict get $fit r2] [dict get $fit drop_small] [dict get $fit drop_large] $verdict]
+        lappend lines [format "| %s | %.1f | %.4f | %+.2f%% | %+.2f%% | %s | %.1f | %.1f |" $words [dict get $fit tau] \
+            [dict get $fit r2] [dict get $fit drop_small] [dict get $fit drop_large] $verdict \
+            [figure $figures tau_lower_${label}_ps] [figure $figures tau_upper_${label}_ps]]
     }
     lappend lines "" \
         [format "nivora__dfxtp_1 over the kit's SPICE netlist: %.3f. The kit cell extracted over its SPICE netlist: %.3f." \
             [figure $figures dfxtp_over_kit] [figure $figures kit_extracted_over_kit]] "" \
         "## Kick check" "" \
-        "The master latch is held with CLK high and D low, its first node is bisected to the point where" \
-        "the holding source carries no current, set $nivora::tau::kick V above it and let go. The growth" \
+        "The master latch is held with CLK high and D low at the point where the source holding its first" \
+        "node carries no current. That node alone is moved by [format %g $nivora::tau::kick] V, and the latch is let go. The growth" \
         "from 10 uV to 10 mV is fitted against time. The locked row holds mh_dfxtp_1's kick to 20% of its fit." "" \
-        "| latch | kick tau (ps) | r² | against the fit |" "|---|---|---|---|"
+        "| latch | kick tau (ps) | r² | drop smallest | drop largest | against the fit |" "|---|---|---|---|---|---|"
     foreach {label words} $kicks {
-        lappend lines [format "| %s | %.1f | %.4f | %+.1f%% |" $words [figure $figures ${label}_kick_ps] \
-            [figure $figures ${label}_kick_r2] [figure $figures ${label}_kick_error_pct]]
+        lappend lines [format "| %s | %.1f | %.4f | %+.2f%% | %+.2f%% | %+.1f%% |" $words [figure $figures ${label}_kick_ps] \
+            [figure $figures ${label}_kick_r2] [figure $figures ${label}_kick_drop_small_pct] \
+            [figure $figures ${label}_kick_drop_large_pct] [figure $figures ${label}_kick_difference_pct]]
     }
     lappend lines "" "## Settling times" "" "ts in ps at each offset past t0." ""
     set header "| offset (s) |"
@@ -105,7 +107,11 @@ proc nivora::tau_report::markdown {figures points commit command} {
     foreach offset [nivora::tau::offsets] k [nivora::char::range 0 [expr {[llength [nivora::tau::offsets]] - 1}]] {
         set row [format "| %.3g |" $offset]
         foreach {label words} $netlists {
-            append row [format " %.1f |" [expr {1e12 * [lindex [dict get $points $label] [expr {2 * $k + 1}]]}]]
+            lassign [lrange [dict get $points $label] [expr {2 * $k}] [expr {2 * $k + 1}]] written ts
+            if {abs($written - $offset) > 1e-6 * $offset} {
+                error "tau report: point [expr {$k + 1}] of $label is at $written s, not at the bench's offset $offset s"
+            }
+            append row [format " %.1f |" [expr {1e12 * $ts}]]
         }
         lappend lines $row
     }

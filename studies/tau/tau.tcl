@@ -280,9 +280,16 @@ proc nivora::tau::fit {points} {
     }
     set small [dict get [regress [lrange $sorted 2 end]] tau]
     set large [dict get [regress [lrange $sorted 0 end-2]] tau]
+
+    # Halves, sharing the middle point, show a slope that drifts smoothly,
+    # which neither r² nor the drop-one changes catch
+    set half [expr {2 * (([llength $sorted] / 2 + 1) / 2)}]
+    set lower [dict get [regress [lrange $sorted 0 [expr {$half - 1}]]] tau]
+    set upper [dict get [regress [lrange $sorted end-[expr {$half - 1}] end]] tau]
     return [dict create tau $tau r2 [dict get $whole r2] \
         drop_small [expr {100.0 * ($small - $tau) / $tau}] \
-        drop_large [expr {100.0 * ($large - $tau) / $tau}]]
+        drop_large [expr {100.0 * ($large - $tau) / $tau}] \
+        lower $lower upper $upper]
 }
 
 proc nivora::tau::judge {fit} {
@@ -303,7 +310,9 @@ proc nivora::tau::judge {fit} {
 
 # KICK CHECK
 # The first node is held through a switch at its balance point, bisected
-# between 0.2 and 0.8 of the supply, plus the kick; the switch opens at 1.5 ps.
+# between 0.2 and 0.8 of the supply. The holding source then steps by the
+# kick at 1 ps and the switch opens near 1.6 ps, so only that node moves
+# before the latch is let go.
 proc nivora::tau::kick_deck {label cell text dut header vdd nodes pins} {
     variable kick
     variable balance_steps
@@ -315,18 +324,17 @@ proc nivora::tau::kick_deck {label cell text dut header vdd nodes pins} {
     set lines [list "* kick check $label, $cell: written by studies/tau/tau.tcl" \
         ".include $header" ".include $dut" \
         "Vvpwr vpwr 0 $vdd_text" "Vvgnd vgnd 0 0"]
-    set nets {}
     foreach {pin level} $pins {
         set net [string tolower $pin]
         lappend lines "V$net $net 0 [format %.6g [expr {$level * $vdd}]]"
     }
     lappend lines [nivora::study::instance Xdut $text $cell [list $first kick_a $second kick_b]] \
-        "Cq q vgnd 5f" "Vforce force 0 0" "Sforce force kick_a ctl 0 kickswitch" \
-        "Vctl ctl 0 pwl(0 1 1e-12 1 2e-12 0)" \
+        "Cq q vgnd 5f" "Vforce force 0 0" "Vkick kicked force pwl(0 0 1e-12 0 1.1e-12 [number $kick])" \
+        "Sforce kicked kick_a ctl 0 kickswitch" "Vctl ctl 0 pwl(0 1 1e-12 1 2e-12 0)" \
         ".model kickswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15" \
         ".options $options" \
         ".control" "set noaskquit" "shell rm -f table.txt kick.txt"
-    foreach vector {low high v current low_current high_current step balance} {
+    foreach vector {low high v current low_current high_current step balance reached} {
         lappend lines "let $vector = 0"
     }
     lappend lines "let low = [format %.6g [expr {0.2 * $vdd}]]" "let high = [format %.6g [expr {0.8 * $vdd}]]"
@@ -339,14 +347,15 @@ proc nivora::tau::kick_deck {label cell text dut header vdd nodes pins} {
         "if current * low_current > 0" "let low = v" "else" "let high = v" "end" \
         "let step = step + 1" "end" \
         "let balance = (low + high) / 2" "echo \"kick/balance \$&balance\" >> table.txt" \
-        "let v = balance + [number $kick]" "alter @vforce\[dc\] = v" \
+        "alter @vforce\[dc\] = balance" \
         "tran $kick_step $kick_stop" "let growth = v(kick_a) - balance" "wrdata kick.txt growth" \
         "let reached = time\[length(time) - 1\]" "echo \"kick/reached \$&reached\" >> table.txt" \
         ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# growth: wrdata's lines of time and rise above the balance point
+# growth: wrdata's lines of time and rise above the balance point. Once the
+# rise has crossed the first level it must never go below the balance point.
 proc nivora::tau::kick_fit {growth} {
     set samples {}
     set number 0
@@ -367,31 +376,47 @@ proc nivora::tau::kick_fit {growth} {
     }
     set levels [kick_levels]
     set times {}
-    set from 0
-    foreach level $levels {
-        set found 0
-        for {set i $from} {$i + 3 < [llength $samples]} {incr i 2} {
-            lassign [lrange $samples $i [expr {$i + 3}]] t1 g1 t2 g2
-            if {$g1 < 0 && $i > 0} {
-                error "nivora::tau: the kicked node fell below its balance point at $t1 s"
-            }
-            if {$g1 < $level && $g2 >= $level} {
-                lappend times [expr {$t1 + ($level - $g1) * ($t2 - $t1) / ($g2 - $g1)}]
-                set from $i
-                set found 1
-                break
-            }
+    set next 0
+    for {set i 0} {$i + 3 < [llength $samples] && $next < [llength $levels]} {incr i 2} {
+        lassign [lrange $samples $i [expr {$i + 3}]] t1 g1 t2 g2
+        if {$next > 0 && $g2 < 0} {
+            error "nivora::tau: the kicked node fell below its balance point at $t2 s"
         }
-        if {!$found} {
-            error "nivora::tau: the kick never grew to [format %g $level] V"
+        while {$next < [llength $levels] && $g1 < [lindex $levels $next] && $g2 >= [lindex $levels $next]} {
+            set level [lindex $levels $next]
+            lappend times [expr {$t1 + ($level - $g1) * ($t2 - $t1) / ($g2 - $g1)}]
+            incr next
         }
     }
-    set xs [lmap level $levels {expr {log($level)}}]
-    set model [math::statistics::linear-model $xs $times]
+    if {$next < [llength $levels]} {
+        error "nivora::tau: the kick never grew to [format %g [lindex $levels $next]] V"
+    }
+    set points {}
+    foreach level $levels time $times {
+        lappend points $level $time
+    }
+    set whole [kick_regress $points]
+    set small [kick_regress [lrange $points 2 end]]
+    set large [kick_regress [lrange $points 0 end-2]]
+    return [dict create tau [dict get $whole tau] r2 [dict get $whole r2] \
+        drop_small [expr {100.0 * ([dict get $small tau] - [dict get $whole tau]) / [dict get $whole tau]}] \
+        drop_large [expr {100.0 * ([dict get $large tau] - [dict get $whole tau]) / [dict get $whole tau]}]]
+}
+
+# Crossing times on the log of the levels; tau in ps
+proc nivora::tau::kick_regress {points} {
+    set xs {}
+    set ys {}
+    foreach {level time} $points {
+        lappend xs [expr {log($level)}]
+        lappend ys $time
+    }
+    set model [math::statistics::linear-model $xs $ys]
     return [dict create tau [expr {1e12 * [lindex $model 1]}] r2 [lindex $model 3]]
 }
 
-proc nivora::tau::kick_error {kick_tau fitted_tau} {
+# Signed, in percent of the fitted tau
+proc nivora::tau::kick_difference {kick_tau fitted_tau} {
     foreach value [list $kick_tau $fitted_tau] {
         if {![nivora::char::is_number $value] || $value <= 0} {
             error "nivora::tau: \"$value\" is not a time constant"
@@ -462,6 +487,9 @@ proc nivora::tau::figures {fits kick_fits} {
         set fit [dict get $fits $label]
         lappend figures tau_${label}_ps [dict get $fit tau] r2_$label [dict get $fit r2] \
             drop_small_${label}_pct [dict get $fit drop_small] drop_large_${label}_pct [dict get $fit drop_large]
+        if {[dict exists $fit lower]} {
+            lappend figures tau_lower_${label}_ps [dict get $fit lower] tau_upper_${label}_ps [dict get $fit upper]
+        }
         foreach reason [judge $fit] {
             lappend failures "$label: $reason"
         }
@@ -471,13 +499,20 @@ proc nivora::tau::figures {fits kick_fits} {
             lappend figures $name [expr {[dict get $fits $numerator tau] / [dict get $fits $denominator tau]}]
         }
     }
+    # The locked row bounds the kick error from above only, so it is printed
+    # without its sign, and the signed difference beside it.
     foreach label [dict keys $kick_fits] {
         if {![dict exists $fits $label]} {
             error "nivora::tau: the kick check $label has no fit to compare with"
         }
         set kick [dict get $kick_fits $label]
+        set difference [kick_difference [dict get $kick tau] [dict get $fits $label tau]]
         lappend figures ${label}_kick_ps [dict get $kick tau] ${label}_kick_r2 [dict get $kick r2] \
-            ${label}_kick_error_pct [kick_error [dict get $kick tau] [dict get $fits $label tau]]
+            ${label}_kick_drop_small_pct [dict get $kick drop_small] ${label}_kick_drop_large_pct [dict get $kick drop_large] \
+            ${label}_kick_difference_pct $difference ${label}_kick_error_pct [expr {abs($difference)}]
+        foreach reason [judge $kick] {
+            lappend failures "kick $label: $reason"
+        }
     }
     return [dict create figures $figures failures $failures]
 }
@@ -497,6 +532,9 @@ proc nivora::tau::run {} {
             set table [nivora::char::check_keys [file join $folder table.txt] \
                 [nivora::char::parse_table [file join $folder table.txt]] \
                 {kick/low_current kick/high_current kick/balance kick/reached}]
+            if {[dict get $table kick/reached] < $nivora::tau::kick_stop - 1e-13} {
+                error "nivora::tau: the kick check $label stopped at [dict get $table kick/reached] s"
+            }
             if {[dict get $table kick/low_current] * [dict get $table kick/high_current] >= 0} {
                 error "nivora::tau: the kick check $label found no balance point between 0.2 and 0.8 of the supply"
             }

@@ -7,4 +7,4 @@ if {[catch {nivora::study::run_sessions $jobs} outcome]} {
     puts "failed: $outcome"
     exit 1
 }
-puts "ran: [dict keys $outcome]"
+puts "ran: [dict keys $outcome], at most $nivora::study::peak at once"

@@ -25,7 +25,7 @@ signoff's netlist and on ngspice's logs, and the session runner.
 signoff gives the command one netlist, `$SIGNOFF_NETLIST`, that holds
 nivora__dfxtp_1 and sky130_fd_sc_hd__dfxtp_1 as `signoff extract` wrote them
 (the bench's `cell` list names both). Three ngspice sessions run, one a
-netlist, one thread each, two at a time:
+netlist, and two short kick runs (below), one thread each, two at a time:
 
 | session | netlist |
 |---|---|
@@ -82,13 +82,22 @@ held with CLK high and D low, so that its loop is closed and the slave is
 open, as after a capturing edge. The latch's two nodes are made ports of a
 renamed copy of the cell's subcircuit. A source holds the first node through
 a switch. The node's balance point is bisected in 50 operating points, from
-0.2 to 0.8 of the supply, where the source carries no current. The source
-then sits 1 uV above it, and the switch opens at 1.5 ps. The times at which
-the node's rise from the balance point crosses 13 levels, quarter decades
-from 10 uV to 10 mV, are regressed on the log of the level, and the slope is
-the kick's tau. The run fails if there is no balance point between 0.2 and
-0.8 of the supply, if the node falls back below its balance point, or if a
-level is never reached.
+0.2 to 0.8 of the supply, where the source carries no current. The transient
+starts from that point, the source steps up by 1 uV at 1 ps, and the switch
+opens near 1.6 ps, so that the kicked node alone has moved. The times at
+which the node's rise from the balance point crosses 13 levels, quarter
+decades from 10 uV to 10 mV, are regressed on the log of the level, and the
+slope is the kick's tau. Its fit must pass the same r² and drop-one limits
+as the settling fit. The run fails if there is no balance point between 0.2
+and 0.8 of the supply, if the node falls back below its balance point once
+grown, or if a level is never reached.
+
+A first version moved the node to 1 uV above the balance point in the
+operating point itself. Every other node then sat at its own DC value for
+that level, about 10 uV away along the loop, and the growth's first decade
+ran faster than the latch's. Its fit read 44.7 ps on the kit cell and
+78.5 ps on dfxtp_1, against 46.3 ps and 84.9 ps with the step, which grows at
+one rate from 10 uV on.
 
 It runs on dfxtp_1's master latch (nodes m and mb) and on the kit cell's
 (a_466_413# and a_634_159#, from its SPICE netlist). The mh_dfxtp_1
@@ -103,8 +112,12 @@ Printed as `name = number`, and written with the nine points of each fit to
   three `r2_*`, `drop_small_*_pct` and `drop_large_*_pct`;
 - `dfxtp_over_kit` and `kit_extracted_over_kit`, each over the kit's SPICE
   netlist;
-- `dfxtp_kick_ps`, `dfxtp_kick_r2`, `dfxtp_kick_error_pct`, and the same for
-  `kit`.
+- `tau_lower_*_ps` and `tau_upper_*_ps`, the fits of the five smallest and
+  the five largest offsets, which show a slope that drifts;
+- `dfxtp_kick_ps`, `dfxtp_kick_r2`, `dfxtp_kick_drop_small_pct`,
+  `dfxtp_kick_drop_large_pct`, `dfxtp_kick_difference_pct` (signed) and
+  `dfxtp_kick_error_pct` (without its sign, since the locked row sets only a
+  maximum), and the same for `kit`.
 
 The locked rows read `mh_over_kit`, `mh_over_dfxtp` and `kick_error_pct`,
 which wait for mh_dfxtp_1 and stay on `signoff/pending`. The kick error of
@@ -113,43 +126,44 @@ mh_dfxtp_1's.
 
 ## Results
 
-From `make tau-report` at commit 60ee29f (`signoff sim signoff/nivora.toml
+From `make tau-report` at commit COMMIT (`signoff sim signoff/nivora.toml
 tau --corner tt`); the tau report (`reports/tau.md`) has the table of
 points.
 
-| netlist | tau (ps) | r² | drop smallest | drop largest |
-|---|---|---|---|---|
-| nivora__dfxtp_1, extracted | 59.5 | 0.9977 | -1.94% | +2.23% |
-| sky130_fd_sc_hd__dfxtp_1, SPICE netlist | 44.3 | 0.9999 | -0.36% | -0.05% |
-| sky130_fd_sc_hd__dfxtp_1, extracted | 68.1 | 0.9997 | -0.60% | +1.08% |
+| netlist | tau (ps) | r² | drop smallest | drop largest | lower half | upper half |
+|---|---|---|---|---|---|---|
+| nivora__dfxtp_1, extracted | 59.5 | 0.9977 | -1.94% | +2.23% | 64.3 | 54.3 |
+| sky130_fd_sc_hd__dfxtp_1, SPICE netlist | 44.3 | 0.9999 | -0.36% | -0.05% | 44.2 | 44.5 |
+| sky130_fd_sc_hd__dfxtp_1, extracted | 68.1 | 0.9997 | -0.60% | +1.08% | 69.4 | 66.4 |
 
-| kick check | kick tau (ps) | against its fit |
-|---|---|---|
-| dfxtp_1 master latch | 78.5 | +32.0% |
-| kit dfxtp_1 master latch | 44.7 | +1.0% |
+| kick check | kick tau (ps) | r² | against its fit |
+|---|---|---|---|
+| dfxtp_1 master latch | 84.9 | 1.0000 | +42.7% |
+| kit dfxtp_1 master latch | 46.3 | 1.0000 | +4.5% |
 
 dfxtp_1 is 1.34 times the kit's SPICE netlist, and the kit cell extracted is
 1.54 times its SPICE netlist. The kit's SPICE figure lies 0.4% above the
 architecture's probe with 48 steps (44.1 ps) and 3% above its probe on these
-offsets (43.0 ps), and its kick 4% above the probe's 43.1 ps. The extracted kit cell gives
-68.1 ps here against the 64.1 ps of DR21's probe, whose driver and load are
-not recorded. The sessions took 47 to 61 s each in that run.
+offsets (43.0 ps). The extracted kit cell gives 68.1 ps here against the
+64.1 ps of DR21's probe, whose driver and load are not recorded, and the
+kit's kick 46.3 ps against the 43.1 ps of DR22's probe. The three
+sessions took 47 to 59 s each, and each kick run 2 s.
 
-The kit cell's fit and kick agree within 1%, which is the check at one point
-that the fit, the offsets and the kick code measure the same constant.
+On the kit cell the fit and the kick agree within 4.5%, and the fits of the
+two halves within 0.7%. That is the check at one point that the fit, the
+offsets and the kick code measure one constant.
 
-## dfxtp_1's kick check misses by 32%
+## dfxtp_1's kick check misses by 43%
 
-On dfxtp_1 the kick gives 78.5 ps against the fit's 59.5 ps, past the 20% that
-the `tau_kick_check` row allows mh_dfxtp_1. It is listed as
-`miss:tau_dfxtp_kick`. Probes made during this work, on the `dfxtp` session's
-deck, show why (the numbers below are from those probes, not from a committed
-run):
+On dfxtp_1 the kick gives 84.9 ps against the fit's 59.5 ps, past the 20%
+that the `tau_kick_check` row allows mh_dfxtp_1. The fit's own halves differ
+too (64.3 ps on the smaller offsets, 54.3 ps on the larger). It is listed as
+`miss:tau_dfxtp_kick`. Probes made during this work, on the `dfxtp`
+session's deck, show why (the numbers below are from those probes, not from
+a committed run):
 
 - At the static balance point the kick holds (CLK high), m = 0.768 V and
-  mb = 0.763 V. The local growth constant of the kick settles at 84 to 85 ps
-  between 0.1 mV and 10 mV; the fit from 10 uV also takes in the faster
-  rise of the first 150 ps, and gives 78.5 ps.
+  mb = 0.763 V.
 - In a capture 1e-14 s past t0, the master passes m = 0.88 V and mb = 0.76 V,
   not the static balance point. ckd, the second clock phase, is at 1.72 V
   300 ps after CLK crosses 50%, and still creeping up 500 ps later. The slave
@@ -158,21 +172,37 @@ run):
   constant of 24 to 48 ps while ckd settles, then 57 to 86 ps.
 
 On this reading, the offsets of the fit are amplified mostly while the clock
-phase and the slave still settle, so the fit gives about 60 ps, and only
-offsets well below 1e-14 s, under the solver's floor, would show the static
-85 ps. The kit cell gives the same tau both ways, so its capture passes near
-its static balance point at these offsets; its clock phases were not probed.
-For mh_dfxtp_1 (the next item) this means that its clock phases must settle
-early in the capture, or the two measures of its tau will disagree the same
-way, and the kick check will fail its locked row.
+phase and the slave still settle, so the fit gives about 60 ps, its slope
+rises towards the smaller offsets, and only offsets well below 1e-14 s, under
+the solver's floor, would show the static 85 ps. The kit cell gives the same
+tau both ways, so its capture passes near its static balance point at these
+offsets; its clock phases were not probed. For mh_dfxtp_1 (the next item)
+this means that its clock phases must settle early in the capture, or the two
+measures of its tau will disagree the same way, and the kick check will fail
+its locked row.
+
+## What the fit limits do not catch
+
+r² of at least 0.995 and drop-one changes under 5% pass a slope that drifts
+smoothly along the offsets. dfxtp_1's fit passes with halves 17% apart, the
+architecture's own knee for the kit cell (43 ps per e-fold, then 30 ps past
+10^-12.5 s) passes 5.5% low, and a kick growth bent by a factor of 10 over
+its first 300 ps passes 11% low. These cases are kept as tests (tau-miss-1
+to tau-miss-3) and listed as `miss:tau_fit_curvature`. A limit on the
+difference of the two halves would catch them, and would fail dfxtp_1's fit
+today; it is a change of the plan's method, so the halves are printed and
+not judged.
 
 ## Tests
 
 `tests/tau.test` holds the fit to synthetic points (a known tau to 0.1%, r²
 just under and just over 0.995, a drop-one change of 5.1% and 4.9% at either
-end in both signs, a knee inside the offsets), the session table (24 steps
+end in both signs, a knee inside the offsets, the halves), the session table (24 steps
 and one past or short of them, a missing or garbled measurement, an undecided
 or short transient, a window that misses t0), the netlist checks (a plain
 netlist in the extracted place, a subcircuit defined twice, a redefinition in
 an ngspice log, the kit's port order), the kick fit (a known tau, a fall below
-the balance point, a level never reached), the report and the plot.
+the balance point once grown, a level never reached, a bent growth), the
+session runner (two at a time, a failing session named), the report and the
+plot. The cases that fail today run as listed misses: each passes while its
+`miss:` row stands on `signoff/pending`, and fails once the case passes.
