@@ -265,9 +265,9 @@ or a probe before the plan changed.
      - medium
      - 24 bisection steps from a 600 ps window, under 2 minutes a session, two
        sessions at a time.
-     - Item 6: the three sessions took 47 to 61 s each and the kick runs 2 s
-       (run of ``make tau-report`` at commit 60ee29f); the bench's time in
-       CI is in the CI times report.
+     - Item 6: the three sessions took 36 to 43 s each and the kick runs 1
+       to 2 s (run of ``make tau-report`` at commit d8bb2f9); the bench's
+       time in CI is in the CI times report.
    * - DR19
      - The corrected mcon figure is about a third of the raw one, so a strap
        estimate good to 5% moves it by about 9.9% (5% of 3,695 ohm over

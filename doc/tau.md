@@ -126,7 +126,7 @@ mh_dfxtp_1's.
 
 ## Results
 
-From `make tau-report` at commit COMMIT (`signoff sim signoff/nivora.toml
+From `make tau-report` at commit d8bb2f9 (`signoff sim signoff/nivora.toml
 tau --corner tt`); the tau report (`reports/tau.md`) has the table of
 points.
 
@@ -147,7 +147,7 @@ architecture's probe with 48 steps (44.1 ps) and 3% above its probe on these
 offsets (43.0 ps). The extracted kit cell gives 68.1 ps here against the
 64.1 ps of DR21's probe, whose driver and load are not recorded, and the
 kit's kick 46.3 ps against the 43.1 ps of DR22's probe. The three
-sessions took 47 to 59 s each, and each kick run 2 s.
+sessions took 36 to 43 s each, and each kick run 1 to 2 s.
 
 On the kit cell the fit and the kick agree within 4.5%, and the fits of the
 two halves within 0.7%. That is the check at one point that the fit, the
