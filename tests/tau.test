@@ -447,6 +447,35 @@ test tau-kick-4 {a garbled kick line fails, as does an empty file} -body {
         [catch {nivora::tau::kick_fit ""} second] $first $second
 } -match glob -result {1 1 {*is not "time growth"*} {*wrote no growth}}
 
+# A kick run's folder: its table and the growth it wrote
+proc tau_kick_folder {{changes {}} {growth yes}} {
+    set folder [scratch_dir]
+    set table [dict create kick/low_current -6.75888E-05 kick/high_current 1.41923E-05 kick/balance 0.79006 kick/reached 3E-09]
+    set lines {}
+    dict for {key value} [dict merge $table $changes] {
+        lappend lines "$key $value"
+    }
+    nivora::char::write_file [file join $folder table.txt] "[join $lines \n]\n"
+    if {$growth} {
+        nivora::char::write_file [file join $folder kick.txt] [tau_growth 46.0]
+    }
+    return $folder
+}
+
+test tau-kick-7 {a whole kick run gives its tau} -body {
+    format %.2f [dict get [nivora::tau::read_kick [tau_kick_folder] kick_kit] tau]
+} -result 46.00
+
+test tau-kick-8 {a kick run with no balance point, cut short, without its growth or garbled fails} -body {
+    set results {}
+    foreach folder [list [tau_kick_folder {kick/high_current -1e-6}] [tau_kick_folder {kick/reached 1e-12}] \
+            [tau_kick_folder {} no] [tau_kick_folder {kick/balance {}}]] \
+            pattern {{*found no balance point*} {*stopped at 1e-12 s} {*wrote no *kick.txt} {*is not "key value"*}} {
+        lappend results [catch {nivora::tau::read_kick $folder kick_kit} message] [string match $pattern $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
 test tau-kick-5 {the kick difference keeps its sign in both orders} -body {
     list [format %.2f [nivora::tau::kick_difference 60.0 50.0]] [format %.2f [nivora::tau::kick_difference 50.0 60.0]] \
         [catch {nivora::tau::kick_difference 50.0 0} message] $message
@@ -506,8 +535,9 @@ test tau-figures-2a {the kick error is printed without its sign, the difference 
 test tau-figures-2b {a kick fit that fails its gates is named} -body {
     set fits [dict create kit [dict create tau 44.0 r2 0.999 drop_small 1.0 drop_large -1.0]]
     set kicks [dict create kit [dict create tau 45.0 r2 0.99 drop_small 0.5 drop_large -0.5]]
+    set kicks [dict create kit [dict create tau 45.0 r2 0.99 drop_small 5.5 drop_large -0.5]]
     dict get [nivora::tau::figures $fits $kicks] failures
-} -result {{kick kit: r² 0.99000 is under 0.995}}
+} -result {{kick kit: r² 0.99000 is under 0.995} {kick kit: dropping the smallest level moves tau by +5.50%, not under 5%}}
 
 test tau-figures-3 {a kick check with no fit to compare fails} -body {
     list [catch {nivora::tau::figures {} {dfxtp {tau 50.0 r2 1.0}}} message] $message

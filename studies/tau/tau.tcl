@@ -292,7 +292,7 @@ proc nivora::tau::fit {points} {
         lower $lower upper $upper]
 }
 
-proc nivora::tau::judge {fit} {
+proc nivora::tau::judge {fit {point offset}} {
     variable r2_least
     variable drop_most
     set reasons {}
@@ -302,7 +302,7 @@ proc nivora::tau::judge {fit} {
     foreach end {small large} word {smallest largest} {
         set change [dict get $fit drop_$end]
         if {abs($change) >= $drop_most} {
-            lappend reasons [format "dropping the %s offset moves tau by %+.2f%%, not under %g%%" $word $change $drop_most]
+            lappend reasons [format "dropping the %s %s moves tau by %+.2f%%, not under %g%%" $word $point $change $drop_most]
         }
     }
     return $reasons
@@ -510,15 +510,31 @@ proc nivora::tau::figures {fits kick_fits} {
         lappend figures ${label}_kick_ps [dict get $kick tau] ${label}_kick_r2 [dict get $kick r2] \
             ${label}_kick_drop_small_pct [dict get $kick drop_small] ${label}_kick_drop_large_pct [dict get $kick drop_large] \
             ${label}_kick_difference_pct $difference ${label}_kick_error_pct [expr {abs($difference)}]
-        foreach reason [judge $kick] {
+        foreach reason [judge $kick level] {
             lappend failures "kick $label: $reason"
         }
     }
     return [dict create figures $figures failures $failures]
 }
 
+proc nivora::tau::read_kick {folder label} {
+    set path [file join $folder table.txt]
+    set table [nivora::char::check_keys $path [nivora::char::parse_table $path] \
+        {kick/low_current kick/high_current kick/balance kick/reached}]
+    if {[dict get $table kick/reached] < $nivora::tau::kick_stop - 1e-13} {
+        error "nivora::tau: the kick check $label stopped at [dict get $table kick/reached] s"
+    }
+    if {[dict get $table kick/low_current] * [dict get $table kick/high_current] >= 0} {
+        error "nivora::tau: the kick check $label found no balance point between 0.2 and 0.8 of the supply"
+    }
+    set path [file join $folder kick.txt]
+    if {![file exists $path]} {
+        error "nivora::tau: the kick check $label wrote no $path"
+    }
+    return [kick_fit [nivora::study::read_file $path]]
+}
+
 proc nivora::tau::run {} {
-    variable kicks
     set signoff [nivora::study::signoff_env]
     set prepared [prepare $signoff]
     set seconds [nivora::study::run_sessions [dict get $prepared jobs]]
@@ -529,20 +545,7 @@ proc nivora::tau::run {} {
     dict for {label entry} [dict get $prepared plan] {
         set folder [dict get $entry folder]
         if {[dict get $entry kind] eq "kick"} {
-            set table [nivora::char::check_keys [file join $folder table.txt] \
-                [nivora::char::parse_table [file join $folder table.txt]] \
-                {kick/low_current kick/high_current kick/balance kick/reached}]
-            if {[dict get $table kick/reached] < $nivora::tau::kick_stop - 1e-13} {
-                error "nivora::tau: the kick check $label stopped at [dict get $table kick/reached] s"
-            }
-            if {[dict get $table kick/low_current] * [dict get $table kick/high_current] >= 0} {
-                error "nivora::tau: the kick check $label found no balance point between 0.2 and 0.8 of the supply"
-            }
-            set path [file join $folder kick.txt]
-            if {![file exists $path]} {
-                error "nivora::tau: the kick check $label wrote no $path"
-            }
-            dict set kick_fits [string range $label 5 end] [kick_fit [nivora::study::read_file $path]]
+            dict set kick_fits [string range $label 5 end] [read_kick $folder $label]
             continue
         }
         set results [read_results [file join $folder table.txt] $vdd]
