@@ -2,32 +2,44 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 64fe636 (sync2_1), with a read-only copy of the locked lists beside the
-clone. It exited 0 with SIGNOFF OPEN and 94 pending rows. The machine was an
-Intel Xeon at 2.00 GHz. The commit after 64fe636 changes only this report and
-fills that commit into two notes.
+commit ef6c8bd (the tau bench), with a read-only copy of the locked lists
+beside the clone. It exited 0 with SIGNOFF OPEN and 96 pending rows. The
+machine was an Intel Xeon at 2.00 GHz. The commit after ef6c8bd changes only
+this report and the README.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
-| setup (tool and kit checks) | 0 | |
-| make test (309 tests) | 35 | |
+| setup (tool and kit checks) | 1 | |
+| make test (376 tests, with matplotlib put into `build/venv` from PyPI) | 89 | |
 | make views | 1 | 2 |
-| signoff extract (`make extract`) | 5 | 3 |
-| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 750 | 20 |
-| make block (platform, GDS, flow and picture) | 63 | 8 |
-| signoff run (with the fault `sync2_d_clk_swapped`) | 68 | 25 |
-| whole run | 922 | 60 |
+| signoff extract (`make extract`) | 7 | 3 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 968 | 20 |
+| make block (platform, GDS, flow and picture) | 84 | 8 |
+| signoff run (with the fault `sync2_d_clk_swapped` and the tau bench) | 191 | 25 |
+| whole run | 1341 | 60 |
 
-In `make sim` the two sync2_1 jobs took 428 s (tt) and 472 s (ss) and ran
-side by side after the dfxtp_1 jobs, so they set the stage's time. The
+The tau bench ran inside `signoff run`, whose spec check took 145 s. Its
+three sessions took 86 s (dfxtp_1), 60 s (the kit's SPICE netlist) and 76 s
+(the kit cell extracted), and the two kick runs 4 s and 2 s, two at a time
+beside signoff's other checks. Run alone with `make tau-report` at commit
+d8bb2f9 the sessions took 36 to 43 s.
+
+`make sim` took 968 s against 750 s at commit 64fe636, with the same
+characteriser and cells. Each job was slower by about the same factor
+(dfxtp_1 170 s and 179 s against 107 s and 105 s, sync2_1 591 s and 576 s
+against 428 s and 472 s), so the machine ran slower than on that day. The
 Liberty files that the run wrote were equal, byte for byte, to the ones
-committed in `lib/liberty/`.
+committed in `lib/liberty/`. The stage is past the 12 minutes at which the
+design review (DR24) moves the delay tables to seven copies of a cell a
+transient, and that comes before the next cell joins `make sim`.
 
-The previous record, at commit d0f62a1 (before sync2_1), took 286 s, with
-`make sim` at 148 s and `signoff run` at 30 s.
+`make test` grew from 35 s to 89 s. Most of the new time is the first
+`make test` in a clean clone making `build/venv` and installing matplotlib;
+the tau tests alone take about 7 s (Magic started once, three short ngspice runs in tclsh and three plots).
 
-`make test` grew from 2 s at commit d591b0c to about 40 s, because the block
-tests start tclsh and KLayout and the install tests start Magic twice.
+The previous record, at commit 64fe636 (sync2_1), took 922 s, with `make
+sim` at 750 s and `signoff run` at 68 s. At commit d0f62a1 (before sync2_1)
+it took 286 s, with `make sim` at 148 s and `signoff run` at 30 s.
 
 ## Set-up in two commands
 
