@@ -51,7 +51,8 @@ proc lef_pin_layers {text pin} {
 # listed on signoff/pending as row, and fails once the case passes, so that
 # the row is dropped then.
 proc listed_miss {row outcome expected} {
-    set listed [expr {[lsearch -exact [lmap line [split [read_text signoff/pending] \n] {lindex $line 0}] $row] >= 0}]
+    set keys [lmap line [split [read_text signoff/pending] \n] {regexp -inline {^\S*} $line}]
+    set listed [expr {[lsearch -exact $keys $row] >= 0}]
     if {$outcome eq $expected} {
         return [expr {$listed ? "the case passes now: drop $row from signoff/pending" : "passes"}]
     }

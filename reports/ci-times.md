@@ -35,7 +35,7 @@ transient, and that comes before the next cell joins `make sim`.
 
 `make test` grew from 35 s to 89 s. Most of the new time is the first
 `make test` in a clean clone making `build/venv` and installing matplotlib;
-the tau tests alone take about 7 s (Magic started once, three short ngspice runs in tclsh and three plots).
+the tau tests alone take about 7 s (Magic started once, three short ngspice runs in tclsh and three runs of the plot script).
 
 The previous record, at commit 64fe636 (sync2_1), took 922 s, with `make
 sim` at 750 s and `signoff run` at 68 s. At commit d0f62a1 (before sync2_1)
