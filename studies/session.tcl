@@ -200,14 +200,12 @@ proc nivora::study::end_session {channel log label started} {
 }
 
 # FIGURES
+# nan and inf pass as doubles in Tcl, so the printed text is checked
 proc nivora::study::figure_line {name value} {
-    if {![is_number $value] && ![string is double -strict $value]} {
-        error "nivora::study: figure $name is \"$value\", not a number"
+    if {![string is double -strict $value] || ![is_number [set text [format %.6g $value]]]} {
+        error "nivora::study: figure $name is \"$value\", not a finite number"
     }
-    if {![is_number [format %.6g $value]]} {
-        error "nivora::study: figure $name is $value, not a finite number"
-    }
-    return "$name = [format %.6g $value]"
+    return "$name = $text"
 }
 
 proc nivora::study::signoff_env {} {

@@ -232,7 +232,7 @@ proc nivora::tau::read_results {path vdd} {
         lappend points $offset [dict get $table sweep/$k/ts]
         incr k
     }
-    return [dict create t0 $t0 window [expr {$high - $low}] points $points]
+    return [dict create t0 $t0 points $points]
 }
 
 # FIT
