@@ -21,7 +21,7 @@ JOBS ?= $(shell nproc)
 TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: all views extract sim tables block lib test tau-report install uninstall clean
+.PHONY: all views extract sim tables block lib test tau-report energy-report install uninstall clean
 
 # Each step needs the one before, so they run in turn even under make -j
 all:
@@ -101,20 +101,28 @@ test: $(PLOT_PYTHON)
 	PLOT_PYTHON=$(abspath $(PLOT_PYTHON)) $(MAGIC) tests/all.tcl < /dev/null
 
 # STUDIES
-# signoff run holds the benches to the specification's rows; this target
+# signoff run holds the benches to the specification's rows; each target here
 # runs one bench alone and rewrites its report from that run. The report names
 # the commit, with -dirty for a tree with changes not yet committed.
 TAU_COMMAND = signoff sim signoff/nivora.toml tau --corner tt
 TAU_RUN = $(BUILD)/signoff/nivora.sim.tau/spec/tau/tt
+ENERGY_COMMAND = signoff sim signoff/nivora.toml energy --corner tt
+ENERGY_RUN = $(BUILD)/signoff/nivora.sim.energy/spec/energy/tt
 
 # signoff sim exits with 1 while the rows of mh_dfxtp_1 have no figure, so
-# its status is not taken; the report fails by itself when the bench left no
+# its status is not taken; each report fails by itself when its bench left no
 # figures in the run's folder.
 tau-report: $(PLOT_PYTHON)
 	rm -rf $(TAU_RUN)
 	-$(TAU_COMMAND)
 	tclsh studies/tau/report.tcl $(TAU_RUN) "$$(git describe --always --dirty)" "$(TAU_COMMAND)"
 	$(PLOT_PYTHON) studies/tau/plot.py $(TAU_RUN) reports/tau.png
+
+energy-report: $(PLOT_PYTHON)
+	rm -rf $(ENERGY_RUN)
+	-$(ENERGY_COMMAND)
+	tclsh studies/energy/report.tcl $(ENERGY_RUN) "$$(git describe --always --dirty)" "$(ENERGY_COMMAND)"
+	$(PLOT_PYTHON) studies/energy/plot.py $(ENERGY_RUN) reports/energy.png
 
 # INSTALL
 # PREFIX must be a folder on the auto_path of Magic's Tcl, or on TCLLIBPATH.

@@ -7,8 +7,8 @@ of the Order of work in the Nivora architecture. Items 1 (template, package,
 tap_1, inv_1 and the signoff drawn checks in CI), 2 (characterisation of
 inv_1 at tt and ss, with CI timing), 3 (dfxtp_1 drawn and characterised),
 4 (the routed block with every cell built so far, and fill_1), 5 (sync2_1
-and its planted fault) and 6 (the tau bench on dfxtp_1 and the kit's
-dfxtp_1) are built. The order of work now has fourteen items (DR13 and DR20
+and its planted fault), 6 (the tau bench on dfxtp_1 and the kit's
+dfxtp_1) and 7 (the energy bench on the same two cells) are built. The order of work now has fourteen items (DR13 and DR20
 below); the rows give the numbers of that order.
 
 .. list-table:: Review of the architecture
@@ -167,12 +167,16 @@ The second review of the plan added two cases.
        moves about 14 fJ per cycle into the clock driver, and can pass both
        ``energy_mh`` rows while using more energy than the kit cell.
      - high
-     - Planned. Each input is driven by the bench's own inverter on a supply
-       of its own, and the energy per cycle counts that supply less the
-       energy of an unloaded twin of the driver.
-     - The energy bench, not built yet (item 7). ``nivora:spec:energy_mh_a0``,
-       ``nivora:spec:energy_mh_a1`` and ``nivora:spec:energy_dfxtp_a1`` stay
-       on ``signoff/pending``.
+     - Each input is driven by the bench's own inverter on a supply of its
+       own, and the energy per cycle counts that supply less the energy of an
+       unloaded twin of the driver.
+     - Item 7: the energy bench prints the CLK and D drive of every netlist
+       (7.4 and 10.6 fJ for dfxtp_1 at activity 1, 7.5 and 3.4 fJ for the
+       kit cell, energy note). Tests energy-synthetic-1 and -2 hold 50 fF on
+       CLK and 20 fF on D of a synthetic cell to C V² within 3%, and
+       energy-table-5 and -6 fail a twin that draws more than its driver.
+       ``energy_dfxtp_a1`` passes in ``signoff run``; the ``energy_mh`` rows
+       wait for mh_dfxtp_1 on ``signoff/pending``.
    * - IR7-2
      - The specification compares mh_dfxtp_1 with sky130_fd_sc_hd__dfxtp_1
        from the kit's SPICE netlist, but after DR6 the plan extracts the kit
@@ -223,7 +227,10 @@ or a probe before the plan changed.
      - Energy is held to the kit cell's extracted netlist, and the plain
        figure is printed beside it. tau stays held to the SPICE netlist,
        which the specification names for that comparison.
-     - The energy bench (item 7).
+     - Item 7: the energy bench gives the kit cell 50.0 and 100.6 fJ
+       extracted and 22.4 and 55.7 fJ from its SPICE netlist (0.449 and
+       0.554 of the extraction), and holds dfxtp_1 to the extraction
+       (energy note).
    * - DR15
      - signoff refuses a bench with both ``command`` and ``post``, and
        ``signoff validate`` does not catch it, so second checks planned as
@@ -248,7 +255,8 @@ or a probe before the plan changed.
      - Item 6: tests tau-log-1 and tau-log-2 (an ngspice session with a
        subcircuit defined twice fails in ngspice's own words), tau-bench-1
        (the plain kit deck never includes ``$SIGNOFF_NETLIST``),
-       tau-netlist-1 and tau-deck-2.
+       tau-netlist-1 and tau-deck-2. Item 7: energy-deck-1 (the plain kit
+       decks of the energy bench never include it either) and energy-deck-4.
    * - DR17
      - The kick check, which the locked row applies to mh_dfxtp_1's resolving
        latch, was to be built before that latch was chosen.
@@ -285,7 +293,10 @@ or a probe before the plan changed.
      - The energy bench comes first (item 7), the candidates go through both
        benches on their schematics (item 8), and the winner is drawn after
        (item 9).
-     - Item 8's candidate table.
+     - Item 7 landed before item 8: ``signoff sim signoff/nivora.toml energy
+       --corner tt`` prints both activities for dfxtp_1 and the kit cell
+       (energy report), so the candidates of item 8 can be run through it.
+       Item 8's candidate table remains.
    * - DR21
      - ``signoff sim ... --schematic`` writes the schematic of every cell of
        the bench, so the kit's extracted dfxtp_1 (50.0 / 100.7 fJ, 64.1 ps)
@@ -594,4 +605,67 @@ and the sync2_1 note reported five cases.
      - Stated under Not simulated in the characterisation note. The energy
        bench (item 7) counts whole clock cycles with the input drive.
      - signoff's energy items of sync2_1 (CLK, D and Q within a factor of
-       1.35) at tt and ss.
+       1.35) at tt and ss. Item 7: the energy bench counts whole cycles of
+       sync2_1 at tt with its input drive, 84.5 and 165.9 fJ at activity 0
+       and 1 (energy note).
+
+A reviewer given the specification, the plan and the three steps after the
+tau bench (the characterisation speed-up, mh_dfxtp_1 drawn, and the chains
+drawn) reported five cases before those steps were taken up. Each changed the
+step it names. None of the three steps is built yet.
+
+.. list-table:: Review of the next three steps
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NR1
+     - dfxtp_1's own circuit drawn as mh_dfxtp_1 (fit 59.5 ps, 1.34 of the
+       kit) passes every drawn and model check, and the tau rows could close
+       as listed misses.
+     - high
+     - The tau rows and the kick check must pass for the mh_dfxtp_1 drawing
+       to close. Only the energy rows may stand as listed misses, as the
+       specification allows.
+     - The mh_dfxtp_1 drawing (item 9), not built yet.
+   * - NR2
+     - A fit of 35.4 ps (0.799) with a kick of 42.5 ps (+20.0%) passes both
+       rows, yet the kick is 0.92 of the kit's 46.3 ps, about 1,000 times
+       less MTBF gain at 2 ns than a cell at 0.8.
+     - high
+     - The bench prints mh_dfxtp_1's kick over the kit's, held by a goal to
+       0.8, and candidates are chosen with an estimated kick of at most
+       33 ps.
+     - The candidates (item 8) and the goal in ``signoff run``, not built
+       yet.
+   * - NR3
+     - The hold of D falling at CLK 0.01 ns and D 1.5 ns (-172.6 ps) starts
+       its 2.5 ns D ramp 1.4 ns before the edge, so a state saved just before
+       the edge puts D halfway up its ramp at once and gives an optimistic
+       hold.
+     - medium
+     - Any saved state precedes the earliest D movement of the bracket, and
+       a test holds that point to a run from time zero within 2 ps.
+     - The characterisation speed-up's tests, not built yet.
+   * - NR4
+     - Halving the slower machine's costs and adding mh_dfxtp_1, sync3_1 and
+       dfrtp_1 gives about 1,069 s of jobs a corner, 17.8 minutes on two
+       cores.
+     - medium
+     - The bar is half, side by side on one machine, with the projection at
+       most 20 minutes there and 0.4 as the aim.
+     - The side-by-side run in the CI times report, not made yet.
+   * - NR5
+     - Magic joins the straps through every cut, so A and B of a chain with
+       plain straps extract as one net, and signoff's lvs refuses a
+       schematic of ideal resistors. Choosing resistor-marked straps later
+       redoes the chain drawing.
+     - high
+     - The chain step settles the straps first by a run: rli1, rm1 or rm2
+       strap resistors with a schematic of strap resistors, or plain straps
+       with a ``tool:`` row on lvs and the deck standing in.
+     - The chain step's decision record (item 10), not made yet.

@@ -79,6 +79,20 @@ proc nivora::study::check_extracted {text cell source} {
     error "nivora::study: $source holds no subcircuit $cell"
 }
 
+proc nivora::study::cell_text {kind cell netlist_text netlist} {
+    switch -- $kind {
+        extracted {
+            return [check_extracted $netlist_text $cell $netlist]
+        }
+        plain {
+            return [kit_cell $cell]
+        }
+        default {
+            error "nivora::study: a netlist kind of \"$kind\" is neither extracted nor plain"
+        }
+    }
+}
+
 proc nivora::study::subckt_ports {text cell} {
     if {![regexp -line -nocase -- "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
         error "nivora::study: no subcircuit $cell"
@@ -206,6 +220,33 @@ proc nivora::study::figure_line {name value} {
         error "nivora::study: figure $name is \"$value\", not a finite number"
     }
     return "$name = $text"
+}
+
+# A report's figures, read back from the file its bench wrote
+proc nivora::study::read_figures {label text} {
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![is_number $value]} {
+            error "$label: figures line $number is not \"name = number\": $line"
+        }
+        if {[dict exists $figures $name]} {
+            error "$label: figures line $number repeats $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc nivora::study::figure {label figures name} {
+    if {![dict exists $figures $name]} {
+        error "$label: the run printed no figure $name"
+    }
+    return [dict get $figures $name]
 }
 
 proc nivora::study::signoff_env {} {

@@ -12,31 +12,8 @@ namespace eval nivora::tau_report {
     }
 }
 
-proc nivora::tau_report::read_figures {text} {
-    set figures [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![nivora::char::is_number $value]} {
-            error "tau report: figures line $number is not \"name = number\": $line"
-        }
-        if {[dict exists $figures $name]} {
-            error "tau report: figures line $number repeats $name"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-proc nivora::tau_report::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "tau report: the run printed no figure $name"
-    }
-    return [dict get $figures $name]
-}
+interp alias {} nivora::tau_report::read_figures {} nivora::study::read_figures "tau report"
+interp alias {} nivora::tau_report::figure {} nivora::study::figure "tau report"
 
 proc nivora::tau_report::read_points {text} {
     set lines [split [string trim $text] \n]

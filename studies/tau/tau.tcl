@@ -426,20 +426,6 @@ proc nivora::tau::kick_difference {kick_tau fitted_tau} {
 }
 
 # BENCH
-proc nivora::tau::cell_text {kind cell netlist_text netlist} {
-    switch -- $kind {
-        extracted {
-            return [nivora::study::check_extracted $netlist_text $cell $netlist]
-        }
-        plain {
-            return [nivora::study::kit_cell $cell]
-        }
-        default {
-            error "nivora::tau: a netlist kind of \"$kind\" is neither extracted nor plain"
-        }
-    }
-}
-
 proc nivora::tau::prepare {signoff} {
     variable sessions
     variable kicks
@@ -453,7 +439,7 @@ proc nivora::tau::prepare {signoff} {
     foreach {label cell kind} $sessions {
         set folder [file normalize [file join $dir tau_$label]]
         file mkdir $folder
-        set text [cell_text $kind $cell $netlist_text $netlist]
+        set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
         if {$kind eq "extracted"} {
             set dut $netlist
         } else {
@@ -468,7 +454,7 @@ proc nivora::tau::prepare {signoff} {
         set cell [dict get $entry cell]
         set folder [file normalize [file join $dir kick_$label]]
         file mkdir $folder
-        set text [cell_text [dict get $entry kind] $cell $netlist_text $netlist]
+        set text [nivora::study::cell_text [dict get $entry kind] $cell $netlist_text $netlist]
         set exposed [nivora::study::expose $text $cell kick_$cell [dict get $entry nodes]]
         set dut [file join $folder kick_$cell.spice]
         nivora::study::write_file $dut "* $cell ([dict get $entry kind]) with its latch nodes as ports: written by studies/tau/tau.tcl\n$exposed\n"

@@ -39,6 +39,7 @@ themselves.
 | `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1, dfxtp_1 and sync2_1 (tap_1 and fill_1 get area and supplies) |
 | `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
 | `make tau-report` | the tau bench alone, and its report in `reports/tau.md` and `reports/tau.png` | built on dfxtp_1 and the kit's dfxtp_1; mh_dfxtp_1 is not chosen yet |
+| `make energy-report` | the energy bench alone, and its report in `reports/energy.md` and `reports/energy.png` | built on dfxtp_1 and the kit's dfxtp_1; mh_dfxtp_1 is not chosen yet |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
@@ -116,9 +117,14 @@ kit's SPICE netlist and from its extraction, with a kick check on each master
 latch. `signoff sim signoff/nivora.toml tau --corner tt` prints its figures,
 and `make tau-report` rewrites the tau report (`reports/tau.md`, with
 `reports/tau.png`) from a run of its own. The tau note (`doc/tau.md`) gives
-the method and the results. The energy, chains, ring-oscillator and
-metachain benches, and the rows that need mh_dfxtp_1, are on
-`signoff/pending`.
+the method and the results. The energy bench (`studies/energy/`) measures
+the energy per clock cycle of the same flip-flops at activity 0 and 1, with
+the charge that their CLK and D pins draw, and checks its sum with inv_1 on
+a 100 fF capacitor against C V². `make energy-report` rewrites the energy
+report (`reports/energy.md`, with `reports/energy.png`), and the energy note
+(`doc/energy.md`) gives the method and the results. The chains,
+ring-oscillator and metachain benches, and the rows that need mh_dfxtp_1,
+are on `signoff/pending`.
 
 ## Views
 
