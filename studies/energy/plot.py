@@ -4,10 +4,10 @@ import re
 import sys
 
 LABELS = {
-    "dfxtp": "nivora__dfxtp_1, extracted",
-    "kit": "sky130_fd_sc_hd__dfxtp_1, extracted",
-    "kit_spice": "sky130_fd_sc_hd__dfxtp_1, SPICE netlist",
-    "sync2": "nivora__sync2_1, extracted",
+    "dfxtp": "nivora__dfxtp_1\nextracted",
+    "kit": "sky130_fd_sc_hd__dfxtp_1\nextracted",
+    "kit_spice": "sky130_fd_sc_hd__dfxtp_1\nSPICE netlist",
+    "sync2": "nivora__sync2_1\nextracted",
 }
 ACTIVITIES = (0, 1)
 PARTS = (("cell", "cell supply"), ("clk", "CLK drive"), ("d", "D drive"))
@@ -77,7 +77,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    chart, axes = plt.subplots(figsize=(8.4, 4.8), dpi=110)
+    chart, axes = plt.subplots(figsize=(9.6, 5.2), dpi=110)
 
     # Bars in pairs, one pair a netlist
     positions = [(len(ACTIVITIES) + 1) * list(LABELS).index(label) + activity for label, activity, _, _ in rows]
@@ -100,7 +100,7 @@ def main(argv):
     axes.set_ylabel("energy per clock cycle (fJ)")
     axes.set_title("energy bench at tt: energy per cycle, cell supply and input drive")
     axes.grid(True, axis="y", alpha=0.3)
-    axes.legend(fontsize=8, loc="upper right")
+    axes.legend(fontsize=8, loc="upper left")
     chart.tight_layout()
     chart.savefig(out)
     print("energy plot: wrote %s" % out)
