@@ -93,6 +93,17 @@ proc nivora::study::cell_text {kind cell netlist_text netlist} {
     }
 }
 
+# A deck includes signoff's netlist for an extracted cell, or the kit's
+# subcircuit written beside it
+proc nivora::study::dut_file {kind netlist folder cell text writer} {
+    if {$kind eq "extracted"} {
+        return $netlist
+    }
+    set path [file join $folder $cell.spice]
+    write_file $path "* $cell, cut from the kit's SPICE netlist by $writer\n$text\n"
+    return $path
+}
+
 proc nivora::study::subckt_ports {text cell} {
     if {![regexp -line -nocase -- "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
         error "nivora::study: no subcircuit $cell"
@@ -247,6 +258,14 @@ proc nivora::study::figure {label figures name} {
         error "$label: the run printed no figure $name"
     }
     return [dict get $figures $name]
+}
+
+# What a bench reads from signoff's settings, paths made whole
+proc nivora::study::bench_inputs {signoff} {
+    set netlist [file normalize [dict get $signoff SIGNOFF_NETLIST]]
+    return [dict create dir [dict get $signoff SIGNOFF_DIR] netlist $netlist \
+        header [file normalize [dict get $signoff SIGNOFF_HEADER]] vdd [dict get $signoff SIGNOFF_VDD] \
+        netlist_text [read_file $netlist]]
 }
 
 proc nivora::study::signoff_env {} {

@@ -302,34 +302,26 @@ proc nivora::energy::prepare {signoff} {
     variable netlists
     variable activities
     variable cv2_cell
-    set dir [dict get $signoff SIGNOFF_DIR]
-    set netlist [file normalize [dict get $signoff SIGNOFF_NETLIST]]
-    set header [file normalize [dict get $signoff SIGNOFF_HEADER]]
-    set vdd [dict get $signoff SIGNOFF_VDD]
-    set netlist_text [nivora::study::read_file $netlist]
+    set inputs [nivora::study::bench_inputs $signoff]
+    dict with inputs {}
     set jobs {}
     set plan [dict create]
     foreach {label cell kind stages} $netlists {
-        set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
+        set cell_text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
         foreach activity $activities {
             set session ${label}_a$activity
             set folder [file normalize [file join $dir energy_$session]]
             file mkdir $folder
-            if {$kind eq "extracted"} {
-                set dut $netlist
-            } else {
-                set dut [file join $folder $cell.spice]
-                nivora::study::write_file $dut "* $cell, cut from the kit's SPICE netlist by studies/energy/energy.tcl\n$text\n"
-            }
-            nivora::study::write_file [file join $folder deck.sp] [deck $session $cell $text $dut $header $vdd $activity $stages]
+            set dut [nivora::study::dut_file $kind $netlist $folder $cell $cell_text studies/energy/energy.tcl]
+            nivora::study::write_file [file join $folder deck.sp] [deck $session $cell $cell_text $dut $header $vdd $activity $stages]
             lappend jobs [dict create label $session folder $folder]
             dict set plan $session [dict create label $label activity $activity stages $stages folder $folder]
         }
     }
-    set text [nivora::study::check_extracted $netlist_text $cv2_cell $netlist]
+    set cell_text [nivora::study::check_extracted $netlist_text $cv2_cell $netlist]
     set folder [file normalize [file join $dir energy_cv2]]
     file mkdir $folder
-    nivora::study::write_file [file join $folder deck.sp] [cv2_deck $cv2_cell $text $netlist $header $vdd]
+    nivora::study::write_file [file join $folder deck.sp] [cv2_deck $cv2_cell $cell_text $netlist $header $vdd]
     lappend jobs [dict create label cv2 folder $folder]
     return [dict create jobs $jobs plan $plan cv2 $folder vdd $vdd]
 }

@@ -1,7 +1,8 @@
-import math
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures import figure, read_figures
 
 LABELS = {
     "dfxtp": "nivora__dfxtp_1\nextracted",
@@ -14,37 +15,10 @@ PARTS = (("cell", "cell supply"), ("clk", "CLK drive"), ("d", "D drive"))
 # Six printed digits: half a unit in the sixth digit of each of four figures
 SUM_TOLERANCE = 1e-5  # of the four figures' sizes added
 
-# Python's float() also takes nan, inf and 1_000, so the text is matched first
-NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
-
 
 def fail(message):
     sys.stderr.write("energy plot: %s\n" % message)
     sys.exit(1)
-
-
-def read_figures(path):
-    figures = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-            if not match or not NUMBER.match(match.group(2)):
-                fail("%s line %d is not 'name = number': %s" % (path, number, line.strip()))
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                fail("%s line %d is not a finite number: %s" % (path, number, line.strip()))
-            if match.group(1) in figures:
-                fail("%s line %d repeats %s" % (path, number, match.group(1)))
-            figures[match.group(1)] = value
-    return figures
-
-
-def figure(figures, name):
-    if name not in figures:
-        fail("the run printed no figure %s" % name)
-    return figures[name]
 
 
 def bars(figures):
@@ -52,8 +26,8 @@ def bars(figures):
     for label, words in LABELS.items():
         for activity in ACTIVITIES:
             session = "%s_a%d" % (label, activity)
-            parts = [figure(figures, "%s_%s_fj" % (session, part)) for part, _ in PARTS]
-            total = figure(figures, "%s_fj" % session)
+            parts = [figure(figures, "%s_%s_fj" % (session, part), fail) for part, _ in PARTS]
+            total = figure(figures, "%s_fj" % session, fail)
             if abs(sum(parts) - total) > SUM_TOLERANCE * (sum(abs(part) for part in parts) + abs(total)):
                 fail("%s: cell, CLK and D add up to %.6g fJ, but the total printed is %.6g fJ"
                      % (session, sum(parts), total))
@@ -68,7 +42,7 @@ def main(argv):
     path = os.path.join(folder, "energy_figures.txt")
     if not os.path.exists(path):
         fail("no energy_figures.txt in %s; run the energy bench first" % folder)
-    rows = bars(read_figures(path))
+    rows = bars(read_figures(path, fail))
 
     try:
         import matplotlib

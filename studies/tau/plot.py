@@ -1,8 +1,10 @@
 import csv
 import math
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures import read_figures
 
 LABELS = {
     "dfxtp": "nivora__dfxtp_1, extracted",
@@ -14,25 +16,6 @@ LABELS = {
 def fail(message):
     sys.stderr.write("tau plot: %s\n" % message)
     sys.exit(1)
-
-
-def read_figures(path):
-    figures = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-            if not match:
-                fail("%s line %d is not 'name = number': %s" % (path, number, line.strip()))
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                fail("%s line %d is not 'name = number': %s" % (path, number, line.strip()))
-            if not math.isfinite(value):
-                fail("%s line %d is not a finite number: %s" % (path, number, line.strip()))
-            figures[match.group(1)] = value
-    return figures
 
 
 def read_points(path):
@@ -71,7 +54,7 @@ def main(argv):
     for name in ("tau_figures.txt", "tau_points.csv"):
         if not os.path.exists(os.path.join(folder, name)):
             fail("no %s in %s; run the tau bench first" % (name, folder))
-    figures = read_figures(os.path.join(folder, "tau_figures.txt"))
+    figures = read_figures(os.path.join(folder, "tau_figures.txt"), fail)
     points = read_points(os.path.join(folder, "tau_points.csv"))
 
     try:

@@ -429,23 +429,15 @@ proc nivora::tau::kick_difference {kick_tau fitted_tau} {
 proc nivora::tau::prepare {signoff} {
     variable sessions
     variable kicks
-    set dir [dict get $signoff SIGNOFF_DIR]
-    set netlist [file normalize [dict get $signoff SIGNOFF_NETLIST]]
-    set header [file normalize [dict get $signoff SIGNOFF_HEADER]]
-    set vdd [dict get $signoff SIGNOFF_VDD]
-    set netlist_text [nivora::study::read_file $netlist]
+    set inputs [nivora::study::bench_inputs $signoff]
+    dict with inputs {}
     set jobs {}
     set plan [dict create]
     foreach {label cell kind} $sessions {
         set folder [file normalize [file join $dir tau_$label]]
         file mkdir $folder
         set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
-        if {$kind eq "extracted"} {
-            set dut $netlist
-        } else {
-            set dut [file join $folder $cell.spice]
-            nivora::study::write_file $dut "* $cell, cut from the kit's SPICE netlist by studies/tau/tau.tcl\n$text\n"
-        }
+        set dut [nivora::study::dut_file $kind $netlist $folder $cell $text studies/tau/tau.tcl]
         nivora::study::write_file [file join $folder deck.sp] [deck $label $cell $text $dut $header $vdd]
         lappend jobs [dict create label $label folder $folder]
         dict set plan $label [dict create cell $cell kind $kind folder $folder]

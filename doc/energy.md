@@ -121,9 +121,10 @@ rows read `dfxtp_over_kit_a1`, `cv2_error_pct`, `mh_over_kit_a0` and
 
 ## Results
 
-From `signoff sim signoff/nivora.toml energy --corner tt` on the work tree
-of this change, before commit. The energy report (`reports/energy.md`) gives
-the same table from the run that made it, with its commit.
+From `make energy-report` at commit 383c0eb (`signoff sim
+signoff/nivora.toml energy --corner tt`), whose figures equal those of the
+test fixture `tests/fixtures/energy_run`. The energy report
+(`reports/energy.md`) gives the same table to two decimals.
 
 | netlist | activity | cell (fJ) | CLK drive (fJ) | D drive (fJ) | total (fJ) | over the kit's extraction |
 |---|---|---|---|---|---|---|
