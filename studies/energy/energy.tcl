@@ -17,8 +17,8 @@ namespace eval nivora::energy {
     variable supplies {cell vvpwr clk vvclk clk_twin vvclk_twin d vvd d_twin vvd_twin}
 
     # A twin may draw this much more than its loaded driver before the run
-    # fails; it is the spread of the solver's charge on a driver that moves
-    # nothing (D held).
+    # fails. With D held the two D drivers differ by under 0.0003 fJ, so
+    # the floor stands well above the solver's spread.
     variable twin_floor 0.01        ;# fJ a cycle
 
     # Q must sit within this fraction of the supply from its rail

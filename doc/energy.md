@@ -163,6 +163,31 @@ The second check gives 308.0 fJ against 324 fJ (-4.9%, within the 10% of
 `energy_cv2_check`). The output swings 1.717 V, and against C times 1.8 V
 times that swing the energy is 0.37% low.
 
+## Drive of a bare capacitor
+
+The CLK and D drive is the energy that the pin costs through `drv`, which is
+not exactly C V² of the pin's capacitance. The source's 20 ps edges are
+faster than the driver's output, so the gate-drain charge of the driver lifts
+its output past the rails at every edge, and further on the small node of the
+unloaded twin than on the loaded driver. The twin then returns more charge to
+its supply, and the difference reads high. Probes during this work, with the
+bench's deck around a bare capacitor on CLK and on D, gave the following.
+
+| capacitor | source edges | CLK drive against C V² |
+|---|---|---|
+| 1.8 fF | 20 ps | 6.78 against 5.83 fJ (+16%) |
+| 1.8 fF | 100 ps | 6.25 against 5.83 fJ (+7%) |
+| 1.8 fF | 200 ps | 6.03 against 5.83 fJ (+3%) |
+| 10 fF | 20 ps | 33.95 against 32.40 fJ (+5%) |
+| 50 fF | 20 ps | 163.6 against 162.0 fJ (+1%) |
+
+A flip-flop's pin of about 2 fF therefore costs about 1 fJ more than its C V²
+here, in every netlist alike, which is about 1% of each total. The kit's
+Liberty gives its dfxtp_1 a CLK capacitance of 1.794 fF, which a bare
+capacitor would read as 6.76 fJ, and the bench gives its extraction 7.49 fJ.
+We keep the 20 ps edges of the tau bench, so that both benches drive the
+cells alike.
+
 ## Tests
 
 `tests/energy.test` holds the table reader and the energy sum to synthetic
