@@ -2,44 +2,43 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit ef6c8bd (the tau bench), with a read-only copy of the locked lists
-beside the clone. It exited 0 with SIGNOFF OPEN and 96 pending rows. The
-machine was an Intel Xeon at 2.00 GHz. The commit after ef6c8bd changes only
-this report and the README.
+commit 3d96028 (the energy bench), with a read-only copy of the locked lists
+beside the clone. It exited 0 with SIGNOFF OPEN and 95 pending rows. The
+machine was an AMD EPYC. The commits after 3d96028 move shared code of the two
+benches into `studies/session.tcl` and `studies/figures.py`, and change the
+documents.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
-| setup (tool and kit checks) | 1 | |
-| make test (376 tests, with matplotlib put into `build/venv` from PyPI) | 89 | |
+| setup (tool and kit checks) | 0 | |
+| make test (423 tests, with matplotlib put into `build/venv` from PyPI) | 80 | |
 | make views | 1 | 2 |
-| signoff extract (`make extract`) | 7 | 3 |
-| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 968 | 20 |
-| make block (platform, GDS, flow and picture) | 84 | 8 |
-| signoff run (with the fault `sync2_d_clk_swapped` and the tau bench) | 191 | 25 |
-| whole run | 1341 | 60 |
+| signoff extract (`make extract`) | 4 | 3 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 791 | 20 |
+| make block (platform, GDS, flow and picture) | 70 | 8 |
+| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 163 | 25 |
+| whole run | 1109 | 60 |
 
-The tau bench ran inside `signoff run`, whose spec check took 145 s. Its
-three sessions took 86 s (dfxtp_1), 60 s (the kit's SPICE netlist) and 76 s
-(the kit cell extracted), and the two kick runs 4 s and 2 s, two at a time
-beside signoff's other checks. Run alone with `make tau-report` at commit
-d8bb2f9 the sessions took 36 to 43 s.
+The tau and energy benches ran inside `signoff run`, whose spec check took
+147 s. The energy bench's nine sessions took 1 to 6 s each, two at a time
+(the second check 1 s, the flip-flops 4 to 6 s). The tau bench's sessions
+took 64 s (dfxtp_1), 56 s (the kit's SPICE netlist) and 44 s (the kit cell
+extracted), and its kick runs 2 s each. The energy bench therefore adds well
+under a minute to the run. `make test` holds 47 more tests than at ef6c8bd,
+two of which run ngspice on a synthetic cell (about 2 s each).
 
-`make sim` took 968 s against 750 s at commit 64fe636, with the same
-characteriser and cells. Each job was slower by about the same factor
-(dfxtp_1 170 s and 179 s against 107 s and 105 s, sync2_1 591 s and 576 s
-against 428 s and 472 s), so the machine ran slower than on that day. The
-Liberty files that the run wrote were equal, byte for byte, to the ones
-committed in `lib/liberty/`. The stage is past the 12 minutes at which the
-design review (DR24) moves the delay tables to seven copies of a cell a
-transient, and that comes before the next cell joins `make sim`.
+The Liberty files that the run wrote equalled the committed ones (signoff's
+rebuilt check, 18 of 18). `make sim` took 791 s here, with the jobs at 6 to
+9 s (inv_1), 136 and 139 s (dfxtp_1) and 498 and 479 s (sync2_1). It is still
+past the 12 minutes at which the design review (DR24) asks for the
+characteriser to be sped up before the next cell joins `make sim`.
 
-`make test` grew from 35 s to 89 s. Most of the new time is the first
-`make test` in a clean clone making `build/venv` and installing matplotlib;
-the tau tests alone take about 7 s (Magic started once, three short ngspice runs in tclsh and three runs of the plot script).
-
-The previous record, at commit 64fe636 (sync2_1), took 922 s, with `make
-sim` at 750 s and `signoff run` at 68 s. At commit d0f62a1 (before sync2_1)
-it took 286 s, with `make sim` at 148 s and `signoff run` at 30 s.
+The previous record, at commit ef6c8bd (the tau bench), took 1341 s on an
+Intel Xeon at 2.00 GHz, with `make sim` at 968 s and `signoff run` at 191 s
+(spec check 145 s, the tau sessions 60 to 86 s). The record before that, at
+commit 64fe636 (sync2_1), took 922 s, with `make sim` at 750 s and `signoff
+run` at 68 s. At commit d0f62a1 (before sync2_1) it took 286 s, with `make
+sim` at 148 s and `signoff run` at 30 s.
 
 ## Set-up in two commands
 
