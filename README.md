@@ -78,7 +78,8 @@ has since added about ten minutes to `make sim`: in the CI run of commit
 64fe636 its steps of `make all` took 819 s together, and `make test` 35 s. In
 the CI run of commit ef6c8bd the steps of `make all` took 1060 s, on a machine
 slower that day, and `make test` 89 s, most of it the first install of
-matplotlib into `build/venv`.
+matplotlib into `build/venv`. In the CI run of commit 3d96028 they took 866 s
+and 80 s.
 
 The single targets stay for working on one step. `make views` draws every
 built cell and writes its views into `build/`. `make extract` runs `signoff
