@@ -12,22 +12,20 @@ set scratch [file join $root build tests]
 file delete -force $scratch
 file mkdir $scratch
 configure -verbose {body error} -testdir $tests_dir -tmpdir $scratch
-set status 0
-if {[catch {
+# Test bodies run at global level, so the outcome is taken only after every
+# file is sourced, where no body can overwrite it.
+set broken [catch {
     package require nivora
     foreach test_file [lsort [glob -directory $tests_dir *.test]] {
         source $test_file
     }
-} message]} {
+} message]
+if {$broken} {
     puts stderr "all.tcl: $message"
-    set status 1
 }
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 cleanupTests
 puts "$passed passed, $failed failed"
-if {$failed > 0 || $passed == 0} {
-    set status 1
-}
-exit $status
+exit [expr {$broken || $failed > 0 || $passed == 0}]
