@@ -40,9 +40,7 @@ namespace eval nivora::energy {
     variable activities {0 1}
 }
 
-proc nivora::energy::seconds {ns} {
-    return [format %.12g [expr {$ns * 1e-9}]]
-}
+interp alias {} nivora::energy::seconds {} nivora::char::seconds
 
 # D held low (0) or moving at every falling CLK edge (1), first up
 proc nivora::energy::d_level {activity ns} {
@@ -210,7 +208,7 @@ proc nivora::energy::read_table {path vdd supplies samples} {
     variable settling
     set table [nivora::char::check_keys $path [nivora::char::parse_table $path] \
         [planned_keys [dict keys $supplies] [dict keys $samples]]]
-    lassign [window] start stop
+    lassign [window] -> stop
     if {[dict get $table reached] < [seconds $stop] - 1e-13} {
         error "nivora::energy: $path: the transient stopped at [dict get $table reached] s"
     }
@@ -268,11 +266,7 @@ proc nivora::energy::energies {drawn vdd label} {
 }
 
 proc nivora::energy::sum {values} {
-    set total 0.0
-    foreach value $values {
-        set total [expr {$total + $value}]
-    }
-    return $total
+    return [tcl::mathop::+ 0.0 {*}$values]
 }
 
 # Signed, in percent of C V², and of C V times the swing the samples saw

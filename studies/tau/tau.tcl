@@ -62,9 +62,7 @@ proc nivora::tau::kick_levels {} {
     return [lmap k [nivora::char::range 0 $count] {expr {$low * pow(10.0, $k / 4.0)}}]
 }
 
-proc nivora::tau::seconds {ns} {
-    return [format %.12g [expr {$ns * 1e-9}]]
-}
+interp alias {} nivora::tau::seconds {} nivora::char::seconds
 
 proc nivora::tau::number {value} {
     return [format %.17g $value]
