@@ -16,8 +16,10 @@ configure -verbose {body error} -testdir $tests_dir -tmpdir $scratch
 # file is sourced, where no body can overwrite it.
 set broken [catch {
     package require nivora
+    source [file join $tests_dir helpers.tcl]
     foreach test_file [lsort [glob -directory $tests_dir *.test]] {
         source $test_file
+        remove_scratch
     }
 } message]
 if {$broken} {

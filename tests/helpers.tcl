@@ -1,8 +1,37 @@
+# SCRATCH FOLDERS
+# Every folder scratch_dir makes is listed until it is removed. A test removes
+# the folders made while it ran, and all.tcl removes the ones a file made
+# outside its tests once the file is done, since later tests of the file may
+# read them.
+if {![info exists scratch_folders]} {
+    set scratch_folders {}
+}
+
 proc scratch_dir {} {
     set path [file join [tcltest::temporaryDirectory] nivora_scratch_[incr ::scratch_count]]
     file delete -force $path
     file mkdir $path
+    lappend ::scratch_folders $path
     return $path
+}
+
+# Remove the listed folders past the first kept
+proc remove_scratch {{kept 0}} {
+    foreach path [lrange $::scratch_folders $kept end] {
+        file delete -force $path
+    }
+    set ::scratch_folders [lrange $::scratch_folders 0 [expr {$kept - 1}]]
+}
+
+# tcltest has no hook at the end of each test, so test is wrapped. The test
+# is run one level up, where its body sees the same variables as before.
+proc test {args} {
+    set kept [llength $::scratch_folders]
+    try {
+        uplevel 1 [list tcltest::test {*}$args]
+    } finally {
+        remove_scratch $kept
+    }
 }
 
 proc files_under {path} {
