@@ -18,10 +18,15 @@ BUILD = build
 CORNERS ?= tt ss
 JOBS ?= $(shell nproc)
 
-TABLES = $(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
+# Each search of a flip-flop starts from the committed result of its last
+# run; SEEDS= runs every search from its window instead.
+SEEDS ?= lib/seeds
+
+# The longest jobs go first, so that a short one fills the last gap
+TABLES = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: all views extract sim tables block lib test tau-report energy-report install uninstall clean
+.PHONY: all views extract sim tables block lib seeds test tau-report energy-report install uninstall clean
 
 # Each step needs the one before, so they run in turn even under make -j
 all:
@@ -51,8 +56,9 @@ sim:
 tables: $(TABLES)
 
 .SECONDEXPANSION:
-$(BUILD)/char/%/reduced.tcl: $(BUILD)/extracted/nivora__$$(notdir $$*).spice $(CHAR_SOURCES)
-	@tclsh char/char.tcl run $(notdir $*) $(patsubst %/,%,$(dir $*))
+$(BUILD)/char/%/reduced.tcl: $(BUILD)/extracted/nivora__$$(notdir $$*).spice $(CHAR_SOURCES) \
+		$$(if $(SEEDS),$$(wildcard $(SEEDS)/$$*.txt))
+	@tclsh char/char.tcl run $(notdir $*) $(patsubst %/,%,$(dir $*)) $(if $(SEEDS),$(SEEDS)/$*.txt)
 
 # BLOCK
 # OpenROAD-flow-scripts on a platform assembled from build/; MAKEFLAGS is
@@ -79,14 +85,26 @@ block:
 		-rd png=$(BUILD)/block/nivora_block.png -r block/picture.py
 	@echo "make block: $(BUILD)/block/6_final.gds, picture in $(BUILD)/block/nivora_block.png"
 
-# Refresh the committed views from a fresh build
+# Refresh the committed views from a fresh build. The flip-flops run twice:
+# the second run starts every search from the first run's results, as CI
+# will, and must find them again.
 lib: views
 	$(MAKE) extract
 	$(MAKE) sim CORNERS="tt ss"
+	$(MAKE) seeds
+	$(MAKE) sim CORNERS="tt ss"
+	for seeds in $(BUILD)/char/*/*/seeds.txt; do \
+	    cmp $$seeds lib/seeds/$$(basename $$(dirname $$(dirname $$seeds)))/$$(basename $$(dirname $$seeds)).txt \
+	        || { echo "make lib: $$seeds moved when run from its own results; run make lib again"; exit 1; }; done
 	cp $(BUILD)/nivora_site.lef $(BUILD)/nivora__*.lef lib/lef/
 	cp $(BUILD)/nivora__*.cdl lib/cdl/
 	cp $(BUILD)/nivora__*.v lib/verilog/
 	cp $(BUILD)/liberty/*.lib lib/liberty/
+
+seeds:
+	for seeds in $(BUILD)/char/*/*/seeds.txt; do \
+	    corner=$$(basename $$(dirname $$(dirname $$seeds))); mkdir -p lib/seeds/$$corner; \
+	    cp $$seeds lib/seeds/$$corner/$$(basename $$(dirname $$seeds)).txt; done
 
 # The plots of the studies are drawn with matplotlib, which the machine
 # lacks, so it goes into a virtual environment of its own from PyPI

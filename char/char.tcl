@@ -25,6 +25,16 @@ proc nivora::char::logic_cells {} {
     }]
 }
 
+# Cells by the cost of their jobs, the most stages first, so that make
+# starts the longest jobs first
+proc nivora::char::job_order {} {
+    set weighed [lmap cell [logic_cells] {
+        set recipe [recipe $cell]
+        list $cell [expr {[is_sequential $recipe] ? [dict get [flop_pins $recipe] stages] : 0}]
+    }]
+    return [lmap pair [lsort -integer -decreasing -index 1 $weighed] {lindex $pair 0}]
+}
+
 # NGSPICE
 # deck.sp in the folder runs with the kit's start-up file, as the file's own
 # header asks, and one thread. A non-zero exit or an error line fails.
@@ -69,7 +79,7 @@ proc nivora::char::run_ngspice {folder label} {
 
 # RUN
 # One ngspice process, one thread, one folder a cell and corner.
-proc nivora::char::characterise {cell corner_name netlist folder} {
+proc nivora::char::characterise {cell corner_name netlist folder {seeds ""}} {
     set recipe [recipe $cell]
     corner $corner_name
     if {![file exists $netlist]} {
@@ -78,7 +88,7 @@ proc nivora::char::characterise {cell corner_name netlist folder} {
     file mkdir $folder
     set sequential [is_sequential $recipe]
     if {$sequential} {
-        set deck [sequential_deck $cell $recipe $corner_name [file normalize $netlist]]
+        set deck [sequential_deck $cell $recipe $corner_name [file normalize $netlist] [read_seeds $seeds]]
     } else {
         set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
     }
@@ -92,17 +102,19 @@ proc nivora::char::characterise {cell corner_name netlist folder} {
     } else {
         set table [read_table $path [dict get $deck keys]]
     }
-    if {[dict get $table transients] != [dict get $deck transients]} {
-        error "nivora::char: $cell at $corner_name ran [dict get $table transients] transients of [dict get $deck transients]"
+    set planned [expr {$sequential ? [planned_transients $deck $table] : [dict get $deck transients]}]
+    if {[dict get $table transients] != $planned} {
+        error "nivora::char: $cell at $corner_name ran [dict get $table transients] transients of $planned"
     }
     if {$sequential} {
-        set reduced [reduce_sequential $recipe $corner_name $table [dict get $deck steps]]
+        set reduced [reduce_sequential $recipe $corner_name $table [dict get $deck searches]]
+        write_file [file join $folder seeds.txt] [seed_text $table [dict get $deck searches]]
     } else {
         set reduced [reduce $recipe $corner_name $table]
     }
     write_file [file join $folder reduced.tcl] "$reduced\n"
     set retries [expr {[dict exists $table retries] ? int([dict get $table retries]) : 0}]
-    return [dict create transients [dict get $deck transients] retries $retries seconds $seconds]
+    return [dict create transients $planned retries $retries seconds $seconds]
 }
 
 proc nivora::char::read_reduced {path} {
@@ -135,22 +147,22 @@ proc nivora::char::library {corner_name folder out} {
 
 # COMMAND LINE
 proc nivora::char::main {arguments} {
-    set usage "usage: tclsh char/char.tcl cells | logic | run CELL CORNER | library CORNER | specify CORNER"
+    set usage "usage: tclsh char/char.tcl cells | logic | run CELL CORNER ?SEEDS? | library CORNER | specify CORNER"
     set command [lindex $arguments 0]
     switch -- $command {
         cells {
             puts [join [nivora::cells] " "]
         }
         logic {
-            puts [join [logic_cells] " "]
+            puts [join [job_order] " "]
         }
         run {
-            if {[llength $arguments] != 3} {
+            if {[llength $arguments] ni {3 4}} {
                 error $usage
             }
-            lassign $arguments - cell corner_name
+            lassign $arguments - cell corner_name seeds
             set cost [characterise $cell $corner_name build/extracted/nivora__$cell.spice \
-                [file join build char $corner_name $cell]]
+                [file join build char $corner_name $cell] $seeds]
             puts [format "char: %s at %s: 1 ngspice process, %d transients (%d run again with finer steps), %.1f s" \
                 $cell $corner_name [dict get $cost transients] [dict get $cost retries] [dict get $cost seconds]]
         }

@@ -4,8 +4,10 @@ namespace eval nivora::char {
     variable constraint_slews {0.01 0.5 1.5}    ;# ns
     variable pushout 1.05                       ;# clock-to-Q allowed at a constraint, against long setup and hold
     variable resolution 0.002                   ;# ns, bisection target
-    variable step_bound 14
+    variable trial_bound 30                     ;# trials a grid point may take
+    variable plane_margin 0.2                   ;# ns, half-width of a window predicted from three neighbours
     variable trial_step 0.01                    ;# ns, largest time step of a bisection transient
+    variable table_step 0.005                   ;# ns, least cap on the time step of a clock-to-Q table transient
 
     # Edges that are not measured take slew 0.01 ns. Such a D edge ends
     # 0.5 ns before the clock edge starts, twice the longest setup for a fast
@@ -147,32 +149,14 @@ proc nivora::char::first_stage {context} {
 }
 
 # BISECTION PLAN
-# Each table starts at its first grid point with a wide window. Every other
-# point is bracketed around its neighbour's result, which the deck keeps in
-# a vector, so the window is known to ngspice only. The half-width grows
-# with the change of ramp from the neighbour, because setup, hold and pulse
-# width all move with the ramps.
-proc nivora::char::bisection_steps {width} {
-    variable resolution
-    variable step_bound
-    if {![string is double -strict $width] || $width <= 0} {
-        error "nivora::char: a bisection window of \"$width\" ns is not a positive width"
-    }
-    set steps [expr {max(1, int(ceil(log($width / $resolution) / log(2.0))))}]
-    return [check_steps $steps]
-}
-
-proc nivora::char::check_steps {steps} {
-    variable step_bound
-    if {![string is integer -strict $steps] || $steps < 1} {
-        error "nivora::char: a bisection of \"$steps\" steps is not a positive count"
-    }
-    if {$steps > $step_bound} {
-        error "nivora::char: a bisection of $steps steps is past the bound of $step_bound"
-    }
-    return $steps
-}
-
+# Each table starts at its first grid point with a wide window. A point
+# with one earlier neighbour is bracketed around that neighbour's result,
+# with a half-width that grows with the change of ramp, because setup, hold
+# and pulse width all move with the ramps. A point with three earlier
+# neighbours is bracketed around the plane through them, r(i-1,j) +
+# r(i,j-1) - r(i-1,j-1), which came within 0.17 ns of the result on
+# dfxtp_1 and sync2_1 at tt and ss. The deck keeps the results in vectors,
+# so the windows are known to ngspice only.
 proc nivora::char::neighbour_margin {ramp_change} {
     return [expr {0.1 + 0.4 * $ramp_change}]
 }
@@ -188,39 +172,35 @@ proc nivora::char::pulse_names {} {
 }
 
 # One entry a grid point, in the order the deck runs them. A first point
-# carries low and high, the fail and pass ends of its window in ns, and any
-# other point its neighbour and margin, the half-width of its window.
+# carries low and high, the ends of its window in ns; any other point its
+# neighbours, whose results give the centre as first + second - third,
+# and its margin, the half-width of its window.
 proc nivora::char::bisection_plan {{stages 1}} {
     variable constraint_slews
+    variable plane_margin
     set count [llength $constraint_slews]
+    set ramps [lmap slew $constraint_slews {ramp $slew}]
     set plan {}
     foreach name [constraint_names] {
         lassign [split $name _] kind edge
         for {set i 0} {$i < $count} {incr i} {
             for {set j 0} {$j < $count} {incr j} {
-                set clock_ramp [ramp [lindex $constraint_slews $i]]
-                set data_ramp [ramp [lindex $constraint_slews $j]]
                 set entry [dict create name $name/$i/$j kind $kind edge $edge clock $i data $j]
                 if {$i == 0 && $j == 0} {
-                    set reach [expr {($clock_ramp + $data_ramp) / 2.0}]
-                    set low [expr {-$reach - 0.6}]
-                    set high [expr {$reach + 0.8}]
-                    dict set entry neighbour {}
-                    dict set entry low $low
-                    dict set entry high $high
-                    dict set entry steps [bisection_steps [expr {$high - $low}]]
+                    set reach [expr {([lindex $ramps 0] + [lindex $ramps 0]) / 2.0}]
+                    dict set entry neighbours {}
+                    dict set entry low [expr {-$reach - 0.6}]
+                    dict set entry high [expr {$reach + 0.8}]
+                } elseif {$i > 0 && $j > 0} {
+                    dict set entry neighbours [list $name/[expr {$i - 1}]/$j $name/$i/[expr {$j - 1}] \
+                        $name/[expr {$i - 1}]/[expr {$j - 1}]]
+                    dict set entry margin $plane_margin
+                } elseif {$j > 0} {
+                    dict set entry neighbours [list $name/$i/[expr {$j - 1}]]
+                    dict set entry margin [neighbour_margin [expr {[lindex $ramps $j] - [lindex $ramps $j-1]}]]
                 } else {
-                    if {$j == 0} {
-                        set neighbour $name/[expr {$i - 1}]/0
-                        set change [expr {$clock_ramp - [ramp [lindex $constraint_slews [expr {$i - 1}]]]}]
-                    } else {
-                        set neighbour $name/$i/[expr {$j - 1}]
-                        set change [expr {$data_ramp - [ramp [lindex $constraint_slews [expr {$j - 1}]]]}]
-                    }
-                    set margin [neighbour_margin [expr {abs($change)}]]
-                    dict set entry neighbour $neighbour
-                    dict set entry margin $margin
-                    dict set entry steps [bisection_steps [expr {2.0 * $margin}]]
+                    dict set entry neighbours [list $name/[expr {$i - 1}]/$j]
+                    dict set entry margin [neighbour_margin [expr {[lindex $ramps $i] - [lindex $ramps $i-1]}]]
                 }
                 lappend plan $entry
             }
@@ -229,21 +209,14 @@ proc nivora::char::bisection_plan {{stages 1}} {
     foreach name [pulse_names] {
         lassign [split $name _] kind edge capture
         for {set i 0} {$i < $count} {incr i} {
-            set clock_ramp [ramp [lindex $constraint_slews $i]]
             set entry [dict create name $name/$i kind pulse edge $edge capture $capture clock $i data {}]
             if {$i == 0} {
-                set low 0.005
-                set high [expr {$clock_ramp + 1.0}]
-                dict set entry neighbour {}
-                dict set entry low $low
-                dict set entry high $high
-                dict set entry steps [bisection_steps [expr {$high - $low}]]
+                dict set entry neighbours {}
+                dict set entry low 0.005
+                dict set entry high [expr {[lindex $ramps 0] + 1.0}]
             } else {
-                set change [expr {$clock_ramp - [ramp [lindex $constraint_slews [expr {$i - 1}]]]}]
-                set margin [neighbour_margin [expr {abs($change)}]]
-                dict set entry neighbour $name/[expr {$i - 1}]
-                dict set entry margin $margin
-                dict set entry steps [bisection_steps [expr {2.0 * $margin}]]
+                dict set entry neighbours [list $name/[expr {$i - 1}]]
+                dict set entry margin [neighbour_margin [expr {[lindex $ramps $i] - [lindex $ramps $i-1]}]]
             }
             lappend plan $entry
         }
@@ -256,16 +229,61 @@ proc nivora::char::bisection_plan {{stages 1}} {
             if {[dict get $entry kind] ne "pulse"} {
                 continue
             }
-            foreach field {name neighbour} {
-                if {[dict get $entry $field] ne {}} {
-                    lassign [split [dict get $entry $field] /] base index
-                    dict set entry $field ${base}_last/$index
-                }
-            }
+            set rename {{name} {
+                lassign [split $name /] base index
+                return ${base}_last/$index
+            }}
+            dict set entry name [apply $rename [dict get $entry name]]
+            dict set entry neighbours [lmap neighbour [dict get $entry neighbours] {apply $rename $neighbour}]
             lappend plan [dict set entry stage last]
         }
     }
     return $plan
+}
+
+# SEEDS
+# A seed file holds one line a search, its name and the result of the run
+# that wrote it in ns. A search it does not name starts from its window.
+proc nivora::char::read_seeds {path} {
+    set seeds [dict create]
+    if {$path eq "" || ![file exists $path]} {
+        return $seeds
+    }
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![is_number [lindex $line 1]]} {
+            error "nivora::char: $path line $number is not \"search value\": $line"
+        }
+        if {[dict exists $seeds [lindex $line 0]]} {
+            error "nivora::char: $path line $number repeats [lindex $line 0]"
+        }
+        dict set seeds {*}$line
+    }
+    return $seeds
+}
+
+proc nivora::char::seeded_plan {plan seeds} {
+    set names [lmap entry $plan {dict get $entry name}]
+    dict for {name value} $seeds {
+        if {$name ni $names} {
+            error "nivora::char: a seed for $name, which is no search of the deck"
+        }
+    }
+    return [lmap entry $plan {
+        set name [dict get $entry name]
+        if {[dict exists $seeds $name]} {
+            dict set entry seed [dict get $seeds $name]
+        }
+        set entry
+    }]
+}
+
+proc nivora::char::seed_text {table searches} {
+    return [join [lmap name $searches {format "%s %.6f" $name [bisection_result $table $name]}] \n]\n
 }
 
 # DECK TEXT
@@ -300,7 +318,8 @@ proc nivora::char::largest_lines {vector expressions} {
 # One transient of a bisection. It reads the vector x and the waveforms
 # given, and sets verdict to 1 when Q is still near its old rail at t_start,
 # near the new one at t_end, and its last crossing of the midpoint comes
-# within the limit vector of the clock edge after t_start. A transient that
+# within the limit vector of the clock edge after t_start. The delay goes
+# into delay, or -1 when Q does not reach the new rail. A transient that
 # stops short is run once more with a tenth of the step, because one trial
 # of sync2_1 at ss stopped on "timestep too small" at the D source.
 proc nivora::char::trial_lines {context sources rises limit} {
@@ -321,7 +340,7 @@ proc nivora::char::trial_lines {context sources rises limit} {
         "tran $fine \$&t_stop 0 $fine" "let retries = retries + 1" "end" \
         "meas tran m_start find v($output) at=\$&t_start" \
         "meas tran m_end find v($output) at=\$&t_end" \
-        "let verdict = 0"
+        "let verdict = 0" "let delay = -1"
     if {$rises} {
         lappend lines "if m_start < $near_low and m_end > $near_high"
         set edge rise
@@ -330,45 +349,126 @@ proc nivora::char::trial_lines {context sources rises limit} {
         set edge fall
     }
     lappend lines "meas tran m_delay trig v($clock) val=$middle td=\$&t_start rise=1 targ v($output) val=$middle $edge=last" \
-        "if m_delay <= $limit" "let verdict = 1" "end" "end" "destroy all"
+        "let delay = m_delay" "if m_delay <= $limit" "let verdict = 1" "end" "end" "destroy all"
     return $lines
 }
 
-# The bisection keeps low failing and high passing. Every transient writes
-# its offset and verdict, the two ends first.
-proc nivora::char::bisection_lines {entry setup trial} {
+# SEARCH
+# Offsets are tried on a fixed grid of the resolution, so a result does not
+# depend on the window it was found from. A search starts from the result
+# of the last run when one is given (a seed), and tries the grid point at
+# the seed and the one below it; otherwise its first trial takes the centre
+# of its window. The window's ends are tried only when every trial so far
+# fell on one side, and an end that gives the verdict of the inside moves
+# the window out by a span that doubles each time. Once a pass and a fail
+# are known with their delays, the next offset is interpolated where the
+# delay meets the limit, with the Illinois weight on an end kept twice, and
+# taken on the grid point on the side of the farther end. An interpolation
+# that did not halve the bracket is followed by a halving. The search stops
+# when the tried pass and fail are neighbours on the grid, and the result
+# is the pass.
+proc nivora::char::bisection_lines {entry setup trial limit} {
+    variable resolution
+    variable trial_bound
     set name [dict get $entry name]
-    set steps [check_steps [dict get $entry steps]]
     set result res_[vector_name $name]
-    if {[dict get $entry neighbour] eq {}} {
-        set lines [list "let low = [seconds [dict get $entry low]]" "let high = [seconds [dict get $entry high]]"]
+    set grid [seconds $resolution]
+    set neighbours [dict get $entry neighbours]
+    if {$neighbours eq {}} {
+        set lines [list "let reach_low = [expr {int(floor([dict get $entry low] / $resolution))}] * $grid" \
+            "let reach_high = [expr {int(ceil([dict get $entry high] / $resolution))}] * $grid"]
     } else {
-        set centre res_[vector_name [dict get $entry neighbour]]
-        set margin [seconds [dict get $entry margin]]
-        set lines [list "let low = $centre - $margin" "let high = $centre + $margin"]
-        if {[dict get $entry kind] eq "pulse"} {
-            lappend lines "if low < 5e-12" "let low = 5e-12" "end"
+        set centre res_[vector_name [lindex $neighbours 0]]
+        if {[llength $neighbours] == 3} {
+            lassign [lmap neighbour $neighbours {string cat res_ [vector_name $neighbour]}] first second third
+            set centre "($first + $second - $third)"
         }
+        set margin [seconds [dict get $entry margin]]
+        set lines [list "let reach_low = floor(($centre - $margin) / $grid) * $grid" \
+            "let reach_high = ceil(($centre + $margin) / $grid) * $grid"]
     }
-    lappend lines {*}$setup
-    foreach end {high low} label {pass_end fail_end} {
-        lappend lines "let x = $end" {*}$trial \
-            "echo \"$name/offset/$label \$&x\" >> table.txt" \
-            "echo \"$name/verdict/$label \$&verdict\" >> table.txt"
+    set floor {}
+    if {[dict get $entry kind] eq "pulse"} {
+        set floor "[expr {int(ceil(0.005 / $resolution))}] * $grid"
+        lappend lines "if reach_low < $floor" "let reach_low = $floor" "end" \
+            "if reach_high < reach_low + $grid" "let reach_high = reach_low + $grid" "end"
     }
-    lappend lines "let step = 1" "while step < [expr {$steps + 0.5}]" "let x = (low + high) / 2" {*}$trial \
-        "echo \"$name/offset/\$&step \$&x\" >> table.txt" \
-        "echo \"$name/verdict/\$&step \$&verdict\" >> table.txt" \
-        "if verdict > 0.5" "let high = x" "else" "let low = x" "end" \
-        "let step = step + 1" "end" "let $result = high"
+    if {[dict exists $entry seed]} {
+        set index [expr {round([dict get $entry seed] / $resolution)}]
+        lappend lines "let high = $index * $grid" "let low = [expr {$index - 1}] * $grid"
+        if {$floor ne {}} {
+            lappend lines "if low < $floor" "let low = $floor" "let high = low + $grid" "end"
+        }
+    } else {
+        lappend lines "let low = reach_low" "let high = reach_high"
+    }
+    # A search from a seed widens from one grid step, since a stale seed is
+    # most often a few picoseconds off
+    lappend lines [expr {[dict exists $entry seed] ? "let span = 2 * $grid" : "let span = reach_high - reach_low"}] \
+        "let x = floor((floor(low / $grid + 0.5) + floor(high / $grid + 0.5)) / 2) * $grid" "if high - low < 1.5 * $grid" "let x = high" "end" \
+        "let tried = 0" "let busy = 1" "let fresh = 1" "let low_tried = 0" "let high_tried = 0" \
+        "let low_delay = -1" "let high_delay = -1" "let low_weight = 1" "let high_weight = 1" "let kept = 0" \
+        "let halve = 1" "let before = high - low"
+
+    # REACH
+    # An offset outside the reach doubles it toward that side, and the
+    # transient's timing is set again
+    set reach [list "while x < reach_low - 1e-16" "let reach_low = 2 * reach_low - reach_high" "let fresh = 1" "end" \
+        "while x > reach_high + 1e-16" "let reach_high = 2 * reach_high - reach_low" "let fresh = 1" "end"]
+    if {$floor ne {}} {
+        lappend reach "if reach_low < $floor" "let reach_low = $floor" "end"
+    }
+    lappend lines "while busy > 0.5" {*}$reach "if fresh > 0.5" {*}$setup "let fresh = 0" "end" {*}$trial \
+        "let tried = tried + 1" \
+        "echo \"$name/offset/\$&tried \$&x\" >> table.txt" \
+        "echo \"$name/verdict/\$&tried \$&verdict\" >> table.txt" \
+        "echo \"$name/delay/\$&tried \$&delay\" >> table.txt"
+
+    # BRACKET
+    # kept counts how often the same end stayed, positive for low
+    lappend lines "if verdict > 0.5" "let high = x" "let high_tried = 1" "let high_delay = delay" "let high_weight = 1" \
+        "if kept > 0.5" "let low_weight = low_weight / 2" "end" "let kept = kept + 1" "if kept < 0.5" "let kept = 1" "end" \
+        "else" "let low = x" "let low_tried = 1" "let low_delay = delay" "let low_weight = 1" \
+        "if kept < -0.5" "let high_weight = high_weight / 2" "end" "let kept = kept - 1" "if kept > -0.5" "let kept = -1" "end" \
+        "end"
+
+    # WIDENING
+    lappend lines "if high_tried < 0.5 and high - low < 0.5 * $grid" \
+        "let high = low + span" "let span = 2 * span" "let kept = 0" "end" \
+        "if low_tried < 0.5 and high - low < 0.5 * $grid" \
+        "let low = high - span" "let span = 2 * span" "let kept = 0"
+    if {$floor ne {}} {
+        lappend lines "if low < $floor" "let low = $floor" "end" \
+            "if high - low < 0.5 * $grid" "echo \"$name/floor 1\" >> table.txt" "let busy = 0" "end"
+    }
+    lappend lines "end"
+
+    # NEXT OFFSET
+    lappend lines "if low_tried > 0.5 and high_tried > 0.5 and high - low < 1.5 * $grid" "let busy = 0" "end" \
+        "if tried > [expr {$trial_bound - 0.5}]" "echo \"$name/unfinished 1\" >> table.txt" "let busy = 0" "end" \
+        "let x = floor((floor(low / $grid + 0.5) + floor(high / $grid + 0.5)) / 2) * $grid" \
+        "if high_tried < 0.5 and high - low < 1.5 * $grid" "let x = high" "end" \
+        "if low_tried < 0.5 and high - low < 1.5 * $grid" "let x = low" "end" \
+        "if halve < 0.5 and high - low > 0.5 * before" "let halve = 1" "else" "let halve = 0" "end" \
+        "if low_tried > 0.5 and high_tried > 0.5 and low_delay > 0 and high_delay > 0 and halve < 0.5" \
+        "let low_gap = (low_delay - $limit) * low_weight" "let high_gap = (high_delay - $limit) * high_weight" \
+        "if low_gap > 0" \
+        "let aim = low + (high - low) * low_gap / (low_gap - high_gap)" \
+        "if aim - low > high - aim" "let x = floor(aim / $grid) * $grid" "else" "let x = ceil(aim / $grid) * $grid" "end" \
+        "if x < low + 0.5 * $grid" "let x = low + $grid" "end" \
+        "if x > high - 0.5 * $grid" "let x = high - $grid" "end" \
+        "end" "end" \
+        "let before = high - low" "end" "let $result = high" \
+        "echo \"$name/trials \$&tried\" >> table.txt"
     return $lines
 }
 
-proc nivora::char::bisection_keys {entry} {
-    set name [dict get $entry name]
-    set keys {}
-    foreach label [list pass_end fail_end {*}[lmap k [range 1 [dict get $entry steps]] {set k}]] {
-        lappend keys $name/offset/$label $name/verdict/$label
+# Keys of one search: its count of trials, then offset, verdict and delay
+# of each
+proc nivora::char::search_keys {name count} {
+    set keys [list $name/trials]
+    foreach label [range 1 $count] {
+        lappend keys $name/offset/$label $name/verdict/$label $name/delay/$label
     }
     return $keys
 }
@@ -382,8 +482,8 @@ proc nivora::char::range {first last} {
 }
 
 # CONSTRAINT TRANSIENTS
-# Each point fixes its clock edge (50% at t_edge) from its window, so that
-# every trial of the point fits. The offset x is D before CLK for setup, D
+# Each point fixes its clock edge (50% at t_edge) from its reach, the window
+# of offsets the transient must hold, so that every trial of the point fits. The offset x is D before CLK for setup, D
 # after CLK for hold, and the pulse width for pulses, so each bisection looks
 # for the least passing x.
 proc nivora::char::constraint_setup {context entry} {
@@ -404,10 +504,10 @@ proc nivora::char::constraint_setup {context entry} {
         if {$high_edge} {
             set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
                 [seconds [expr {$taken + $clock_ramp / 2.0}]]]
-            set last "t_edge + high + $half_clock + [seconds $settle]"
+            set last "t_edge + reach_high + $half_clock + [seconds $settle]"
         } else {
             set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
-                "high + [seconds [expr {$taken + $clock_ramp}]]"]
+                "reach_high + [seconds [expr {$taken + $clock_ramp}]]"]
             set last "t_edge + $half_clock + [seconds $settle]"
         }
         set lines [largest_lines t_edge $earliest]
@@ -419,13 +519,13 @@ proc nivora::char::constraint_setup {context entry} {
     set half_data [seconds [expr {$data_ramp / 2.0}]]
     if {[dict get $entry kind] eq "setup"} {
         set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
-            "high + [seconds [expr {$clear + $data_ramp / 2.0}]]"]
-        set stops [list "t_edge + $half_clock" "t_edge - low + $half_data"]
+            "reach_high + [seconds [expr {$clear + $data_ramp / 2.0}]]"]
+        set stops [list "t_edge + $half_clock" "t_edge - reach_low + $half_data"]
     } else {
         set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
             [seconds [expr {$changed + $lead + $clock_ramp / 2.0}]] \
-            "[seconds [expr {$changed + 0.05 + $data_ramp / 2.0}]] - low"]
-        set stops [list "t_edge + $half_clock" "t_edge + high + $half_data"]
+            "[seconds [expr {$changed + 0.05 + $data_ramp / 2.0}]] - reach_low"]
+        set stops [list "t_edge + $half_clock" "t_edge + reach_high + $half_data"]
     }
     set lines [largest_lines t_edge $earliest]
     lappend lines {*}[largest_lines t_stop $stops]
@@ -495,7 +595,7 @@ proc nivora::char::constraint_trial {context entry} {
                 "end"]
         }
         lappend lines {*}[trial_lines $context [list $data $data_wave] $rises $limit]
-        return [dict create setup {} trial $lines]
+        return [dict create setup {} trial $lines limit $limit]
     }
 
     # Q starts at the opposite of the level that the edge captures
@@ -515,13 +615,15 @@ proc nivora::char::constraint_trial {context entry} {
             {$&t_c} $captured {$&t_d} $before]]
     }
     lappend lines {*}[trial_lines $context [list $data $data_wave] $rises $limit]
-    return [dict create setup $setup trial $lines]
+    return [dict create setup $setup trial $lines limit $limit]
 }
 
 # CLOCK TO Q TRANSIENT
 # The first clock pulse sets Q low with D low. D then rises, the measured
 # edge at t1 gives Q rising, D falls and the edge at t2 gives Q falling.
-proc nivora::char::clock_to_q_lines {context slew load} {
+# The time step is capped at a fiftieth of the output's scale and at least
+# at floor, which the tables take and the reference delays do not.
+proc nivora::char::clock_to_q_lines {context slew load {floor 0}} {
     variable lead
     set vdd [dict get $context vdd]
     set clock [dict get $context clock]
@@ -542,7 +644,7 @@ proc nivora::char::clock_to_q_lines {context slew load} {
         {*}[dict get $released points] $second 0 [expr {$second + $clock_ramp}] $vdd]
     set data_wave [list 0 0 $change 0 [expr {$change + $fast}] $vdd \
         $data_down $vdd [expr {$data_down + $fast}] 0]
-    set step [expr {(0.05 + 5.0 * $load) / 50.0}]
+    set step [expr {max((0.05 + 5.0 * $load) / 50.0, $floor)}]
     set lines [list "alter @v$clock\[pwl\] = [pwl [nanoseconds $clock_wave]]" \
         "alter @v$data\[pwl\] = [pwl [nanoseconds $data_wave]]" \
         "alter [dict get $context load_element] [format_number $load]p" \
@@ -741,13 +843,14 @@ proc nivora::char::leakage_lines {context pins hold} {
 }
 
 # DECK
-proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
+proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} {
     variable slews
     variable loads
     variable nominal
     variable constraint_slews
     variable pushout
     variable trial_step
+    variable table_step
     variable leakage_hold
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
@@ -787,8 +890,10 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     # VECTORS
     # Vectors made before the first analysis live in the const plot, so
     # they outlast the "destroy all" after each transient.
-    set plan [bisection_plan $stages]
-    set persistent {transients retries reached x low high step verdict t_edge t_start t_stop t_end t_a t_b t_c t_d peak}
+    set plan [seeded_plan [bisection_plan $stages] $seeds]
+    set persistent {transients retries reached x low high verdict delay t_edge t_start t_stop t_end t_a t_b t_c t_d peak
+        span tried busy fresh low_tried high_tried low_delay high_delay low_weight high_weight kept halve before
+        low_gap high_gap aim reach_low reach_high}
     set watched [list {} reference $first]
     if {$stages > 1} {
         lappend watched last_ reference_last $context
@@ -813,7 +918,7 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     # CLOCK TO Q
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            set run [clock_to_q_lines $context [lindex $slews $i] [lindex $loads $j]]
+            set run [clock_to_q_lines $context [lindex $slews $i] [lindex $loads $j] $table_step]
             lappend lines {*}[dict get $run lines]
             lappend lines {*}[clock_to_q_measures $context $i/$j [dict get $run edges] [dict get $run window]]
             lappend lines "destroy all"
@@ -836,14 +941,13 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     }
 
     # BISECTIONS
-    set steps {}
+    set searches {}
     foreach entry $plan {
         set watch [expr {[limit_stage $entry] eq "" ? $first : $context}]
         set parts [constraint_trial $watch $entry]
-        lappend lines {*}[bisection_lines $entry \
-            [concat [constraint_setup $watch $entry] [dict get $parts setup]] [dict get $parts trial]]
-        lappend planned {*}[bisection_keys $entry]
-        dict set steps [dict get $entry name] [dict get $entry steps]
+        lappend lines {*}[bisection_lines $entry [concat [constraint_setup $watch $entry] [dict get $parts setup]] \
+            [dict get $parts trial] [dict get $parts limit]]
+        lappend searches [dict get $entry name]
     }
 
     # INPUT PINS
@@ -863,37 +967,57 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist} {
     lappend planned transients retries
     set transients [expr {[llength $slews] * [llength $loads] + [llength $watched] / 3 * [llength $constraint_slews] \
         + 2 * [llength $slews] + 1}]
-    foreach entry $plan {
-        incr transients [expr {[dict get $entry steps] + 2}]
-    }
-    return [dict create text "[join $lines \n]\n" keys $planned transients $transients steps $steps]
+    return [dict create text "[join $lines \n]\n" keys $planned transients $transients searches $searches]
 }
 
 # TABLE CHECKS
-# The step lines are counted before the keys are matched, so a bisection
-# that ran short or long is named as such.
+# Each search writes its count of trials, and the keys are matched against
+# that count, so a search that stopped short or ran long is named as such.
+# A search that met its bound of trials, or whose pulse passed at the
+# least width, fails the job.
 proc nivora::char::read_sequential_table {path deck} {
+    variable trial_bound
     set table [parse_table $path]
-    dict for {name steps} [dict get $deck steps] {
-        set labels [lmap key [dict keys $table $name/offset/*] {
-            set label [string range $key [string length $name/offset/] end]
-            expr {[string is integer -strict $label] ? $label : [continue]}
-        }]
-        if {[llength $labels] != $steps} {
-            error "nivora::char: $path gives $name [llength $labels] bisection steps, and the deck planned $steps"
+    set keys [dict get $deck keys]
+    foreach name [dict get $deck searches] {
+        foreach flag {unfinished floor} reason [list "met the bound of $trial_bound trials" \
+                "passed at the least pulse width of 5 ps"] {
+            if {[dict exists $table $name/$flag]} {
+                error "nivora::char: $path: the search $name $reason"
+            }
         }
+        if {![dict exists $table $name/trials]} {
+            error "nivora::char: $path lacks $name/trials"
+        }
+        set count [dict get $table $name/trials]
+        if {![string is integer -strict $count] || $count < 1 || $count > $trial_bound} {
+            error "nivora::char: $path gives $name $count trials, outside 1 to $trial_bound"
+        }
+        lappend keys {*}[search_keys $name $count]
     }
-    return [check_keys $path $table [dict get $deck keys]]
+    return [check_keys $path $table $keys]
 }
 
-# The least passing offset of one bisection, in ns. The pass end must pass,
-# the fail end must fail, and every passing offset must lie above every
-# failing one.
-proc nivora::char::bisection_result {table name steps} {
+# Transients of the job: the fixed ones and every trial of every search
+proc nivora::char::planned_transients {deck table} {
+    set count [dict get $deck transients]
+    foreach name [dict get $deck searches] {
+        incr count [dict get $table $name/trials]
+    }
+    return $count
+}
+
+# The least passing offset of one search, in ns. There must be a pass and a
+# fail, every passing offset must lie above every failing one, and the least
+# pass must lie within the resolution of the greatest fail.
+proc nivora::char::bisection_result {table name} {
+    variable resolution
     set passing {}
     set failing {}
-    set ends {}
-    foreach label [list pass_end fail_end {*}[range 1 $steps]] {
+    if {![dict exists $table $name/trials]} {
+        error "nivora::char: the table lacks $name/trials"
+    }
+    foreach label [range 1 [dict get $table $name/trials]] {
         foreach part {offset verdict} {
             if {![dict exists $table $name/$part/$label]} {
                 error "nivora::char: the table lacks $name/$part/$label"
@@ -904,32 +1028,25 @@ proc nivora::char::bisection_result {table name steps} {
         if {$verdict != 0 && $verdict != 1} {
             error "nivora::char: $name/verdict/$label is $verdict, neither 0 nor 1"
         }
-        if {$label in {pass_end fail_end}} {
-            dict set ends $label [list $offset $verdict]
-        }
         if {$verdict} {
             lappend passing $offset
         } else {
             lappend failing $offset
         }
     }
-
-    lassign [dict get $ends pass_end] pass_offset pass_verdict
-    lassign [dict get $ends fail_end] fail_offset fail_verdict
-    set window [format "%.4g ns and %.4g ns" [expr {$pass_offset / 1e-9}] [expr {$fail_offset / 1e-9}]]
-    if {$pass_verdict == $fail_verdict} {
-        error "nivora::char: $name: both ends of the bracket ($window) [expr {$pass_verdict ? "pass" : "fail"}]"
-    }
-    if {!$pass_verdict} {
-        error "nivora::char: $name: the bracket ($window) passes at its fail end and fails at its pass end"
-    }
-    if {$fail_offset >= $pass_offset} {
-        error "nivora::char: $name: the bracket's fail end lies above its pass end ($window)"
+    foreach {list word} [list $passing pass $failing fail] {
+        if {$list eq {}} {
+            error "nivora::char: $name has no $word among its trials"
+        }
     }
     set least [tcl::mathfunc::min {*}$passing]
     set greatest [tcl::mathfunc::max {*}$failing]
+    set window [format "%.4g ns and %.4g ns" [expr {$greatest / 1e-9}] [expr {$least / 1e-9}]]
     if {$greatest >= $least} {
         error "nivora::char: $name fails at [format %.4g [expr {$greatest / 1e-9}]] ns above a pass at [format %.4g [expr {$least / 1e-9}]] ns"
+    }
+    if {($least - $greatest) / 1e-9 > $resolution + 1e-6} {
+        error "nivora::char: $name ends between $window, wider than the resolution of [expr {$resolution * 1000}] ps"
     }
     return [expr {$least / 1e-9}]
 }
@@ -941,7 +1058,7 @@ proc nivora::char::check_level {what measured expected vdd} {
     }
 }
 
-proc nivora::char::reduce_sequential {recipe corner_name table steps} {
+proc nivora::char::reduce_sequential {recipe corner_name table searches} {
     variable slews
     variable loads
     variable nominal
@@ -1060,8 +1177,8 @@ proc nivora::char::reduce_sequential {recipe corner_name table steps} {
     set constraints [dict create]
     set pulse [dict create]
     set widths [dict create]
-    dict for {name count} $steps {
-        set value [bisection_result $table $name $count]
+    foreach name $searches {
+        set value [bisection_result $table $name]
         set parts [split $name /]
         switch -- [lindex $parts 0] {
             setup_rise { dict set constraints setup_rising rise_constraint [lindex $parts 1] [lindex $parts 2] $value }

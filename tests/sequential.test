@@ -11,28 +11,22 @@ proc flop_deck {corner_name} {
     return [nivora::char::sequential_deck dfxtp_1 $::flop_recipe $corner_name $netlist]
 }
 
-# A bisection whose least pass is exactly the boundary (s): the ends lie
-# half a nanosecond either side and the steps below the boundary fail.
-proc flop_bisection {name steps boundary} {
-    set lines [dict create $name/offset/pass_end [expr {$boundary + 5e-10}] $name/verdict/pass_end 1 \
-        $name/offset/fail_end [expr {$boundary - 5e-10}] $name/verdict/fail_end 0 \
-        $name/offset/1 $boundary $name/verdict/1 1]
-    for {set step 2} {$step <= $steps} {incr step} {
-        dict set lines $name/offset/$step [expr {$boundary - $step * 1e-12}]
-        dict set lines $name/verdict/$step 0
-    }
-    return $lines
+# A search whose least pass is exactly the boundary (s), with the fail one
+# grid step below it
+proc flop_bisection {name boundary} {
+    return [dict create $name/trials 2 $name/offset/1 $boundary $name/verdict/1 1 $name/delay/1 3e-10 \
+        $name/offset/2 [expr {$boundary - 2e-12}] $name/verdict/2 0 $name/delay/2 -1]
 }
 
 # Every planned key at a plain figure, Q on the rail each check expects.
-# Each bisection's boundary is its place in the plan in ps, plus 1 ps, so no
-# two are equal. Changes must name planned keys.
+# Each search's boundary is twice its place in the plan in ps, so no two
+# are equal. Changes must name planned keys.
 proc flop_table {deck corner_name {changes {}}} {
     set vdd [dict get [nivora::char::corner $corner_name] vdd]
     set table [dict create]
     set place 0
-    dict for {name steps} [dict get $deck steps] {
-        set table [dict merge $table [flop_bisection $name $steps [expr {[incr place] * 1e-12}]]]
+    foreach name [dict get $deck searches] {
+        set table [dict merge $table [flop_bisection $name [expr {[incr place] * 2e-12}]]]
     }
     foreach key [dict get $deck keys] {
         if {[dict exists $table $key]} {
@@ -50,7 +44,7 @@ proc flop_table {deck corner_name {changes {}}} {
             clock_pin_rise - data_pin_rise { set value -3.6e-15 }
             clock_pin_fall - data_pin_fall { set value 3.6e-15 }
             leakage { set value -1e-11 }
-            transients { set value [dict get $deck transients] }
+            transients { set value [expr {[dict get $deck transients] + 2 * [llength [dict get $deck searches]]}] }
             retries { set value 0 }
             default { error "flop_table: no figure for $key" }
         }
@@ -76,53 +70,62 @@ proc flop_table_file {table} {
 }
 
 proc flop_reduce {deck table} {
-    return [nivora::char::reduce_sequential $::flop_recipe tt $table [dict get $deck steps]]
+    return [nivora::char::reduce_sequential $::flop_recipe tt $table [dict get $deck searches]]
 }
 
 set flop_tt [flop_deck tt]
 
-# STEP COUNT
-# 0.002 ns x 2^14 = 32.768 ns
-test sequential-1 {a window of 32.768 ns takes the bound of 14 steps} -body {
-    nivora::char::bisection_steps 32.768
-} -result 14
-
-test sequential-2 {a window just past 32.768 ns needs 15 steps and fails} -body {
-    list [catch {nivora::char::bisection_steps 32.8} message] $message
-} -result {1 {nivora::char: a bisection of 15 steps is past the bound of 14}}
-
-test sequential-3 {a step count of 0 or a garbled one fails} -body {
-    list [catch {nivora::char::check_steps 0} message] $message [catch {nivora::char::check_steps 9x}]
-} -result {1 {nivora::char: a bisection of "0" steps is not a positive count} 1}
-
-test sequential-4 {a window that is not a positive width fails} -body {
-    list [catch {nivora::char::bisection_steps 0} message] $message [catch {nivora::char::bisection_steps {}}]
-} -result {1 {nivora::char: a bisection window of "0" ns is not a positive width} 1}
-
-test sequential-5 {every bisection of the plan reaches 2 ps within the bound} -body {
-    set wide {}
-    foreach entry [nivora::char::bisection_plan] {
-        set width [expr {[dict get $entry neighbour] eq {} ? [dict get $entry high] - [dict get $entry low]
-            : 2.0 * [dict get $entry margin]}]
-        if {$width / 2 ** [dict get $entry steps] > 0.002 || [dict get $entry steps] > 14} {
-            lappend wide [dict get $entry name]
-        }
+# SEARCH PLAN
+test sequential-1 {a first point has a window, an edge point one neighbour and an inner point three} -body {
+    set plan [nivora::char::bisection_plan]
+    lmap name {setup_rise/0/0 setup_rise/0/2 hold_fall/2/0 hold_fall/2/1 pulse_low_rise/0 pulse_low_rise/2} {
+        set entry [lsearch -inline -index 1 $plan $name]
+        list [dict get $entry neighbours] [expr {[dict exists $entry margin] ? [rounded [dict get $entry margin] 4] : "-"}]
     }
-    set wide
-} -result {}
+} -result {{{} -} {setup_rise/0/1 0.7667} {hold_fall/1/0 0.7667} {{hold_fall/1/1 hold_fall/2/0 hold_fall/1/0} 0.2} {{} -} {pulse_low_rise/1 0.7667}}
 
-test sequential-6 {each point starts from a neighbour measured before it} -body {
+test sequential-2 {a first point's window holds the fast corner of every table} -body {
+    lmap entry [nivora::char::bisection_plan] {
+        expr {[dict get $entry neighbours] eq {} ? [list [dict get $entry name] [rounded [dict get $entry low] 4] [rounded [dict get $entry high] 4]] : [continue]}
+    }
+} -result {{setup_rise/0/0 -0.6167 0.8167} {setup_fall/0/0 -0.6167 0.8167} {hold_rise/0/0 -0.6167 0.8167} {hold_fall/0/0 -0.6167 0.8167} {pulse_high_rise/0 0.005 1.017} {pulse_high_fall/0 0.005 1.017} {pulse_low_rise/0 0.005 1.017} {pulse_low_fall/0 0.005 1.017}}
+
+test sequential-6 {each point starts from neighbours measured before it} -body {
     set done {}
     set late {}
     foreach entry [nivora::char::bisection_plan] {
-        set neighbour [dict get $entry neighbour]
-        if {$neighbour ne {} && $neighbour ni $done} {
-            lappend late [dict get $entry name]
+        foreach neighbour [dict get $entry neighbours] {
+            if {$neighbour ni $done} {
+                lappend late [dict get $entry name]
+            }
         }
         lappend done [dict get $entry name]
     }
     list [llength $done] $late
 } -result {48 {}}
+
+# SEEDS
+proc flop_seed_file {text} {
+    set path [file join [scratch_dir] seeds.txt]
+    nivora::char::write_file $path $text
+    return $path
+}
+
+test sequential-3 {a missing seed file gives no seeds, and a file gives one a search} -body {
+    list [nivora::char::read_seeds [file join [scratch_dir] none.txt]] [nivora::char::read_seeds ""] \
+        [nivora::char::read_seeds [flop_seed_file "setup_rise/0/0 -0.016000\nhold_fall/2/2 -0.292000\n"]]
+} -result {{} {} {setup_rise/0/0 -0.016000 hold_fall/2/2 -0.292000}}
+
+test sequential-4 {a garbled or repeated seed line fails} -body {
+    list [catch {nivora::char::read_seeds [flop_seed_file "setup_rise/0/0 -0.0l6\n"]} message] $message \
+        [catch {nivora::char::read_seeds [flop_seed_file "setup_rise/0/0 0.1\nsetup_rise/0/0 0.2\n"]} message] $message
+} -match glob -result {1 {nivora::char: */seeds.txt line 1 is not "search value": setup_rise/0/0 -0.0l6} 1 {nivora::char: */seeds.txt line 2 repeats setup_rise/0/0}}
+
+test sequential-5 {a seed goes to its own search, and a seed for no search of the deck fails} -body {
+    set plan [nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/2 0.5}]
+    list [lmap entry $plan {expr {[dict exists $entry seed] ? [list [dict get $entry name] [dict get $entry seed]] : [continue]}}] \
+        [catch {nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/3 0.5}} message] $message
+} -result {{{hold_rise/1/2 0.5}} 1 {nivora::char: a seed for hold_rise/1/3, which is no search of the deck}}
 
 # The vector that largest_lines leaves, as ngspice computes it
 proc flop_largest {expressions} {
@@ -159,44 +162,116 @@ test sequential-6c {the leakage run measures each of the eight states once} -bod
     list [llength $keys] [llength [lsort -unique $keys]]
 } -result {8 8}
 
-# BISECTION RESULT
+# SEARCH IN NGSPICE
+# The deck's search run by ngspice on a made-up trial: it passes from the
+# boundary (ns) up, and with a slope its delay rises linearly below the
+# boundary (ps a ps), over a limit of 300 ps, down to 50 ps below it.
+proc flop_run_search {entry boundary {slope 0}} {
+    set folder [scratch_dir]
+    set edge [nivora::char::seconds $boundary]
+    set trial [list "let verdict = 0" "let delay = -1" "if x > $edge - 1e-16" "let verdict = 1" "end"]
+    if {$slope > 0} {
+        lappend trial "if x > $edge - 5e-11" "let delay = 3e-10 + $slope * ($edge - x)" "end"
+    }
+    set lines [list "* search" ".control" "let limit_rise_0 = 3e-10" \
+        {*}[nivora::char::bisection_lines $entry {} $trial limit_rise_0] "quit" ".endc" ".end"]
+    nivora::char::write_file [file join $folder deck.sp] "[join $lines \n]\n"
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b deck.sp > run.log 2>@1
+    } finally {
+        cd $here
+    }
+    return [nivora::char::parse_table [file join $folder table.txt]]
+}
+
+proc flop_found {table name} {
+    list [rounded [nivora::char::bisection_result $table $name]] [dict get $table $name/trials]
+}
+
+set flop_first {name s kind setup neighbours {} low -0.6 high 0.8}
+
+test sequential-2a {a search from a wide window ends on the grid point above the boundary} -body {
+    flop_found [flop_run_search $flop_first 0.1234] s
+} -result {0.124 9}
+
+test sequential-2b {a search from its own result tries that grid point and the one below} -body {
+    flop_found [flop_run_search [dict replace $flop_first seed 0.124] 0.1234] s
+} -result {0.124 2}
+
+test sequential-2c {a seed one grid step past the boundary on either side falls back and finds it} -body {
+    lmap seed {0.126 0.122} {flop_found [flop_run_search [dict replace $flop_first seed $seed] 0.1234] s}
+} -result {{0.124 3} {0.124 2}}
+
+test sequential-2d {a window wholly below or above the boundary widens until it holds it} -body {
+    list [flop_found [flop_run_search [dict replace $flop_first low -0.6 high -0.2] 0.1234] s] \
+        [flop_found [flop_run_search [dict replace $flop_first low 0.3 high 0.8] 0.1234] s]
+} -result {{0.124 17} {0.124 16}}
+
+test sequential-2e {delays that meet the limit bring the search in with fewer trials} -body {
+    flop_found [flop_run_search $flop_first 0.1234 0.5] s
+} -result {0.124 4}
+
+test sequential-2f {a trial that never passes ends the search at its bound} -body {
+    set table [flop_run_search $flop_first 50.0]
+    list [dict get $table s/trials] [dict exists $table s/unfinished]
+} -result {30 1}
+
+test sequential-2g {a pulse that passes at the least width stops the search} -body {
+    set table [flop_run_search {name p kind pulse neighbours {} low 0.005 high 1.0} -1.0]
+    list [dict exists $table p/floor] [rounded [expr {[dict get $table p/offset/[dict get $table p/trials]] / 1e-9}]]
+} -result {1 0.006}
+
+# SEARCH RESULT
+# A search table from offsets (s) and verdicts
+proc flop_search {name args} {
+    set table [dict create $name/trials [expr {[llength $args] / 2}]]
+    set count 0
+    foreach {offset verdict} $args {
+        incr count
+        dict set table $name/offset/$count $offset
+        dict set table $name/verdict/$count $verdict
+        dict set table $name/delay/$count -1
+    }
+    return $table
+}
+
 test sequential-7 {the least passing offset is kept, with the least pass first or last} -body {
-    set early [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
-        s/offset/1 9e-11 s/verdict/1 1 s/offset/2 2e-10 s/verdict/2 1 s/offset/3 5e-11 s/verdict/3 0]
-    set late [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
-        s/offset/1 2e-10 s/verdict/1 1 s/offset/2 5e-11 s/verdict/2 0 s/offset/3 9e-11 s/verdict/3 1]
-    list [rounded [nivora::char::bisection_result $early s 3]] [rounded [nivora::char::bisection_result $late s 3]]
+    set early [flop_search s 9e-11 1 2e-10 1 8.8e-11 0]
+    set late [flop_search s 2e-10 1 8.8e-11 0 9e-11 1]
+    list [rounded [nivora::char::bisection_result $early s]] [rounded [nivora::char::bisection_result $late s]]
+} -result {0.09 0.09}
+
+test sequential-7a {the greatest fail bounds the pass, with the greatest fail first or last} -body {
+    set early [flop_search s 9e-11 1 8.8e-11 0 5e-11 0]
+    set late [flop_search s 9e-11 1 5e-11 0 8.8e-11 0]
+    list [rounded [nivora::char::bisection_result $early s]] [rounded [nivora::char::bisection_result $late s]]
 } -result {0.09 0.09}
 
 test sequential-8 {a fail above a pass fails} -body {
-    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
-        s/offset/1 1e-10 s/verdict/1 1 s/offset/2 1.5e-10 s/verdict/2 0]
-    list [catch {nivora::char::bisection_result $table s 2} message] $message
+    list [catch {nivora::char::bisection_result [flop_search s 1e-10 1 1.5e-10 0 9.8e-11 0] s} message] $message
 } -result {1 {nivora::char: s fails at 0.15 ns above a pass at 0.1 ns}}
 
-test sequential-9 {a bracket that passes at both ends fails} -body {
-    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 1 \
-        s/offset/1 1e-10 s/verdict/1 1]
-    list [catch {nivora::char::bisection_result $table s 1} message] $message
-} -result {1 {nivora::char: s: both ends of the bracket (0.3 ns and -0.1 ns) pass}}
+test sequential-9 {a search with no fail, or no pass, fails} -body {
+    list [catch {nivora::char::bisection_result [flop_search s 1e-10 1 3e-10 1] s} message] $message \
+        [catch {nivora::char::bisection_result [flop_search s 1e-10 0] s} message] $message
+} -result {1 {nivora::char: s has no fail among its trials} 1 {nivora::char: s has no pass among its trials}}
 
-test sequential-10 {a bracket whose ends are exchanged fails} -body {
-    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 0 s/offset/fail_end -1e-10 s/verdict/fail_end 1 \
-        s/offset/1 1e-10 s/verdict/1 1]
-    catch {nivora::char::bisection_result $table s 1}
-} -result 1
+test sequential-10 {a pass 2 ps above its fail is taken, and one 2.1 ps above fails} -body {
+    list [rounded [nivora::char::bisection_result [flop_search s 1e-10 1 9.8e-11 0] s]] \
+        [catch {nivora::char::bisection_result [flop_search s 1e-10 1 9.79e-11 0] s} message] $message
+} -result {0.1 1 {nivora::char: s ends between 0.0979 ns and 0.1 ns, wider than the resolution of 2.0 ps}}
 
 test sequential-11 {a verdict other than 0 or 1 fails} -body {
-    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
-        s/offset/1 1e-10 s/verdict/1 0.5]
-    list [catch {nivora::char::bisection_result $table s 1} message] $message
+    list [catch {nivora::char::bisection_result [flop_search s 1e-10 0.5] s} message] $message
 } -result {1 {nivora::char: s/verdict/1 is 0.5, neither 0 nor 1}}
 
-test sequential-12 {a bisection lacking a step fails} -body {
-    set table [dict create s/offset/pass_end 3e-10 s/verdict/pass_end 1 s/offset/fail_end -1e-10 s/verdict/fail_end 0 \
-        s/offset/1 1e-10 s/verdict/1 1]
-    list [catch {nivora::char::bisection_result $table s 2} message] $message
-} -result {1 {nivora::char: the table lacks s/offset/2}}
+test sequential-12 {a search lacking a trial, or its count, fails} -body {
+    set table [dict remove [flop_search s 1e-10 1 9.8e-11 0] s/offset/2]
+    list [catch {nivora::char::bisection_result $table s} message] $message \
+        [catch {nivora::char::bisection_result [dict remove [flop_search s 1e-10 1] s/trials] s} message] $message
+} -result {1 {nivora::char: the table lacks s/offset/2} 1 {nivora::char: the table lacks s/trials}}
 
 # TABLE FILE
 test sequential-13 {a whole table reads back as written} -body {
@@ -219,28 +294,43 @@ test sequential-16 {a CLK to Q delay left empty by a failed measurement fails} -
 } -match glob -result {1 {nivora::char: */table.txt line * is not "key value": delay_fall/0/0 }}
 
 test sequential-17 {a garbled offset fails} -body {
-    set table [flop_table $flop_tt tt {setup_rise/1/1/offset/3 1.0e-1x}]
+    set table [flop_table $flop_tt tt {setup_rise/1/1/offset/2 1.0e-1x}]
     catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt}
 } -result 1
 
-test sequential-18 {a bisection one step short fails, naming the count} -body {
-    set steps [dict get $flop_tt steps hold_fall/2/1]
-    set table [dict remove [flop_table $flop_tt tt] hold_fall/2/1/offset/$steps hold_fall/2/1/verdict/$steps]
-    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] \
-        [string match "*gives hold_fall/2/1 [expr {$steps - 1}] bisection steps, and the deck planned $steps" $message]
-} -result {1 1}
+test sequential-18 {a search one trial short fails, naming the first missing key} -body {
+    set table [dict remove [flop_table $flop_tt tt] hold_fall/2/1/delay/2]
+    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] $message
+} -match glob -result {1 {nivora::char: */table.txt lacks 1 measurement(s), the first hold_fall/2/1/delay/2}}
 
-test sequential-19 {a bisection one step long fails} -body {
-    set steps [dict get $flop_tt steps pulse_low_fall/2]
-    set extra [expr {$steps + 1}]
-    set table [dict merge [flop_table $flop_tt tt] [dict create pulse_low_fall/2/offset/$extra 1e-10 pulse_low_fall/2/verdict/$extra 1]]
-    catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt}
-} -result 1
+test sequential-19 {a search one trial long fails} -body {
+    set table [dict merge [flop_table $flop_tt tt] [dict create pulse_low_fall/2/offset/3 1e-10 pulse_low_fall/2/verdict/3 1 pulse_low_fall/2/delay/3 -1]]
+    list [catch {nivora::char::read_sequential_table [flop_table_file $table] $flop_tt} message] $message
+} -match glob -result {1 {nivora::char: */table.txt holds pulse_low_fall/2/offset/3, which the deck did not plan}}
+
+test sequential-19a {a count of trials of 0, past the bound or garbled fails} -body {
+    lmap count {0 31 2.5} {
+        catch {nivora::char::read_sequential_table [flop_table_file [flop_table $flop_tt tt [list setup_fall/1/0/trials $count]]] $flop_tt} message
+        string range $message [string first gives $message] end
+    }
+} -result {{gives setup_fall/1/0 0 trials, outside 1 to 30} {gives setup_fall/1/0 31 trials, outside 1 to 30} {gives setup_fall/1/0 2.5 trials, outside 1 to 30}}
+
+test sequential-19b {a search that met its bound, or whose pulse passed at the least width, fails} -body {
+    set table [flop_table $flop_tt tt]
+    lmap flag {setup_rise/2/2/unfinished pulse_high_fall/1/floor} {
+        catch {nivora::char::read_sequential_table [flop_table_file [dict merge $table [list $flag 1]]] $flop_tt} message
+        string range $message [string first "the search" $message] end
+    }
+} -result {{the search setup_rise/2/2 met the bound of 30 trials} {the search pulse_high_fall/1 passed at the least pulse width of 5 ps}}
+
+test sequential-19c {the transients of a job are the fixed ones and every trial} -body {
+    set table [dict replace [flop_table $flop_tt tt] setup_fall/1/0/trials 3]
+    expr {[nivora::char::planned_transients $flop_tt $table] - [dict get $flop_tt transients]}
+} -result 97
 
 # SETUP AGAINST HOLD
 proc flop_constraints {setup hold} {
-    set changes [dict merge [flop_bisection setup_rise/0/0 [dict get $::flop_tt steps setup_rise/0/0] $setup] \
-        [flop_bisection hold_rise/0/0 [dict get $::flop_tt steps hold_rise/0/0] $hold]]
+    set changes [dict merge [flop_bisection setup_rise/0/0 $setup] [flop_bisection hold_rise/0/0 $hold]]
     set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
     return [list [rounded [dict get $reduced constraints setup_rising rise_constraint 0 0]] \
         [rounded [dict get $reduced constraints hold_rising rise_constraint 0 0]]]
@@ -261,11 +351,11 @@ test sequential-22 {D rising and D falling land in rise_constraint and fall_cons
     foreach {bisection type edge} {setup_rise setup_rising rise_constraint setup_fall setup_rising fall_constraint
             hold_rise hold_rising rise_constraint hold_fall hold_rising fall_constraint} {
         lappend names [expr {abs([dict get $reduced constraints $type $edge 1 2]
-            - [nivora::char::bisection_result $table $bisection/1/2 [dict get $flop_tt steps $bisection/1/2]]) < 1e-12}]
+            - [nivora::char::bisection_result $table $bisection/1/2]) < 1e-12}]
     }
     foreach {edge high} {rise_constraint pulse_high fall_constraint pulse_low} {
         set widths [lmap capture {rise fall} {
-            nivora::char::bisection_result $table ${high}_$capture/2 [dict get $flop_tt steps ${high}_$capture/2]
+            nivora::char::bisection_result $table ${high}_$capture/2
         }]
         lappend names [expr {[dict get $reduced pulse $edge 2] == [tcl::mathfunc::max {*}$widths]}]
     }
@@ -277,7 +367,7 @@ proc flop_pulse {rise fall} {
     set changes {}
     foreach capture {rise fall} value [list $rise $fall] {
         set name pulse_high_$capture/1
-        set changes [dict merge $changes [flop_bisection $name [dict get $::flop_tt steps $name] $value]]
+        set changes [dict merge $changes [flop_bisection $name $value]]
     }
     set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
     return [rounded [dict get $reduced pulse rise_constraint 1]]
@@ -361,12 +451,8 @@ test sequential-34 {the deck's title line names the cell, the corner and char/ch
     lindex [split [dict get $flop_tt text] \n] 0
 } -result {* nivora__dfxtp_1 at tt_025C_1v80: written by char/char.tcl}
 
-test sequential-35 {the transient count adds the grid, references, bisections, pins and leakage} -body {
-    set bisections 0
-    dict for {name steps} [dict get $flop_tt steps] {
-        incr bisections [expr {$steps + 2}]
-    }
-    list [dict size [dict get $flop_tt steps]] [expr {[dict get $flop_tt transients] - $bisections}]
+test sequential-35 {the fixed transients add the grid, references, pins and leakage} -body {
+    list [llength [dict get $flop_tt searches]] [dict get $flop_tt transients]
 } -result {48 67}
 
 test sequential-36 {a netlist whose ports are in another order is refused} -body {
@@ -553,17 +639,13 @@ test sequential-56 {setup, hold and the first stage's pulses watch q1, and clock
     list [regexp -all {meas tran m_end find v\(xdut\.q1\)} $text] [regexp -all {meas tran m_end find v\(q\)} $text] \
         [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(q\)[^\n]*\necho "delay_rise/0/0 \$&\1"} $text] \
         [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(xdut\.q1\)[^\n]*\necho "delay_rise/reference/0 \$&\1"} $text]
-} -result {144 36 1 1}
+} -result {48 12 1 1}
 
-test sequential-57 {two stages add three references and the later stage's pulse bisections to the count of one} -body {
-    set later 0
-    foreach entry [nivora::char::bisection_plan 2] {
-        if {[dict exists $entry stage]} {
-            incr later [expr {[dict get $entry steps] + 2}]
-        }
-    }
-    list [expr {[dict get [sync_deck] transients] - [dict get $flop_tt transients] - $later}] $later
-} -result {3 136}
+test sequential-57 {two stages add three references and the later stage's pulse searches} -body {
+    set deck [sync_deck]
+    list [expr {[dict get $deck transients] - [dict get $flop_tt transients]}] \
+        [expr {[llength [dict get $deck searches]] - [llength [dict get $flop_tt searches]]}]
+} -result {3 12}
 
 # The high pulse width at CLK slew 1 with the first stage at first and the
 # later stage at last (s), the other captures far below both
@@ -572,9 +654,9 @@ proc sync_pulse {first last} {
     set changes {}
     foreach name {pulse_high_rise/1 pulse_high_fall/1 pulse_high_rise_last/1 pulse_high_fall_last/1} \
             value [list $first 1e-11 $last 1e-11] {
-        set changes [dict merge $changes [flop_bisection $name [dict get $deck steps $name] $value]]
+        set changes [dict merge $changes [flop_bisection $name $value]]
     }
-    set reduced [nivora::char::reduce_sequential $::sync_recipe tt [flop_table $deck tt $changes] [dict get $deck steps]]
+    set reduced [nivora::char::reduce_sequential $::sync_recipe tt [flop_table $deck tt $changes] [dict get $deck searches]]
     return [rounded [dict get $reduced pulse rise_constraint 1]]
 }
 
@@ -589,7 +671,7 @@ test sequential-56b {the high pulse width takes the first stage when it needs th
 test sequential-56c {a later stage's reference that did not settle fails} -body {
     set deck [sync_deck]
     set table [flop_table $deck tt {settled_rise/reference_last/2 1.7}]
-    list [catch {nivora::char::reduce_sequential $::sync_recipe tt $table [dict get $deck steps]} message] $message
+    list [catch {nivora::char::reduce_sequential $::sync_recipe tt $table [dict get $deck searches]} message] $message
 } -match glob -result {1 {nivora::char: Q did not settle after its rise at slew 1.5 ns*}}
 
 test sequential-56d {a trial that stops short runs once more with a tenth of the step} -body {
@@ -601,7 +683,7 @@ test sequential-56d {a trial that stops short runs once more with a tenth of the
 test sequential-57a {the later stage's pulse bisections start from their own neighbours} -body {
     lmap entry [nivora::char::bisection_plan 2] {
         expr {[dict exists $entry stage] && [string match pulse_high_rise* [dict get $entry name]]
-            ? [list [dict get $entry name] [dict get $entry neighbour]] : [continue]}
+            ? [list [dict get $entry name] [dict get $entry neighbours]] : [continue]}
     }
 } -result {{pulse_high_rise_last/0 {}} {pulse_high_rise_last/1 pulse_high_rise_last/0} {pulse_high_rise_last/2 pulse_high_rise_last/1}}
 
@@ -631,6 +713,10 @@ rename sync_pulse {}
 rename flop_deck {}
 rename flop_largest {}
 rename flop_bisection {}
+rename flop_search {}
+rename flop_run_search {}
+rename flop_found {}
+rename flop_seed_file {}
 rename flop_table {}
 rename flop_table_file {}
 rename flop_reduce {}
@@ -638,4 +724,4 @@ rename flop_constraints {}
 rename flop_liberty {}
 rename flop_group {}
 rename flop_values {}
-unset flop_cases flop_recipe flop_tt sync_recipe
+unset flop_cases flop_recipe flop_tt sync_recipe flop_first

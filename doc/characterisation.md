@@ -110,6 +110,16 @@ the master transmission gate, and with the trapezoidal rule the current of
 the D source rang at a clock edge until the time step fell below 1e-23 s and
 the transient stopped.
 
+The clock-to-Q transients cap the time step at a fiftieth of 0.05 ns plus
+5 ns/pF times the load, and at no less than 5 ps. On dfxtp_1 at tt the floor
+moved no figure by more than 0.5 ps or 0.5%, and a floor of 10 ps moved the
+slew at the smallest load by 2.3 ps (5.9%). The reference delays of the
+constraints keep the cap without the floor (1.4 ps at the nominal load). The
+push-out limit is 1.05 times a reference, and where the push-out is flat a
+small change of the limit moves a constraint far. With every clock-to-Q cap
+five times longer, the references' among them (6.8 ps), a hold of dfxtp_1
+moved by 10.8 ps.
+
 | Liberty figure | measured as |
 |---|---|
 | `cell_rise`, `cell_fall` (`rising_edge`, CLK to Q) | CLK at 50% to Q at 50%, with D settled 0.5 ns before the clock ramp starts and held until CLK falls |
@@ -153,30 +163,66 @@ use the CLK values. A pulse shorter than its full ramp is a triangle that
 does not reach the rail, and the width is still taken between the 50%
 points. Unlike the kit's tables, the widths are not raised to the full ramp.
 
-### Bisection
+### Search
 
-The first point of each table (both slews 0.01 ns) starts from a window
-that reaches 0.6 ns past the mean of the two full ramps on the failing side
-and 0.8 ns past it on the passing side, -0.62 ns to 0.82 ns. The first pulse
-width window runs from 5 ps to the full ramp plus 1 ns. Every other point
-starts from the result of its neighbour, the point with the previous D slew
-in the same row, or with the previous CLK slew in the first column. Its
-window is that result plus and minus 0.1 ns and 0.4 times the change of
-full ramp between the two points.
+Each constraint and pulse width is the least passing offset on a fixed grid
+of 2 ps, found by a search that ngspice runs in its control loop. The grid
+makes a result independent of the window it was found from.
 
-- Both ends of the window run first, and the job fails unless the passing
-  end passes and the failing end fails.
-- The step count is fixed for each point, as the least that brings the
-  window below 2 ps, and must not exceed 14. Here it is 9 or 10.
-- Every passing offset must lie above every failing one, or the job fails.
-- Bisection transients have a largest time step of 10 ps. On the kit's hd
-  dfxtp_1 at tt the figures moved by at most 1.5 ps against 5 ps steps, and
-  by up to 5.8 ps at 20 ps steps.
+- A search with a seed (below) tries the grid point at the seed and the one
+  below it. When the first passes and the second fails, the seed is taken
+  again in two trials.
+- Otherwise the first trial takes the centre of the point's window. The
+  first point of each table (both slews 0.01 ns) has a window from -0.62 ns
+  to 0.82 ns, and the first pulse width from 5 ps to the full ramp plus
+  1 ns. A point with one earlier neighbour (the first row and column) is
+  bracketed around that neighbour's result, plus and minus 0.1 ns and 0.4
+  times the change of full ramp between the two points. A point with three
+  earlier neighbours is bracketed around the plane through them, r(i-1,j) +
+  r(i,j-1) - r(i-1,j-1), plus and minus 0.2 ns. On the Liberty of b8caa1d the
+  plane came within 0.17 ns of every inner point of dfxtp_1 and sync2_1 at
+  tt and ss.
+- Once a pass and a fail are both known and Q switched in both, the next
+  offset is interpolated where the clock-to-Q delay meets the limit
+  (regula falsi with the Illinois weight), and taken on the grid point just
+  past the estimate toward the farther end, so that a good estimate closes
+  the bracket in two trials. An interpolation that did not halve the bracket
+  is followed by a halving.
+- A window's ends are tried only when every trial so far fell on one side.
+  An end that gives the verdict of the inside moves the window out by a span
+  that doubles each time, starting from 2 ps for a seed and from the
+  window's width otherwise.
+- The search stops when a tried pass and a tried fail are neighbours on the
+  grid. The job fails when a search takes 30 trials, when a pulse passes at
+  the least width of 6 ps, or when the table shows a fail above a pass, no
+  pass, no fail, or a final bracket wider than 2 ps.
 
-One corner runs 619 transients: 49 for CLK to Q, 3 reference delays, 552
-bisection trials, 14 for the input pins and one for leakage. On the
-extracted nivora__dfxtp_1 one corner took 105 to 107 s on one core, at tt
-and at ss alike.
+Each point fixes the timing of its transients (the clock edge and the stop
+time) from its reach, the window predicted from its neighbours, and not from
+the seed, so a seeded search simulates exactly the transient that an
+unseeded one would at the same offset. An offset outside the reach doubles
+the reach toward that side and sets the timing again. Bisection transients
+keep their largest time step of 10 ps. On the kit's hd dfxtp_1 at tt the
+figures moved by at most 1.5 ps against 5 ps steps, and by up to 5.8 ps at
+20 ps steps.
+
+### Seeds
+
+`make sim` gives each flip-flop job the seed file `lib/seeds/CORNER/CELL.txt`,
+one line a search with its result in ns, and each job writes the results of
+its own run to `build/char/CORNER/CELL/seeds.txt`. A missing file starts every
+search from its window, and `make sim SEEDS=` does the same for every job. A
+garbled or repeated line, or a seed for a search that the deck does not
+plan, fails the job. `make lib` runs the flip-flops twice, the second time
+seeded from the first run's results, and stops unless the second run finds
+every result again, so that a clean clone rebuilds the committed Liberty
+from the committed seeds.
+
+A seed changes which offsets are tried, not the verdict at an offset. A
+stale seed (a cell redrawn since) costs trials and gives the same result as
+a search without one, as long as the verdict changes once across the
+window. Like the bisection before it, the search does not look for a second
+crossing away from the offsets it tries.
 
 ### Leakage
 
