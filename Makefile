@@ -86,13 +86,14 @@ block:
 	@echo "make block: $(BUILD)/block/6_final.gds, picture in $(BUILD)/block/nivora_block.png"
 
 # Refresh the committed views from a fresh build. The flip-flops run twice:
-# the second run starts every search from the first run's results, as CI
-# will, and must find them again.
+# first with no seeds, then from the first run's results as CI will, and the
+# second run must find every result again.
 lib: views
 	$(MAKE) extract
-	$(MAKE) sim CORNERS="tt ss"
+	rm -rf $(BUILD)/char
+	$(MAKE) sim CORNERS="tt ss" SEEDS=
 	$(MAKE) seeds
-	$(MAKE) sim CORNERS="tt ss"
+	$(MAKE) sim CORNERS="tt ss" SEEDS=lib/seeds
 	for seeds in $(BUILD)/char/*/*/seeds.txt; do \
 	    cmp $$seeds lib/seeds/$$(basename $$(dirname $$(dirname $$seeds)))/$$(basename $$(dirname $$seeds)).txt \
 	        || { echo "make lib: $$seeds moved when run from its own results; run make lib again"; exit 1; }; done

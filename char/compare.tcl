@@ -152,7 +152,7 @@ proc nivora::compare::kind {name context} {
         value { return [expr {[string match *leakage_power* $context] ? "leakage" : "other"}] }
         rise_constraint - fall_constraint {
             foreach {type kind} {setup setup hold hold recovery recovery removal removal min_pulse_width {pulse width}} {
-                if {[string match "*timing_type=$type*" $context]} {
+                if {[string match "*,$type*" $context]} {
                     return $kind
                 }
             }
@@ -180,10 +180,11 @@ proc nivora::compare::flatten {items path result} {
                 if {[llength $arguments] > 0 && $name in {cell pin bus pg_pin ff latch}} {
                     append label ([join $arguments ,])
                 }
-                foreach field {related_pin timing_type timing_sense when} {
-                    if {[dict exists $known $field]} {
-                        append label " $field=[dict get $known $field]"
-                    }
+                set fields [lmap field {related_pin timing_type when} {
+                    expr {[dict exists $known $field] ? [dict get $known $field] : [continue]}
+                }]
+                if {$fields ne {}} {
+                    append label ([join $fields ,])
                 }
                 set tables [dict create]
                 foreach inner $body {
@@ -194,10 +195,7 @@ proc nivora::compare::flatten {items path result} {
                 if {[dict exists $tables values]} {
                     table figures "$path/$label" [kind $name $path] $tables
                 }
-                if {$name eq "library"} {
-                    set label library
-                }
-                flatten $body "$path/$label" figures
+                flatten $body [expr {$name eq "library" ? "" : "$path/$label"}] figures
             }
         }
     }

@@ -402,7 +402,7 @@ proc nivora::char::bisection_lines {entry setup trial limit} {
     } else {
         lappend lines "let low = reach_low" "let high = reach_high"
     }
-    # A search from a seed widens from one grid step, since a stale seed is
+    # A search from a seed widens from two grid steps, since a stale seed is
     # most often a few picoseconds off
     lappend lines [expr {[dict exists $entry seed] ? "let span = 2 * $grid" : "let span = reach_high - reach_low"}] \
         "let x = floor((floor(low / $grid + 0.5) + floor(high / $grid + 0.5)) / 2) * $grid" "if high - low < 1.5 * $grid" "let x = high" "end" \
@@ -433,10 +433,11 @@ proc nivora::char::bisection_lines {entry setup trial limit} {
         "end"
 
     # WIDENING
-    lappend lines "if high_tried < 0.5 and high - low < 0.5 * $grid" \
-        "let high = low + span" "let span = 2 * span" "let kept = 0" "end" \
+    # The new end is tried next, so a far boundary costs one trial a doubling
+    lappend lines "let outward = 0" "if high_tried < 0.5 and high - low < 0.5 * $grid" \
+        "let high = low + span" "let span = 2 * span" "let kept = 0" "let outward = 1" "end" \
         "if low_tried < 0.5 and high - low < 0.5 * $grid" \
-        "let low = high - span" "let span = 2 * span" "let kept = 0"
+        "let low = high - span" "let span = 2 * span" "let kept = 0" "let outward = -1"
     if {$floor ne {}} {
         lappend lines "if low < $floor" "let low = $floor" "end" \
             "if high - low < 0.5 * $grid" "echo \"$name/floor 1\" >> table.txt" "let busy = 0" "end"
@@ -458,6 +459,7 @@ proc nivora::char::bisection_lines {entry setup trial limit} {
         "if x < low + 0.5 * $grid" "let x = low + $grid" "end" \
         "if x > high - 0.5 * $grid" "let x = high - $grid" "end" \
         "end" "end" \
+        "if outward > 0.5" "let x = high" "end" "if outward < -0.5" "let x = low" "end" \
         "let before = high - low" "end" "let $result = high" \
         "echo \"$name/trials \$&tried\" >> table.txt"
     return $lines
@@ -893,7 +895,7 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} 
     set plan [seeded_plan [bisection_plan $stages] $seeds]
     set persistent {transients retries reached x low high verdict delay t_edge t_start t_stop t_end t_a t_b t_c t_d peak
         span tried busy fresh low_tried high_tried low_delay high_delay low_weight high_weight kept halve before
-        low_gap high_gap aim reach_low reach_high}
+        low_gap high_gap aim reach_low reach_high outward}
     set watched [list {} reference $first]
     if {$stages > 1} {
         lappend watched last_ reference_last $context
@@ -981,7 +983,7 @@ proc nivora::char::read_sequential_table {path deck} {
     set keys [dict get $deck keys]
     foreach name [dict get $deck searches] {
         foreach flag {unfinished floor} reason [list "met the bound of $trial_bound trials" \
-                "passed at the least pulse width of 5 ps"] {
+                "passed at the least pulse width of 6 ps"] {
             if {[dict exists $table $name/$flag]} {
                 error "nivora::char: $path: the search $name $reason"
             }

@@ -347,8 +347,13 @@ or a probe before the plan changed.
        seven copies of the cell, one on each load.
      - The CI times report after each cell. ``make sim`` took 750 to 838 s in
        the CI runs of commits 64fe636 and 93eb5bf (item 5), past the 12
-       minutes. The delay tables have not moved yet; that comes before the
-       next cell joins ``make sim`` (mh_dfxtp_1, item 9).
+       minutes. The profile of b8caa1d's jobs (CI times report) put the
+       delay tables at about a third of a job's time and the constraint and
+       pulse-width trials at over half, so the fix went to both: a 5 ps
+       floor on the delay tables' step cap, and grid searches seeded from
+       the last run's results. Seven copies a transient were measured and
+       not taken, since a transient of eight copies of dfxtp_1 took eight
+       times as long as one.
 
 Building the tau bench (item 6) brought findings of its own. TB1 to TB3 came
 from its runs. A reviewer given the bench, its plan and the run's files
@@ -649,8 +654,12 @@ step it names. None of the three steps is built yet.
        hold.
      - medium
      - Any saved state precedes the earliest D movement of the bracket, and
-       a test holds that point to a run from time zero within 2 ps.
-     - The characterisation speed-up's tests, not built yet.
+       a test holds that point to a run from time zero within 2 ps. The
+       speed-up saves no state: ngspice's ``snload`` loads a snapshot only
+       into a fresh circuit, which reads the deck and its models again in
+       0.4 to 0.6 s, against 0.12 s for a whole dfxtp_1 trial. Every trial
+       still runs from time zero.
+     - The Search section of the characterisation note.
    * - NR4
      - Halving the slower machine's costs and adding mh_dfxtp_1, sync3_1 and
        dfrtp_1 gives about 1,069 s of jobs a corner, 17.8 minutes on two
@@ -669,3 +678,69 @@ step it names. None of the three steps is built yet.
        strap resistors with a schematic of strap resistors, or plain straps
        with a ``tool:`` row on lvs and the deck standing in.
      - The chain step's decision record (item 10), not made yet.
+
+The characterisation speed-up changed the plan's Characterisation section:
+searches on a 2 ps grid from seeds, planes and delays, and a 5 ps floor on the
+clock-to-Q tables' step cap. A reviewer given the specification, that section
+and the change ran dfxtp_1 at tt (and its clock-to-Q tables at ff) with the old
+and the new searches, with exact, shifted and no seeds, and with the reach of a
+point doubled. Old and new results without seeds agreed within 1.83 ps, every
+fail of one method lay below every pass of the other, and doubling the reach of
+hold_rise/0/2 left every verdict as it was. It reported four cases.
+
+.. list-table:: Review of the characterisation speed-up
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - With every seed of dfxtp_1 at tt 0.13 ns too high, five searches met
+       the bound of 30 trials and the job failed. After each doubling the
+       search tried the middle of the new window rather than its end, so a
+       boundary 77 ps from a seed took 20 trials and one 150 ps below took
+       more than 30.
+     - medium
+     - After a widening the new end is tried next, so a far boundary costs
+       one trial a doubling. A seed 0.13 ns off now takes 13 or 14 trials
+       and one 0.3 ns off 15 or 16.
+     - Tests sequential-2c, sequential-2c1 and sequential-2d, which run the
+       search in ngspice on a made-up verdict.
+   * - FR2
+     - ``make lib SEEDS=`` ran both passes without seeds, and the second pass
+       found its tables up to date, so its check compared each seed file with
+       the copy just made of it. Even when seeded, the check never compared a
+       seeded run with one without seeds.
+     - low
+     - ``make lib`` removes ``build/char``, runs the first pass with ``SEEDS=``
+       and the second with ``SEEDS=lib/seeds``. The seed files are
+       prerequisites of the jobs, so the second pass runs again, and it must
+       find every result of the first.
+     - The ``make lib`` run that wrote the committed Liberty (CI times
+       report), and test sequential-62 for the seeds make passes.
+   * - FR3
+     - The note put the step floor's effect at 0.5 ps or 0.5%, measured at
+       tt, where a slew moved by 0.56 ps (1.4%). At ff seven slews at the
+       smallest load moved by more than 2% (at most 0.81 ps, 2.8%), all
+       slower.
+     - low
+     - The note gives the tt and ff figures. ff is not built, and the
+       comparison of the Liberty files at tt and ss holds every value within
+       2 ps or 2%.
+     - The characterisation note (Flip-flops) and the comparison table
+       there.
+   * - FR4
+     - ``char/compare.tcl`` takes a time within 2 ps or 2%, whichever is
+       wider, and ignores the direction, so a pulse width of 0.938 ns that
+       came out 18 ps shorter would pass. The job's error for a pulse that
+       passes at the least width named 5 ps where the grid's least is 6 ps.
+     - low
+     - The rule is the one set for this change and is kept. The table prints
+       the old and new value of each kind's largest change, so its direction
+       shows, and the largest constraint change of this change is 1.9 ps.
+       The error names 6 ps.
+     - Tests compare-4 to compare-8 and sequential-19b.
+

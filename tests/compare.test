@@ -23,7 +23,7 @@ proc compare_kind {old new kind} {
 # FIGURES
 test compare-1 {every number is keyed by its cell, pin, group and index} -body {
     set figures [nivora::compare::read_liberty $compare_old]
-    list [dict size $figures] [dict get $figures {/library/cell(nivora__dfxtp_1)/pin(D)/timing related_pin=CLK timing_type=hold_rising/rise_constraint[0.5 0.01]}]
+    list [dict size $figures] [dict get $figures {/cell(nivora__dfxtp_1)/pin(D)/timing(CLK,hold_rising)/rise_constraint[0.5 0.01]}]
 } -result {24 {hold 0.192}}
 
 test compare-2 {each table and attribute falls in its kind} -body {
@@ -69,12 +69,12 @@ test compare-8 {the largest change is kept whether it comes first or last} -body
 # BAD INPUT
 test compare-9 {a figure missing from the new file fails} -body {
     list [catch {nivora::compare::compare $compare_old [compare_copy {            capacitance : 0.00199;
-} {}]} message] [string match "*lacks /library/cell(nivora__dfxtp_1)/pin(CLK) capacitance" $message]
+} {}]} message] [string match "*lacks /cell(nivora__dfxtp_1)/pin(CLK) capacitance" $message]
 } -result {1 1}
 
 test compare-10 {a figure the old file lacks fails} -body {
     list [catch {nivora::compare::compare [compare_copy {            capacitance : 0.00199;
-} {}] $compare_old} message] [string match "*lacks /library/cell(nivora__dfxtp_1)/pin(CLK) capacitance" $message]
+} {}] $compare_old} message] [string match "*lacks /cell(nivora__dfxtp_1)/pin(CLK) capacitance" $message]
 } -result {1 1}
 
 test compare-11 {a garbled number, a short table and a missing file fail} -body {

@@ -202,12 +202,16 @@ test sequential-2b {a search from its own result tries that grid point and the o
 
 test sequential-2c {a seed one grid step past the boundary on either side falls back and finds it} -body {
     lmap seed {0.126 0.122} {flop_found [flop_run_search [dict replace $flop_first seed $seed] 0.1234] s}
-} -result {{0.124 3} {0.124 2}}
+} -result {{0.124 4} {0.124 3}}
+
+test sequential-2c1 {a seed 0.13 ns or 0.3 ns off on either side finds the boundary well within the bound} -body {
+    lmap seed {0.254 -0.006 0.424 -0.176} {flop_found [flop_run_search [dict replace $flop_first seed $seed] 0.1234] s}
+} -result {{0.124 14} {0.124 13} {0.124 16} {0.124 15}}
 
 test sequential-2d {a window wholly below or above the boundary widens until it holds it} -body {
     list [flop_found [flop_run_search [dict replace $flop_first low -0.6 high -0.2] 0.1234] s] \
         [flop_found [flop_run_search [dict replace $flop_first low 0.3 high 0.8] 0.1234] s]
-} -result {{0.124 17} {0.124 16}}
+} -result {{0.124 18} {0.124 17}}
 
 test sequential-2e {delays that meet the limit bring the search in with fewer trials} -body {
     flop_found [flop_run_search $flop_first 0.1234 0.5] s
@@ -321,7 +325,7 @@ test sequential-19b {a search that met its bound, or whose pulse passed at the l
         catch {nivora::char::read_sequential_table [flop_table_file [dict merge $table [list $flag 1]]] $flop_tt} message
         string range $message [string first "the search" $message] end
     }
-} -result {{the search setup_rise/2/2 met the bound of 30 trials} {the search pulse_high_fall/1 passed at the least pulse width of 5 ps}}
+} -result {{the search setup_rise/2/2 met the bound of 30 trials} {the search pulse_high_fall/1 passed at the least pulse width of 6 ps}}
 
 test sequential-19c {the transients of a job are the fixed ones and every trial} -body {
     set table [dict replace [flop_table $flop_tt tt] setup_fall/1/0/trials 3]
@@ -707,6 +711,23 @@ test sequential-60 {two stages chain two ff groups, and Q is the second} -body {
     list [regexp {ff \("IQ1","IQ1_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*\}\s*ff \("IQ2","IQ2_N"\) \{\s*clocked_on : "CLK";\s*next_state : "IQ1";\s*\}} $text] \
         [regexp {pin \("Q"\) \{\s*direction : output;\s*function : "IQ2";} $text] [regexp {"IQ"} $text]
 } -result {1 1 0}
+
+# JOBS
+test sequential-61 {make starts the jobs with the most stages first} -body {
+    nivora::char::job_order
+} -result {sync2_1 dfxtp_1 inv_1}
+
+test sequential-62 {make sim gives each job its committed seeds, and none with SEEDS empty} -body {
+    set build [scratch_dir]
+    file mkdir [file join $build extracted]
+    foreach cell [nivora::char::job_order] {
+        close [open [file join $build extracted nivora__$cell.spice] w]
+    }
+    set seeded [exec make -n -C $root tables CORNERS=tt BUILD=$build 2>@1]
+    set cold [exec make -n -C $root tables CORNERS=tt BUILD=$build SEEDS= 2>@1]
+    list [regexp -all -line {^tclsh char/char.tcl run sync2_1 tt lib/seeds/tt/sync2_1.txt$} $seeded] \
+        [regexp -all -line {^tclsh char/char.tcl run sync2_1 tt *$} $cold]
+} -result {1 1}
 
 rename sync_deck {}
 rename sync_pulse {}

@@ -147,11 +147,11 @@ library ("nivora__ss_100C_1v60") {
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.47526700, 0.60860000, 1.03270000");
+                    values("0.47600000, 0.61000000, 1.03200000");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.34288100, 0.67099300, 1.24459000");
+                    values("0.34200000, 0.67200000, 1.24600000");
                 }
             }
         }
@@ -180,16 +180,16 @@ library ("nivora__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00341797, 0.24508500, 0.68681600", \
-                        "-0.17324900, 0.04175130, 0.48048800", \
-                        "-0.39037100, -0.18203800, 0.24621700");
+                    values("0.00400000, 0.24400000, 0.68600000", \
+                        "-0.17200000, 0.04200000, 0.48200000", \
+                        "-0.39000000, -0.18200000, 0.24600000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.10699900, 0.36366500, 0.89224600", \
-                        "-0.05633460, 0.19366500, 0.70727200", \
-                        "-0.17163400, 0.08836590, 0.54656900");
+                    values("0.10800000, 0.36400000, 0.89200000", \
+                        "-0.05600000, 0.19400000, 0.70800000", \
+                        "-0.17200000, 0.09000000, 0.54800000");
                 }
             }
             timing () {
@@ -198,16 +198,16 @@ library ("nivora__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.12519500, 0.25852900, 0.74069000", \
-                        "0.31352900, 0.35686200, 0.77763000", \
-                        "0.53214800, 0.41714800, 0.69416700");
+                    values("0.12600000, 0.25800000, 0.74000000", \
+                        "0.31400000, 0.35800000, 0.77800000", \
+                        "0.53200000, 0.41600000, 0.69400000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00341797, -0.13991500, -0.27617800", \
-                        "0.12508500, -0.08491540, -0.26610000", \
-                        "0.23439500, -0.02393880, -0.31742800");
+                    values("0.00400000, -0.14000000, -0.27600000", \
+                        "0.12600000, -0.08400000, -0.26600000", \
+                        "0.23400000, -0.02400000, -0.31800000");
                 }
             }
         }
@@ -225,46 +225,46 @@ library ("nivora__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.47645400, 0.49291000, 0.53029000, 0.61272500, 0.79960000, 1.28131000, 2.56735000", \
-                        "0.48201500, 0.49847400, 0.53586700, 0.61834700, 0.80537300, 1.28680000, 2.57168000", \
-                        "0.49480200, 0.51126200, 0.54866100, 0.63116100, 0.81827400, 1.30008000, 2.58388000", \
-                        "0.52442400, 0.54088600, 0.57828700, 0.66079500, 0.84794800, 1.32995000, 2.61502000", \
-                        "0.59295200, 0.60941500, 0.64681900, 0.72933600, 0.91651500, 1.39859000, 2.68397000", \
-                        "0.72292400, 0.73939600, 0.77682100, 0.85937800, 1.04661000, 1.52871000, 2.81450000", \
-                        "0.92480700, 0.94130600, 0.97878400, 1.06142000, 1.24875000, 1.73082000, 3.01667000");
+                    values("0.47581100, 0.49227300, 0.52966600, 0.61217500, 0.79931700, 1.28131000, 2.56735000", \
+                        "0.48169500, 0.49815600, 0.53555700, 0.61805700, 0.80519900, 1.28680000, 2.57168000", \
+                        "0.49470800, 0.51117900, 0.54857900, 0.63107700, 0.81822000, 1.30008000, 2.58388000", \
+                        "0.52444200, 0.54090400, 0.57830500, 0.66080400, 0.84794700, 1.32995000, 2.61502000", \
+                        "0.59302000, 0.60948300, 0.64688600, 0.72939000, 0.91653800, 1.39859000, 2.68397000", \
+                        "0.72301500, 0.73949700, 0.77691800, 0.85945800, 1.04665000, 1.52871000, 2.81450000", \
+                        "0.92490000, 0.94140700, 0.97888400, 1.06150000, 1.24879000, 1.73082000, 3.01667000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.06509910, 0.07964950, 0.11619100, 0.20524200, 0.44419000, 1.11416000, 2.92191000", \
-                        "0.06509880, 0.07964620, 0.11619100, 0.20524100, 0.44419400, 1.11416000, 2.92191000", \
-                        "0.06509840, 0.07964720, 0.11619100, 0.20523900, 0.44419100, 1.11416000, 2.92191000", \
-                        "0.06509660, 0.07964880, 0.11619200, 0.20524300, 0.44419200, 1.11416000, 2.92191000", \
-                        "0.06510000, 0.07964990, 0.11619600, 0.20524300, 0.44419000, 1.11415000, 2.92189000", \
-                        "0.06513460, 0.07968480, 0.11623000, 0.20526200, 0.44419400, 1.11416000, 2.92191000", \
-                        "0.06523450, 0.07979750, 0.11633500, 0.20533200, 0.44420300, 1.11415000, 2.92191000");
+                    values("0.06543350, 0.07988680, 0.11635700, 0.20531200, 0.44420600, 1.11416000, 2.92191000", \
+                        "0.06543380, 0.07988730, 0.11635700, 0.20531200, 0.44420600, 1.11416000, 2.92191000", \
+                        "0.06534790, 0.07989780, 0.11632700, 0.20531100, 0.44420600, 1.11416000, 2.92191000", \
+                        "0.06543060, 0.07988220, 0.11635800, 0.20531400, 0.44420700, 1.11416000, 2.92191000", \
+                        "0.06544460, 0.07990430, 0.11635900, 0.20530900, 0.44420400, 1.11415000, 2.92189000", \
+                        "0.06535530, 0.07991960, 0.11636700, 0.20533700, 0.44421200, 1.11416000, 2.92191000", \
+                        "0.06552880, 0.08006670, 0.11646900, 0.20539700, 0.44421500, 1.11415000, 2.92191000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.57941600, 0.60226100, 0.65037000, 0.73758700, 0.87857500, 1.13879000, 1.71543000", \
-                        "0.58481700, 0.60766600, 0.65578800, 0.74305200, 0.88419700, 1.14413000, 1.71959000", \
-                        "0.59745300, 0.62030200, 0.66842700, 0.75571500, 0.89696600, 1.15728000, 1.73163000", \
-                        "0.62691600, 0.64976200, 0.69788000, 0.78516800, 0.92648600, 1.18704000, 1.76241000", \
-                        "0.69452700, 0.71736500, 0.76546600, 0.85273200, 0.99410200, 1.25483000, 1.83071000", \
-                        "0.82359600, 0.84641800, 0.89448200, 0.98168900, 1.12310000, 1.38406000, 1.96053000", \
-                        "1.02786000, 1.05067000, 1.09872000, 1.18590000, 1.32743000, 1.58861000, 2.16545000");
+                    values("0.57868400, 0.60154200, 0.64966700, 0.73695800, 0.87825700, 1.13879000, 1.71543000", \
+                        "0.58441200, 0.60727100, 0.65539400, 0.74268900, 0.88399400, 1.14413000, 1.71959000", \
+                        "0.59729600, 0.62014100, 0.66826700, 0.75556200, 0.89688700, 1.15728000, 1.73163000", \
+                        "0.62686100, 0.64971600, 0.69782400, 0.78511500, 0.92646100, 1.18704000, 1.76241000", \
+                        "0.69451400, 0.71735800, 0.76544900, 0.85271800, 0.99409800, 1.25483000, 1.83071000", \
+                        "0.82361600, 0.84643600, 0.89450100, 0.98169400, 1.12311000, 1.38406000, 1.96053000", \
+                        "1.02787000, 1.05069000, 1.09873000, 1.18591000, 1.32745000, 1.58861000, 2.16545000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.10350600, 0.11722100, 0.14573500, 0.19269100, 0.28768400, 0.53504800, 1.22740000", \
-                        "0.10349500, 0.11721000, 0.14572500, 0.19268400, 0.28766700, 0.53505000, 1.22746000", \
-                        "0.10348000, 0.11719700, 0.14571100, 0.19267400, 0.28766000, 0.53503500, 1.22740000", \
-                        "0.10346600, 0.11718300, 0.14569700, 0.19266100, 0.28763900, 0.53499300, 1.22743000", \
-                        "0.10344100, 0.11716000, 0.14567500, 0.19265300, 0.28760700, 0.53495200, 1.22738000", \
-                        "0.10336900, 0.11710000, 0.14563900, 0.19266800, 0.28761300, 0.53489100, 1.22739000", \
-                        "0.10349500, 0.11725000, 0.14583800, 0.19294300, 0.28784900, 0.53498100, 1.22738000");
+                    values("0.10359800, 0.11731200, 0.14581000, 0.19277300, 0.28772000, 0.53504800, 1.22740000", \
+                        "0.10358600, 0.11730000, 0.14580100, 0.19276600, 0.28771200, 0.53505000, 1.22746000", \
+                        "0.10359200, 0.11728900, 0.14577700, 0.19276000, 0.28770000, 0.53503500, 1.22740000", \
+                        "0.10355200, 0.11726900, 0.14577600, 0.19274500, 0.28768100, 0.53499300, 1.22743000", \
+                        "0.10352900, 0.11723600, 0.14575400, 0.19273200, 0.28766000, 0.53495200, 1.22738000", \
+                        "0.10347300, 0.11719400, 0.14570400, 0.19274200, 0.28766300, 0.53489100, 1.22739000", \
+                        "0.10360700, 0.11734300, 0.14589800, 0.19302200, 0.28789500, 0.53498100, 1.22738000");
                 }
             }
             internal_power () {
@@ -272,24 +272,24 @@ library ("nivora__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01635751, 0.01638619, 0.01643042, 0.01653046, 0.01656879, 0.01665230, 0.01660391", \
-                        "0.01636367, 0.01639236, 0.01644410, 0.01653263, 0.01658856, 0.01657735, 0.01655776", \
-                        "0.01634530, 0.01637366, 0.01642861, 0.01651346, 0.01657226, 0.01659497, 0.01639458", \
-                        "0.01632890, 0.01635694, 0.01641349, 0.01649578, 0.01655474, 0.01658833, 0.01653994", \
-                        "0.01634195, 0.01637000, 0.01642654, 0.01650835, 0.01656844, 0.01660379, 0.01657780", \
-                        "0.01643197, 0.01645969, 0.01651640, 0.01659917, 0.01666341, 0.01670244, 0.01671325", \
-                        "0.01657712, 0.01660452, 0.01666107, 0.01674608, 0.01681720, 0.01685687, 0.01684688");
+                    values("0.01635271, 0.01638123, 0.01637970, 0.01652118, 0.01658079, 0.01665230, 0.01660391", \
+                        "0.01635311, 0.01638148, 0.01641338, 0.01652111, 0.01658056, 0.01657735, 0.01655776", \
+                        "0.01634242, 0.01637062, 0.01641693, 0.01650882, 0.01656842, 0.01659497, 0.01639458", \
+                        "0.01632874, 0.01635646, 0.01640821, 0.01649434, 0.01655362, 0.01658833, 0.01653994", \
+                        "0.01634259, 0.01637048, 0.01642526, 0.01650819, 0.01656812, 0.01660379, 0.01657780", \
+                        "0.01643341, 0.01646081, 0.01651624, 0.01659981, 0.01666373, 0.01670244, 0.01671325", \
+                        "0.01657872, 0.01660596, 0.01666235, 0.01674720, 0.01681736, 0.01685687, 0.01684688");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01581863, 0.01588423, 0.01607351, 0.01642774, 0.01684147, 0.01703293, 0.01711067", \
-                        "0.01586256, 0.01593296, 0.01612127, 0.01647375, 0.01689372, 0.01705477, 0.01721460", \
-                        "0.01591202, 0.01598258, 0.01616530, 0.01651233, 0.01693230, 0.01715416, 0.01707366", \
-                        "0.01598026, 0.01604666, 0.01621786, 0.01655209, 0.01696743, 0.01723040, 0.01724542", \
-                        "0.01601364, 0.01606692, 0.01621460, 0.01652579, 0.01693968, 0.01721866, 0.01725752", \
-                        "0.01602990, 0.01606190, 0.01617069, 0.01643980, 0.01684618, 0.01716979, 0.01729346", \
-                        "0.01599617, 0.01601121, 0.01608625, 0.01631264, 0.01670573, 0.01705527, 0.01722709");
+                    values("0.01580807, 0.01582711, 0.01601895, 0.01637590, 0.01685091, 0.01703293, 0.01711067", \
+                        "0.01584608, 0.01589600, 0.01608511, 0.01644159, 0.01688412, 0.01705477, 0.01721460", \
+                        "0.01590082, 0.01596258, 0.01614578, 0.01649585, 0.01692542, 0.01715416, 0.01707366", \
+                        "0.01596714, 0.01603802, 0.01620922, 0.01654617, 0.01696103, 0.01723040, 0.01724542", \
+                        "0.01600180, 0.01605636, 0.01620372, 0.01651779, 0.01693360, 0.01721866, 0.01725752", \
+                        "0.01602142, 0.01605310, 0.01616157, 0.01643164, 0.01684186, 0.01716979, 0.01729346", \
+                        "0.01598657, 0.01600145, 0.01607809, 0.01630432, 0.01670093, 0.01705527, 0.01722709");
                 }
             }
         }
@@ -530,11 +530,11 @@ library ("nivora__ss_100C_1v60") {
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.56615900, 0.74782600, 1.31599000");
+                    values("0.56600000, 0.74800000, 1.31600000");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.41203800, 0.72960600, 1.33753000");
+                    values("0.41200000, 0.73000000, 1.33800000");
                 }
             }
         }
@@ -563,16 +563,16 @@ library ("nivora__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.06376950, 0.15123000, 0.59446000", \
-                        "-0.27043600, -0.06043620, 0.37380900", \
-                        "-0.56841800, -0.35008500, 0.07218100");
+                    values("-0.06400000, 0.15200000, 0.59400000", \
+                        "-0.27000000, -0.06000000, 0.37400000", \
+                        "-0.56800000, -0.35000000, 0.07200000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.08320310, 0.34153600, 0.89856800", \
-                        "-0.10346400, 0.14820300, 0.69026000", \
-                        "-0.28165400, -0.01165360, 0.47649700");
+                    values("0.08400000, 0.34200000, 0.89800000", \
+                        "-0.10400000, 0.14800000, 0.69000000", \
+                        "-0.28200000, -0.01200000, 0.47600000");
                 }
             }
             timing () {
@@ -581,16 +581,16 @@ library ("nivora__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.21757800, 0.31924500, 0.86878900", \
-                        "0.41924500, 0.45257800, 0.95420600", \
-                        "0.70974000, 0.57307300, 0.95341100");
+                    values("0.21800000, 0.32000000, 0.87000000", \
+                        "0.42000000, 0.45200000, 0.95400000", \
+                        "0.71000000, 0.57200000, 0.95400000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.02021480, -0.14978500, -0.33696000", \
-                        "0.18188200, -0.05145180, -0.27306600", \
-                        "0.35408200, 0.08574870, -0.25865200");
+                    values("0.02000000, -0.15000000, -0.33600000", \
+                        "0.18200000, -0.05000000, -0.27200000", \
+                        "0.35400000, 0.08600000, -0.25800000");
                 }
             }
         }
@@ -608,46 +608,46 @@ library ("nivora__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.58521800, 0.60171300, 0.63916500, 0.72174800, 0.90871200, 1.39040000, 2.67623000", \
-                        "0.59077200, 0.60727100, 0.64473600, 0.72736400, 0.91448600, 1.39575000, 2.68049000", \
-                        "0.60356300, 0.62006400, 0.65753500, 0.74018300, 0.92739300, 1.40904000, 2.69276000", \
-                        "0.63323900, 0.64974200, 0.68721500, 0.76987300, 0.95712200, 1.43899000, 2.72377000", \
-                        "0.70249200, 0.71899600, 0.75647200, 0.83913600, 1.02641000, 1.50840000, 2.79414000", \
-                        "0.85595500, 0.87246300, 0.90994600, 0.99262700, 1.17994000, 1.66196000, 2.94766000", \
-                        "1.11746000, 1.13399000, 1.17152000, 1.25428000, 1.44167000, 1.92370000, 3.20937000");
+                    values("0.58453400, 0.60104600, 0.63851900, 0.72116700, 0.90840900, 1.39040000, 2.67623000", \
+                        "0.59043400, 0.60694700, 0.64441900, 0.72706700, 0.91430800, 1.39575000, 2.68049000", \
+                        "0.60346100, 0.61997000, 0.65744700, 0.74009500, 0.92733500, 1.40904000, 2.69276000", \
+                        "0.63324500, 0.64975800, 0.68723100, 0.76987900, 0.95712100, 1.43899000, 2.72377000", \
+                        "0.70256000, 0.71906500, 0.75654200, 0.83919200, 1.02644000, 1.50840000, 2.79414000", \
+                        "0.85604100, 0.87255300, 0.91003900, 0.99270400, 1.17998000, 1.66196000, 2.94766000", \
+                        "1.11756000, 1.13409000, 1.17162000, 1.25435000, 1.44171000, 1.92370000, 3.20937000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.06555170, 0.08007150, 0.11660300, 0.20554500, 0.44428500, 1.11418000, 2.92192000", \
-                        "0.06555100, 0.08007070, 0.11660400, 0.20554400, 0.44428500, 1.11418000, 2.92193000", \
-                        "0.06555210, 0.08007250, 0.11660300, 0.20554300, 0.44428300, 1.11418000, 2.92192000", \
-                        "0.06555360, 0.08007340, 0.11660500, 0.20554600, 0.44428200, 1.11418000, 2.92191000", \
-                        "0.06555530, 0.08007280, 0.11660600, 0.20554600, 0.44428300, 1.11417000, 2.92192000", \
-                        "0.06556370, 0.08008480, 0.11661600, 0.20555000, 0.44428600, 1.11418000, 2.92192000", \
-                        "0.06565450, 0.08018040, 0.11670700, 0.20560800, 0.44429200, 1.11418000, 2.92193000");
+                    values("0.06582200, 0.08026210, 0.11675900, 0.20562100, 0.44430100, 1.11418000, 2.92192000", \
+                        "0.06581660, 0.08027560, 0.11675600, 0.20562100, 0.44430100, 1.11418000, 2.92193000", \
+                        "0.06588880, 0.08036020, 0.11673300, 0.20559700, 0.44429200, 1.11418000, 2.92192000", \
+                        "0.06581620, 0.08027920, 0.11675400, 0.20562100, 0.44430100, 1.11418000, 2.92191000", \
+                        "0.06588500, 0.08030960, 0.11677000, 0.20561700, 0.44429700, 1.11417000, 2.92192000", \
+                        "0.06591240, 0.08037190, 0.11675800, 0.20560000, 0.44428900, 1.11418000, 2.92192000", \
+                        "0.06599480, 0.08043080, 0.11687100, 0.20567300, 0.44430200, 1.11418000, 2.92193000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.67154800, 0.69418300, 0.74196700, 0.82894300, 0.97003500, 1.23069000, 1.80749000", \
-                        "0.67715400, 0.69979400, 0.74759000, 0.83461200, 0.97586300, 1.23608000, 1.81164000", \
-                        "0.69000800, 0.71264900, 0.76045100, 0.84749400, 0.98883400, 1.24943000, 1.82393000", \
-                        "0.71957000, 0.74221000, 0.79001200, 0.87705600, 1.01843000, 1.27925000, 1.85479000", \
-                        "0.78786100, 0.81049800, 0.85829000, 0.94531400, 1.08669000, 1.34763000, 1.92410000", \
-                        "0.93921300, 0.96183900, 1.00961000, 1.09659000, 1.23796000, 1.49898000, 2.07555000", \
-                        "1.20164000, 1.22428000, 1.27205000, 1.35901000, 1.50044000, 1.76157000, 2.33842000");
+                    values("0.67078100, 0.69342500, 0.74123700, 0.82828200, 0.96970200, 1.23069000, 1.80749000", \
+                        "0.67673200, 0.69937500, 0.74718800, 0.83423300, 0.97565400, 1.23608000, 1.81164000", \
+                        "0.68981300, 0.71247200, 0.76027400, 0.84732800, 0.98874300, 1.24943000, 1.82393000", \
+                        "0.71949200, 0.74213400, 0.78994400, 0.87698100, 1.01840000, 1.27925000, 1.85479000", \
+                        "0.78783300, 0.81047200, 0.85827100, 0.94528500, 1.08669000, 1.34763000, 1.92410000", \
+                        "0.93920600, 0.96183900, 1.00962000, 1.09658000, 1.23797000, 1.49898000, 2.07555000", \
+                        "1.20164000, 1.22428000, 1.27205000, 1.35901000, 1.50045000, 1.76157000, 2.33842000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.10209000, 0.11594300, 0.14476800, 0.19219600, 0.28734100, 0.53469800, 1.22727000", \
-                        "0.10209100, 0.11594300, 0.14476900, 0.19219600, 0.28733200, 0.53468900, 1.22730000", \
-                        "0.10209200, 0.11594400, 0.14477000, 0.19219600, 0.28734300, 0.53470400, 1.22726000", \
-                        "0.10208900, 0.11594100, 0.14476700, 0.19219400, 0.28734300, 0.53468900, 1.22725000", \
-                        "0.10207000, 0.11592300, 0.14475100, 0.19218800, 0.28733800, 0.53469200, 1.22727000", \
-                        "0.10201600, 0.11587600, 0.14471400, 0.19218600, 0.28734500, 0.53468200, 1.22727000", \
-                        "0.10222600, 0.11610200, 0.14498700, 0.19249400, 0.28752600, 0.53473200, 1.22727000");
+                    values("0.10219300, 0.11602300, 0.14481800, 0.19227300, 0.28738700, 0.53469800, 1.22727000", \
+                        "0.10219400, 0.11602300, 0.14481900, 0.19227300, 0.28738700, 0.53468900, 1.22730000", \
+                        "0.10219900, 0.11604400, 0.14484500, 0.19228100, 0.28738400, 0.53470400, 1.22726000", \
+                        "0.10219300, 0.11602300, 0.14481400, 0.19227100, 0.28738800, 0.53468900, 1.22725000", \
+                        "0.10217200, 0.11600200, 0.14480100, 0.19226500, 0.28738800, 0.53469200, 1.22727000", \
+                        "0.10212000, 0.11596600, 0.14476900, 0.19226300, 0.28739200, 0.53468200, 1.22727000", \
+                        "0.10232800, 0.11619200, 0.14504700, 0.19256400, 0.28756800, 0.53473200, 1.22727000");
                 }
             }
             internal_power () {
@@ -655,24 +655,24 @@ library ("nivora__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01681760, 0.01684469, 0.01689931, 0.01698191, 0.01701173, 0.01699661, 0.01735124", \
-                        "0.01682984, 0.01685693, 0.01691283, 0.01699559, 0.01705629, 0.01697477, 0.01708300", \
-                        "0.01682200, 0.01684957, 0.01690515, 0.01698935, 0.01705757, 0.01704501, 0.01688444", \
-                        "0.01682408, 0.01685149, 0.01690755, 0.01699175, 0.01706253, 0.01707317, 0.01702940", \
-                        "0.01682664, 0.01685388, 0.01690963, 0.01699382, 0.01706605, 0.01708677, 0.01709260", \
-                        "0.01691104, 0.01693796, 0.01699322, 0.01707742, 0.01715236, 0.01717277, 0.01716740", \
-                        "0.01708255, 0.01710884, 0.01716362, 0.01724862, 0.01732996, 0.01734988, 0.01737491");
+                    values("0.01676064, 0.01678805, 0.01684475, 0.01693039, 0.01700341, 0.01699661, 0.01735124", \
+                        "0.01679832, 0.01682573, 0.01688227, 0.01696743, 0.01704045, 0.01697477, 0.01708300", \
+                        "0.01680856, 0.01683581, 0.01689203, 0.01697735, 0.01705021, 0.01704501, 0.01688444", \
+                        "0.01681880, 0.01684573, 0.01690179, 0.01698663, 0.01705933, 0.01707317, 0.01702940", \
+                        "0.01682552, 0.01685260, 0.01690819, 0.01699238, 0.01706541, 0.01708677, 0.01709260", \
+                        "0.01691184, 0.01693844, 0.01699370, 0.01707726, 0.01715204, 0.01717277, 0.01716740", \
+                        "0.01708415, 0.01711060, 0.01716570, 0.01724958, 0.01733028, 0.01734988, 0.01737491");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01482562, 0.01493025, 0.01516977, 0.01558991, 0.01590234, 0.01628174, 0.01639615", \
-                        "0.01485146, 0.01495433, 0.01519129, 0.01558055, 0.01594946, 0.01617639, 0.01622711", \
-                        "0.01487194, 0.01497065, 0.01520313, 0.01558695, 0.01595603, 0.01618471, 0.01621063", \
-                        "0.01492538, 0.01501513, 0.01522745, 0.01559255, 0.01596131, 0.01620935, 0.01632007", \
-                        "0.01497418, 0.01504601, 0.01522505, 0.01555511, 0.01591827, 0.01617863, 0.01632471", \
-                        "0.01501890, 0.01506338, 0.01519217, 0.01546719, 0.01581371, 0.01607951, 0.01626015", \
-                        "0.01503779, 0.01505602, 0.01513426, 0.01534928, 0.01567436, 0.01595040, 0.01610960");
+                    values("0.01476946, 0.01487457, 0.01511617, 0.01558831, 0.01589290, 0.01628174, 0.01639615", \
+                        "0.01482090, 0.01492473, 0.01516265, 0.01555399, 0.01593474, 0.01617639, 0.01622711", \
+                        "0.01485866, 0.01495769, 0.01520201, 0.01558455, 0.01594883, 0.01618471, 0.01621063", \
+                        "0.01492490, 0.01501433, 0.01522681, 0.01559175, 0.01595859, 0.01620935, 0.01632007", \
+                        "0.01497258, 0.01504505, 0.01522457, 0.01555415, 0.01591875, 0.01617863, 0.01632471", \
+                        "0.01502002, 0.01506466, 0.01519297, 0.01546799, 0.01581451, 0.01607951, 0.01626015", \
+                        "0.01503747, 0.01505666, 0.01513426, 0.01534912, 0.01567372, 0.01595040, 0.01610960");
                 }
             }
         }

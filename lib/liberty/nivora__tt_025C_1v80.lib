@@ -147,11 +147,11 @@ library ("nivora__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.25396500, 0.37052700, 0.55230100");
+                    values("0.25400000, 0.37000000, 0.55200000");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.19468800, 0.51180700, 0.93772000");
+                    values("0.19400000, 0.51200000, 0.93800000");
                 }
             }
         }
@@ -180,16 +180,16 @@ library ("nivora__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.01617840, 0.12882200, 0.18123000", \
-                        "-0.13284500, 0.02882160, 0.11417300", \
-                        "-0.21071000, -0.02904300, 0.12968100");
+                    values("-0.01600000, 0.13000000, 0.18000000", \
+                        "-0.13200000, 0.03000000, 0.11600000", \
+                        "-0.21200000, -0.03000000, 0.13000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.04960940, 0.29127600, 0.66562500", \
-                        "-0.05205730, 0.17794300, 0.54031300", \
-                        "-0.07451820, 0.17048200, 0.49242200");
+                    values("0.05000000, 0.29200000, 0.66600000", \
+                        "-0.05200000, 0.17800000, 0.54200000", \
+                        "-0.07400000, 0.17200000, 0.49200000");
                 }
             }
             timing () {
@@ -198,16 +198,16 @@ library ("nivora__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.06920570, 0.20587200, 0.58022100", \
-                        "0.19253900, 0.23253900, 0.50356800", \
-                        "0.27190100, 0.19690100, 0.32418000");
+                    values("0.06800000, 0.20600000, 0.58000000", \
+                        "0.19200000, 0.23400000, 0.50400000", \
+                        "0.27200000, 0.19600000, 0.32400000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00621745, -0.08878260, -0.17263700", \
-                        "0.07788410, -0.08878260, -0.18311800", \
-                        "0.09585290, -0.14581400, -0.29255900");
+                    values("0.00600000, -0.08800000, -0.17400000", \
+                        "0.07800000, -0.08800000, -0.18200000", \
+                        "0.09600000, -0.14600000, -0.29200000");
                 }
             }
         }
@@ -225,46 +225,46 @@ library ("nivora__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.27775300, 0.28790900, 0.31138800, 0.36585500, 0.49723500, 0.84372800, 1.76918000", \
-                        "0.28252700, 0.29268600, 0.31617600, 0.37068200, 0.50220600, 0.84821700, 1.77302000", \
-                        "0.29355900, 0.30371900, 0.32721300, 0.38173500, 0.51333200, 0.85969200, 1.78404000", \
-                        "0.31908500, 0.32924600, 0.35274100, 0.40727100, 0.53891200, 0.88550100, 1.81046000", \
-                        "0.36794400, 0.37810500, 0.40160400, 0.45614800, 0.58782400, 0.93450900, 1.86034000", \
-                        "0.43541400, 0.44558200, 0.46909200, 0.52366100, 0.65536300, 1.00197000, 1.92759000", \
-                        "0.51310100, 0.52328500, 0.54682900, 0.60145300, 0.73323300, 1.07980000, 2.00508000");
+                    values("0.27738000, 0.28755200, 0.31103200, 0.36553500, 0.49710900, 0.84372800, 1.76918000", \
+                        "0.28237900, 0.29254800, 0.31604400, 0.37053300, 0.50210200, 0.84821700, 1.77302000", \
+                        "0.29360500, 0.30377700, 0.32727300, 0.38175700, 0.51333300, 0.85969200, 1.78404000", \
+                        "0.31924700, 0.32941700, 0.35291400, 0.40740100, 0.53897100, 0.88550100, 1.81046000", \
+                        "0.36816600, 0.37833400, 0.40183100, 0.45632800, 0.58791500, 0.93450900, 1.86034000", \
+                        "0.43561700, 0.44579100, 0.46930100, 0.52382300, 0.65544300, 1.00197000, 1.92759000", \
+                        "0.51328300, 0.52347600, 0.54701800, 0.60160000, 0.73330400, 1.07980000, 2.00508000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.03894130, 0.04859480, 0.07395620, 0.13920200, 0.31766300, 0.80892200, 2.12599000", \
-                        "0.03893840, 0.04860130, 0.07395490, 0.13920000, 0.31766300, 0.80892600, 2.12601000", \
-                        "0.03894110, 0.04859760, 0.07395580, 0.13919900, 0.31766400, 0.80892400, 2.12599000", \
-                        "0.03893800, 0.04859750, 0.07395150, 0.13920100, 0.31766200, 0.80892600, 2.12599000", \
-                        "0.03893750, 0.04859800, 0.07395440, 0.13919900, 0.31766500, 0.80892300, 2.12601000", \
-                        "0.03895060, 0.04861440, 0.07397330, 0.13920700, 0.31765800, 0.80891800, 2.12602000", \
-                        "0.03901850, 0.04868580, 0.07403930, 0.13925200, 0.31767500, 0.80892000, 2.12601000");
+                    values("0.03948150, 0.04905140, 0.07414390, 0.13925200, 0.31767400, 0.80892200, 2.12599000", \
+                        "0.03937850, 0.04899750, 0.07418540, 0.13926400, 0.31767900, 0.80892600, 2.12601000", \
+                        "0.03950150, 0.04905840, 0.07413850, 0.13926100, 0.31767100, 0.80892400, 2.12599000", \
+                        "0.03935920, 0.04894100, 0.07420490, 0.13928400, 0.31767900, 0.80892600, 2.12599000", \
+                        "0.03933140, 0.04896900, 0.07419260, 0.13926900, 0.31767800, 0.80892300, 2.12601000", \
+                        "0.03934990, 0.04898960, 0.07421180, 0.13926300, 0.31767000, 0.80891800, 2.12602000", \
+                        "0.03948060, 0.04909800, 0.07426400, 0.13931100, 0.31768700, 0.80892000, 2.12601000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.32124400, 0.33546200, 0.36561700, 0.42098900, 0.51149000, 0.68105200, 1.05980000", \
-                        "0.32606000, 0.34028000, 0.37044700, 0.42585900, 0.51650900, 0.68555600, 1.06373000", \
-                        "0.33702100, 0.35124100, 0.38140600, 0.43682700, 0.52755500, 0.69694700, 1.07364000", \
-                        "0.36185800, 0.37606300, 0.40620200, 0.46160000, 0.55237600, 0.72211400, 1.10038000", \
-                        "0.41002300, 0.42420000, 0.45428600, 0.50962500, 0.60039100, 0.77016700, 1.14866000", \
-                        "0.47824200, 0.49240100, 0.52245100, 0.57777400, 0.66859400, 0.83845900, 1.21722000", \
-                        "0.55943800, 0.57355700, 0.60350800, 0.65870000, 0.74953300, 0.91950900, 1.29841000");
+                    values("0.32075000, 0.33496000, 0.36512500, 0.42055300, 0.51132500, 0.68105200, 1.05980000", \
+                        "0.32577800, 0.33999000, 0.37015500, 0.42558000, 0.51636200, 0.68555600, 1.06373000", \
+                        "0.33694600, 0.35115500, 0.38131300, 0.43673400, 0.52750800, 0.69694700, 1.07364000", \
+                        "0.36192400, 0.37612400, 0.40625300, 0.46163300, 0.55241200, 0.72211400, 1.10038000", \
+                        "0.41007800, 0.42424900, 0.45432400, 0.50964300, 0.60041800, 0.77016700, 1.14866000", \
+                        "0.47829900, 0.49244900, 0.52248700, 0.57779000, 0.66862000, 0.83845900, 1.21722000", \
+                        "0.55948900, 0.57360400, 0.60354200, 0.65871600, 0.74955400, 0.91950900, 1.29841000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.06181170, 0.07113030, 0.09040120, 0.12187500, 0.18439000, 0.34545400, 0.79529600", \
-                        "0.06181290, 0.07113240, 0.09040130, 0.12187600, 0.18438200, 0.34544100, 0.79527300", \
-                        "0.06180380, 0.07112240, 0.09039330, 0.12187100, 0.18437400, 0.34544200, 0.79528800", \
-                        "0.06173730, 0.07105830, 0.09033740, 0.12183700, 0.18436400, 0.34540800, 0.79528100", \
-                        "0.06160450, 0.07093240, 0.09023700, 0.12178500, 0.18433400, 0.34538000, 0.79522300", \
-                        "0.06159120, 0.07093690, 0.09028920, 0.12190700, 0.18439200, 0.34539500, 0.79524500", \
-                        "0.06161800, 0.07095150, 0.09030070, 0.12194600, 0.18443600, 0.34542400, 0.79525600");
+                    values("0.06194530, 0.07123400, 0.09045270, 0.12197800, 0.18443700, 0.34545400, 0.79529600", \
+                        "0.06193520, 0.07122060, 0.09046870, 0.12197200, 0.18442900, 0.34544100, 0.79527300", \
+                        "0.06193650, 0.07122990, 0.09044250, 0.12197400, 0.18443700, 0.34544200, 0.79528800", \
+                        "0.06185850, 0.07116960, 0.09042200, 0.12192400, 0.18443700, 0.34540800, 0.79528100", \
+                        "0.06172280, 0.07104380, 0.09032140, 0.12187900, 0.18440900, 0.34538000, 0.79522300", \
+                        "0.06168840, 0.07103050, 0.09036470, 0.12200900, 0.18447100, 0.34539500, 0.79524500", \
+                        "0.06173910, 0.07106630, 0.09038170, 0.12204700, 0.18452300, 0.34542400, 0.79525600");
                 }
             }
             internal_power () {
@@ -272,24 +272,24 @@ library ("nivora__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.02049985, 0.02053205, 0.02058229, 0.02070627, 0.02075262, 0.02092327, 0.02123952", \
-                        "0.02050651, 0.02053835, 0.02059921, 0.02071131, 0.02079978, 0.02081005, 0.02103630", \
-                        "0.02047861, 0.02050973, 0.02057455, 0.02068323, 0.02077170, 0.02083993, 0.02072598", \
-                        "0.02047249, 0.02050362, 0.02056916, 0.02067387, 0.02076540, 0.02085235, 0.02083200", \
-                        "0.02054098, 0.02057175, 0.02063783, 0.02074326, 0.02083911, 0.02093542, 0.02107708", \
-                        "0.02070667, 0.02073690, 0.02080334, 0.02090949, 0.02101164, 0.02109571, 0.02114377", \
-                        "0.02094832, 0.02097837, 0.02104481, 0.02115493, 0.02126770, 0.02134636, 0.02142322");
+                    values("0.02046457, 0.02049551, 0.02048743, 0.02066757, 0.02075910, 0.02092327, 0.02123952", \
+                        "0.02048869, 0.02051981, 0.02055385, 0.02069187, 0.02078286, 0.02081005, 0.02103630", \
+                        "0.02047645, 0.02050757, 0.02056051, 0.02067819, 0.02076846, 0.02083993, 0.02072598", \
+                        "0.02047411, 0.02050272, 0.02056484, 0.02067351, 0.02076360, 0.02085235, 0.02083200", \
+                        "0.02055034, 0.02057967, 0.02064377, 0.02074848, 0.02084091, 0.02093542, 0.02107708", \
+                        "0.02071603, 0.02074410, 0.02081090, 0.02091237, 0.02101182, 0.02109571, 0.02114377", \
+                        "0.02095372, 0.02098305, 0.02104751, 0.02115115, 0.02127076, 0.02134636, 0.02142322");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01966806, 0.01966788, 0.01977084, 0.02006603, 0.02043123, 0.02063729, 0.02116800", \
-                        "0.01968534, 0.01969272, 0.01979820, 0.02009681, 0.02048937, 0.02062703, 0.02096730", \
-                        "0.01966554, 0.01967562, 0.01978110, 0.02007917, 0.02047029, 0.02070245, 0.02063646", \
-                        "0.01959840, 0.01961190, 0.01971522, 0.02001059, 0.02039631, 0.02067761, 0.02055456", \
-                        "0.01945611, 0.01946727, 0.01956680, 0.01985660, 0.02024664, 0.02057024, 0.02074059", \
-                        "0.01932300, 0.01933056, 0.01942127, 0.01969775, 0.02009067, 0.02046305, 0.02069604", \
-                        "0.01918970, 0.01919204, 0.01926746, 0.01951513, 0.01990248, 0.02028944, 0.02053611");
+                    values("0.01963080, 0.01957158, 0.01968138, 0.01998089, 0.02043807, 0.02063729, 0.02116800", \
+                        "0.01966644, 0.01964862, 0.01975428, 0.02005775, 0.02047479, 0.02062703, 0.02096730", \
+                        "0.01966392, 0.01966356, 0.01976652, 0.02006837, 0.02046831, 0.02070245, 0.02063646", \
+                        "0.01958832, 0.01960740, 0.01971216, 0.02001203, 0.02039253, 0.02067761, 0.02055456", \
+                        "0.01946205, 0.01947519, 0.01957166, 0.01986182, 0.02024772, 0.02057024, 0.02074059", \
+                        "0.01933074, 0.01933632, 0.01943261, 0.01970729, 0.02009733, 0.02046305, 0.02069604", \
+                        "0.01919564, 0.01919348, 0.01927358, 0.01951873, 0.01990284, 0.02028944, 0.02053611");
                 }
             }
         }
@@ -530,11 +530,11 @@ library ("nivora__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.30533900, 0.48777700, 0.77004000");
+                    values("0.30600000, 0.48800000, 0.77000000");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.26582000, 0.57413600, 1.04599000");
+                    values("0.26600000, 0.57600000, 1.04600000");
                 }
             }
         }
@@ -563,16 +563,16 @@ library ("nivora__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.05817060, 0.08682940, 0.13923800", \
-                        "-0.21317100, -0.04150390, 0.05732420", \
-                        "-0.35242800, -0.15909500, 0.03107420");
+                    values("-0.05800000, 0.08600000, 0.14000000", \
+                        "-0.21400000, -0.04200000, 0.05800000", \
+                        "-0.35200000, -0.16000000, 0.03200000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.04401040, 0.29067700, 0.72192700", \
-                        "-0.09265630, 0.15067700, 0.55946600", \
-                        "-0.16453100, 0.09713540, 0.46849000");
+                    values("0.04400000, 0.29200000, 0.72200000", \
+                        "-0.09200000, 0.15200000, 0.56000000", \
+                        "-0.16400000, 0.09800000, 0.47000000");
                 }
             }
             timing () {
@@ -581,16 +581,16 @@ library ("nivora__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.12939500, 0.28606100, 0.78020200", \
-                        "0.27939500, 0.35106100, 0.76284500", \
-                        "0.41266300, 0.34432900, 0.64680300");
+                    values("0.13000000, 0.28600000, 0.78000000", \
+                        "0.28000000, 0.35200000, 0.76200000", \
+                        "0.41200000, 0.34400000, 0.64600000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01000000, 0.50000000, 1.50000000");
                     index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.02161460, -0.09005210, -0.19337200", \
-                        "0.13494800, -0.05671880, -0.17052100", \
-                        "0.20682300, -0.05984380, -0.23953100");
+                    values("0.02200000, -0.09000000, -0.19400000", \
+                        "0.13600000, -0.05600000, -0.17000000", \
+                        "0.20600000, -0.06000000, -0.23800000");
                 }
             }
         }
@@ -608,46 +608,46 @@ library ("nivora__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.34583700, 0.35604700, 0.37960900, 0.43416700, 0.56565300, 0.91214500, 1.83758000", \
-                        "0.35061400, 0.36082800, 0.38440200, 0.43899900, 0.57060500, 0.91652500, 1.84133000", \
-                        "0.36166300, 0.37187900, 0.39545700, 0.45007100, 0.58175400, 0.92801900, 1.85170000", \
-                        "0.38742400, 0.39764000, 0.42122000, 0.47584200, 0.60756200, 0.95403100, 1.87914000", \
-                        "0.44559900, 0.45581600, 0.47939900, 0.53402800, 0.66577200, 1.01229000, 1.93713000", \
-                        "0.54137500, 0.55159800, 0.57518900, 0.62983800, 0.76162800, 1.10816000, 2.03308000", \
-                        "0.66570800, 0.67594600, 0.69956800, 0.75426800, 0.88612600, 1.23267000, 2.15778000");
+                    values("0.34541200, 0.35564400, 0.37923400, 0.43381700, 0.56548200, 0.91214500, 1.83758000", \
+                        "0.35042300, 0.36065500, 0.38424500, 0.43882800, 0.57049200, 0.91652500, 1.84133000", \
+                        "0.36168500, 0.37191200, 0.39549700, 0.45008200, 0.58174300, 0.92801900, 1.85170000", \
+                        "0.38753200, 0.39776400, 0.42135400, 0.47593700, 0.60760400, 0.95403100, 1.87914000", \
+                        "0.44574400, 0.45597600, 0.47956800, 0.53415500, 0.66583300, 1.01229000, 1.93713000", \
+                        "0.54154000, 0.55174400, 0.57535400, 0.62996700, 0.76169200, 1.10816000, 2.03308000", \
+                        "0.66585400, 0.67610800, 0.69974000, 0.75439900, 0.88618900, 1.23267000, 2.15778000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.03944510, 0.04906440, 0.07431920, 0.13944300, 0.31775900, 0.80894200, 2.12601000", \
-                        "0.03944500, 0.04906740, 0.07432420, 0.13944300, 0.31776300, 0.80894000, 2.12602000", \
-                        "0.03944650, 0.04906710, 0.07432160, 0.13944000, 0.31776300, 0.80894400, 2.12600000", \
-                        "0.03944250, 0.04906420, 0.07432360, 0.13944400, 0.31776300, 0.80894300, 2.12602000", \
-                        "0.03944290, 0.04906080, 0.07432110, 0.13944100, 0.31776200, 0.80894000, 2.12602000", \
-                        "0.03945730, 0.04907650, 0.07432590, 0.13944300, 0.31776200, 0.80894300, 2.12601000", \
-                        "0.03952230, 0.04914440, 0.07439370, 0.13948400, 0.31777000, 0.80893900, 2.12602000");
+                    values("0.04004550, 0.04952720, 0.07454560, 0.13953500, 0.31777400, 0.80894200, 2.12601000", \
+                        "0.04000180, 0.04946620, 0.07457780, 0.13953900, 0.31777700, 0.80894000, 2.12602000", \
+                        "0.03985190, 0.04940600, 0.07458230, 0.13952500, 0.31777600, 0.80894400, 2.12600000", \
+                        "0.04004290, 0.04952200, 0.07455020, 0.13953600, 0.31777500, 0.80894300, 2.12602000", \
+                        "0.04003950, 0.04951860, 0.07454920, 0.13953500, 0.31777400, 0.80894000, 2.12602000", \
+                        "0.03995640, 0.04952230, 0.07449760, 0.13952300, 0.31776700, 0.80894300, 2.12601000", \
+                        "0.04010420, 0.04957430, 0.07464040, 0.13958200, 0.31778800, 0.80893900, 2.12602000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.37733700, 0.39119000, 0.42072600, 0.47552500, 0.56585100, 0.73546800, 1.11411000", \
-                        "0.38213100, 0.39598800, 0.42553500, 0.48037200, 0.57081900, 0.73989100, 1.11822000", \
-                        "0.39317200, 0.40702900, 0.43658100, 0.49143200, 0.58195400, 0.75137100, 1.12810000", \
-                        "0.41868300, 0.43254000, 0.46208800, 0.51693500, 0.60747700, 0.77706400, 1.15488000", \
-                        "0.47566300, 0.48950400, 0.51901900, 0.57381900, 0.66434900, 0.83400500, 1.21195000", \
-                        "0.57106700, 0.58489300, 0.61436200, 0.66908900, 0.75962100, 0.92936000, 1.30798000", \
-                        "0.69792700, 0.71178000, 0.74127500, 0.79603100, 0.88665400, 1.05652000, 1.43522000");
+                    values("0.37680100, 0.39064700, 0.42018900, 0.47503700, 0.56562800, 0.73546800, 1.11411000", \
+                        "0.38183100, 0.39567400, 0.42521400, 0.48006200, 0.57065300, 0.73989100, 1.11822000", \
+                        "0.39306900, 0.40692800, 0.43646700, 0.49131200, 0.58189700, 0.75137100, 1.12810000", \
+                        "0.41866900, 0.43251400, 0.46205000, 0.51688100, 0.60745900, 0.77706400, 1.15488000", \
+                        "0.47568500, 0.48951800, 0.51902200, 0.57380400, 0.66435200, 0.83400500, 1.21195000", \
+                        "0.57109800, 0.58493100, 0.61438700, 0.66909800, 0.75964000, 0.92936000, 1.30798000", \
+                        "0.69797400, 0.71181700, 0.74129400, 0.79603100, 0.88667000, 1.05652000, 1.43522000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.06016870, 0.06945900, 0.08887420, 0.12084800, 0.18379300, 0.34508000, 0.79509900", \
-                        "0.06016970, 0.06945850, 0.08887440, 0.12084700, 0.18379100, 0.34507100, 0.79515400", \
-                        "0.06016630, 0.06945820, 0.08887170, 0.12084800, 0.18379500, 0.34507300, 0.79511200", \
-                        "0.06015410, 0.06944210, 0.08885880, 0.12083300, 0.18378400, 0.34506400, 0.79515300", \
-                        "0.06008500, 0.06937210, 0.08879220, 0.12079500, 0.18377600, 0.34505800, 0.79514900", \
-                        "0.06011570, 0.06939960, 0.08881710, 0.12084200, 0.18378800, 0.34505000, 0.79513800", \
-                        "0.06057780, 0.06985490, 0.08926920, 0.12124900, 0.18403600, 0.34519100, 0.79512100");
+                    values("0.06032040, 0.06954580, 0.08894600, 0.12092500, 0.18387200, 0.34508000, 0.79509900", \
+                        "0.06032160, 0.06957830, 0.08892220, 0.12093200, 0.18385700, 0.34507100, 0.79515400", \
+                        "0.06029530, 0.06958860, 0.08893680, 0.12095300, 0.18384900, 0.34507300, 0.79511200", \
+                        "0.06030430, 0.06952660, 0.08893210, 0.12091700, 0.18386800, 0.34506400, 0.79515300", \
+                        "0.06020580, 0.06947440, 0.08887930, 0.12090300, 0.18384600, 0.34505800, 0.79514900", \
+                        "0.06024470, 0.06952430, 0.08888530, 0.12094500, 0.18384400, 0.34505000, 0.79513800", \
+                        "0.06072550, 0.06997850, 0.08931410, 0.12133700, 0.18408800, 0.34519100, 0.79512100");
                 }
             }
             internal_power () {
@@ -655,24 +655,24 @@ library ("nivora__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.02115235, 0.02117970, 0.02123966, 0.02133771, 0.02136803, 0.02149978, 0.02156938", \
-                        "0.02116882, 0.02119689, 0.02125847, 0.02135742, 0.02144156, 0.02139313, 0.02155093", \
-                        "0.02115352, 0.02118195, 0.02124479, 0.02134518, 0.02144084, 0.02148817, 0.02133817", \
-                        "0.02115109, 0.02117970, 0.02124236, 0.02134491, 0.02144543, 0.02153380, 0.02172760", \
-                        "0.02120041, 0.02122902, 0.02129222, 0.02139549, 0.02150052, 0.02158528, 0.02167288", \
-                        "0.02137682, 0.02140525, 0.02146916, 0.02157514, 0.02168862, 0.02177212, 0.02156452", \
-                        "0.02164799, 0.02167660, 0.02174052, 0.02185045, 0.02197438, 0.02205428, 0.02207168");
+                    values("0.02104525, 0.02107368, 0.02113544, 0.02123799, 0.02133977, 0.02149978, 0.02156938", \
+                        "0.02111860, 0.02114649, 0.02120843, 0.02130990, 0.02141150, 0.02139313, 0.02155093", \
+                        "0.02113552, 0.02116395, 0.02122553, 0.02132718, 0.02142860, 0.02148817, 0.02133817", \
+                        "0.02114713, 0.02117484, 0.02123678, 0.02133825, 0.02143967, 0.02153380, 0.02172760", \
+                        "0.02120311, 0.02123082, 0.02129294, 0.02139477, 0.02149818, 0.02158528, 0.02167288", \
+                        "0.02138240, 0.02141119, 0.02147348, 0.02157838, 0.02168952, 0.02177212, 0.02156452", \
+                        "0.02165429, 0.02168182, 0.02174538, 0.02185459, 0.02197690, 0.02205428, 0.02207168");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
                     index_2("0.00050000, 0.00133517, 0.00356533, 0.00952062, 0.02542320, 0.06788830, 0.18128400");
-                    values("0.01919952, 0.01921194, 0.01930751, 0.01962052, 0.01988293, 0.02029992, 0.02035515", \
-                        "0.01922139, 0.01923399, 0.01933082, 0.01961053, 0.01996078, 0.02013207, 0.02020548", \
-                        "0.01921365, 0.01922589, 0.01932722, 0.01961017, 0.01996366, 0.02017149, 0.02015040", \
-                        "0.01920330, 0.01921536, 0.01931111, 0.01959244, 0.01995295, 0.02018561, 0.02037171", \
-                        "0.01910286, 0.01911293, 0.01920581, 0.01948120, 0.01984639, 0.02009435, 0.02020053", \
-                        "0.01898747, 0.01899431, 0.01907729, 0.01933504, 0.01969645, 0.01996547, 0.02022987", \
-                        "0.01889432, 0.01889395, 0.01895947, 0.01918590, 0.01953723, 0.01982533, 0.02005247");
+                    values("0.01909260, 0.01910646, 0.01920293, 0.01958668, 0.01985521, 0.02029992, 0.02035515", \
+                        "0.01917297, 0.01918683, 0.01928726, 0.01957201, 0.01993522, 0.02013207, 0.02020548", \
+                        "0.01919529, 0.01920843, 0.01932488, 0.01960963, 0.01995520, 0.02017149, 0.02015040", \
+                        "0.01920474, 0.01921662, 0.01931543, 0.01959586, 0.01995169, 0.02018561, 0.02037171", \
+                        "0.01910412, 0.01911419, 0.01920959, 0.01948030, 0.01984783, 0.02009435, 0.02020053", \
+                        "0.01899359, 0.01899989, 0.01908629, 0.01933936, 0.01969771, 0.01996547, 0.02022987", \
+                        "0.01890026, 0.01890043, 0.01896541, 0.01918968, 0.01953867, 0.01982533, 0.02005247");
                 }
             }
         }

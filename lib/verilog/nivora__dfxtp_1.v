@@ -26,10 +26,10 @@ module nivora__dfxtp_1 (
         Q <= D;
     specify
         (posedge CLK => (Q +: D)) = (0.327, 0.381);
-        $setuphold(posedge CLK, posedge D, -0.0161784, 0.0692057);
-        $setuphold(posedge CLK, negedge D, 0.0496094, 0.00621745);
-        $width(posedge CLK, 0.253965);
-        $width(negedge CLK, 0.194688);
+        $setuphold(posedge CLK, posedge D, -0.016, 0.068);
+        $setuphold(posedge CLK, negedge D, 0.05, 0.006);
+        $width(posedge CLK, 0.254);
+        $width(negedge CLK, 0.194);
     endspecify
 endmodule
 `endcelldefine

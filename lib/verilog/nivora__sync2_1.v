@@ -27,11 +27,11 @@ module nivora__sync2_1 (
         Q <= stage1;
     end
     specify
-        (posedge CLK => (Q +: D)) = (0.395, 0.437);
-        $setuphold(posedge CLK, posedge D, -0.0581706, 0.129395);
-        $setuphold(posedge CLK, negedge D, 0.0440104, 0.0216146);
-        $width(posedge CLK, 0.305339);
-        $width(negedge CLK, 0.26582);
+        (posedge CLK => (Q +: D)) = (0.395, 0.436);
+        $setuphold(posedge CLK, posedge D, -0.058, 0.13);
+        $setuphold(posedge CLK, negedge D, 0.044, 0.022);
+        $width(posedge CLK, 0.306);
+        $width(negedge CLK, 0.266);
     endspecify
 endmodule
 `endcelldefine

@@ -85,9 +85,12 @@ The single targets stay for working on one step. `make views` draws every
 built cell and writes its views into `build/`. `make extract` runs `signoff
 extract` on the built cells, and `make sim` characterises each cell with logic
 on that netlist at the corners of `CORNERS` (default `tt ss`), one ngspice job
-a cell and corner, `JOBS` at a time (default `nproc`). It then writes the
-Liberty files and puts the Verilog delays from the tt Liberty into the models.
-The Characterisation note (`doc/characterisation.md`) gives the method.
+a cell and corner, `JOBS` at a time (default `nproc`), the flip-flops first.
+It then writes the Liberty files and puts the Verilog delays from the tt
+Liberty into the models. Each setup, hold and pulse-width search of a
+flip-flop starts from its committed result in `lib/seeds/`, and `make sim
+SEEDS=` starts every search afresh. The Characterisation note
+(`doc/characterisation.md`) gives the method.
 
 `make block` needs the views and the tt Liberty of the steps before it. It
 assembles an OpenROAD platform in `build/platform/nivora` from the sky130hs
@@ -139,9 +142,10 @@ are on `signoff/pending`.
 | `build/nivora_site.lef` | the `nivora_site` SITE |
 
 Copies of the LEF, CDL, Verilog and Liberty views are committed in `lib/lef/`,
-`lib/cdl/`, `lib/verilog/` and `lib/liberty/`. `make lib` refreshes them from
-a fresh build, extraction and characterisation, and sign-off checks that they
-equal the views CI has just rebuilt.
+`lib/cdl/`, `lib/verilog/` and `lib/liberty/`, with the flip-flops' search
+results in `lib/seeds/`. `make lib` refreshes them from a fresh build,
+extraction and characterisation, and sign-off checks that they equal the
+views CI has just rebuilt.
 
 ## Sign-off
 

@@ -112,8 +112,11 @@ the transient stopped.
 
 The clock-to-Q transients cap the time step at a fiftieth of 0.05 ns plus
 5 ns/pF times the load, and at no less than 5 ps. On dfxtp_1 at tt the floor
-moved no figure by more than 0.5 ps or 0.5%, and a floor of 10 ps moved the
-slew at the smallest load by 2.3 ps (5.9%). The reference delays of the
+moved no delay by more than 0.5 ps, no slew by more than 0.56 ps (1.4%) and
+no energy by more than 0.5%, and a floor of 10 ps moved the slew at the
+smallest load by 2.3 ps (5.9%). At ff, which is not built, a run of the 49
+transients moved seven slews at the smallest load by more than 2% (at most
+0.81 ps, or 2.8%), all of them slower. The reference delays of the
 constraints keep the cap without the floor (1.4 ps at the nominal load). The
 push-out limit is 1.05 times a reference, and where the push-out is flat a
 small change of the limit moves a constraint far. With every clock-to-Q cap
@@ -190,8 +193,8 @@ makes a result independent of the window it was found from.
   is followed by a halving.
 - A window's ends are tried only when every trial so far fell on one side.
   An end that gives the verdict of the inside moves the window out by a span
-  that doubles each time, starting from 2 ps for a seed and from the
-  window's width otherwise.
+  that doubles each time, starting from 4 ps for a seed and from the
+  window's width otherwise, and the new end is tried next.
 - The search stops when a tried pass and a tried fail are neighbours on the
   grid. The job fails when a search takes 30 trials, when a pulse passes at
   the least width of 6 ps, or when the table shows a fail above a pass, no
@@ -213,16 +216,27 @@ one line a search with its result in ns, and each job writes the results of
 its own run to `build/char/CORNER/CELL/seeds.txt`. A missing file starts every
 search from its window, and `make sim SEEDS=` does the same for every job. A
 garbled or repeated line, or a seed for a search that the deck does not
-plan, fails the job. `make lib` runs the flip-flops twice, the second time
-seeded from the first run's results, and stops unless the second run finds
-every result again, so that a clean clone rebuilds the committed Liberty
-from the committed seeds.
+plan, fails the job. `make lib` runs the flip-flops twice, first with no
+seeds and then seeded from the first run's results, and stops unless the
+second run finds every result again. A clean clone then rebuilds the
+committed Liberty from the committed seeds.
 
 A seed changes which offsets are tried, not the verdict at an offset. A
 stale seed (a cell redrawn since) costs trials and gives the same result as
 a search without one, as long as the verdict changes once across the
-window. Like the bisection before it, the search does not look for a second
+window. On a made-up verdict in ngspice, a seed 0.13 ns off took 13 or 14
+trials and one 0.3 ns off 15 or 16, against the bound of 30. Like the bisection before it, the search does not look for a second
 crossing away from the offsets it tries.
+
+### Cost
+
+One corner of dfxtp_1 runs 67 transients that do not depend on the searches
+(49 for CLK to Q, 3 reference delays, 14 for the input pins and one for
+leakage) and one for each trial of its 48 searches. From exact seeds that is
+96 trials, and without seeds 388 at tt and 383 at ss, against the 552 of the
+fixed-count bisection. sync2_1 runs 70 such transients (three more reference
+delays) and 60 searches, so 190 transients from seeds and 553 (tt) or 559
+(ss) without. The times of each job are in the CI times report.
 
 ### Leakage
 
@@ -292,12 +306,12 @@ changes as follows.
   `IQ1`), and Q's function is the last. The Verilog model chains one
   register per stage.
 
-sync2_1 runs 758 transients a corner, the 619 of a single stage plus three
-reference delays to Q and 136 trials of the later stage's pulse widths. Its
-longer waveforms and twice the devices took 428 s at tt and 472 s at ss on
-one core in the CI run of commit 64fe636. At ss one trial stopped on "timestep too small" at the D source,
-so every bisection trial that stops short is run once more with a tenth of
-the step, and the job reports how many were.
+A later stage's pulse-width trial simulates about 11 ns against 5 ns for a
+first-stage trial, most of it the preparing pulses of both stages, so it
+costs about twice as much. At ss one trial of the fixed-count bisection
+stopped on "timestep too small" at the D source, so every trial that stops
+short is run once more with a tenth of the step, and the job reports how
+many were.
 
 signoff's arcs check does not simulate the setup and hold of such a cell
 ("no allowed input sequence shows them"). The setup and hold check below
@@ -312,11 +326,25 @@ simulation.
 | `build/char/CORNER/CELL/run.log` | ngspice's output |
 | `build/char/CORNER/CELL/table.txt` | one line a measurement, `key value`, as the deck wrote it |
 | `build/char/CORNER/CELL/reduced.tcl` | the tables in Liberty units (ns, pF, pJ, nW) |
+| `build/char/CORNER/CELL/seeds.txt` | a flip-flop's search results in ns, which `make lib` copies to `lib/seeds/CORNER/CELL.txt` |
+| `build/profile/CORNER/CELL/` | the deck and log of `tclsh char/profile.tcl CELL CORNER ?SEEDS?` |
 
 The table reader fails on a missing file, a missing or repeated measurement,
 a value that is not a number (a failed `meas` leaves it empty), and a key
-that the deck did not plan. The job also fails when ngspice prints an error or
-runs fewer transients than planned.
+that the deck did not plan. A search writes its count of trials, and the
+reader expects exactly that many offsets, verdicts and delays. The job also
+fails when ngspice prints an error or runs other than its fixed transients
+plus one for each trial.
+
+`tclsh char/profile.tcl CELL CORNER ?SEEDS?` runs a flip-flop's deck with a
+line after each transient, and prints the transients, ngspice's analysis
+time, the time points a transient and the simulated time by kind, with the
+share of a trial's points before its clock ramp and in the nanosecond after
+it. `tclsh char/compare.tcl OLD.lib NEW.lib` compares every number of two
+Liberty files, keyed by cell, pin, group and index, and prints the largest
+change of each kind. It exits with 1 when a time differs by more than 2 ps
+and 2%, or any other number by more than 2%, and with 2 when a file can't be
+read or the two do not hold the same figures.
 
 ## Hand RC check
 
