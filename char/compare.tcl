@@ -1,114 +1,9 @@
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
 namespace eval nivora::compare {
     variable time_limit 0.002       ;# ns
     variable share_limit 0.02
     variable time_kinds {delay slew setup hold recovery removal {pulse width}}
-}
-
-# PARSING
-# A Liberty file becomes a list of items: {attribute NAME VALUE},
-# {complex NAME ARGUMENTS} and {group NAME ARGUMENTS ITEMS}.
-proc nivora::compare::tokens {text} {
-    regsub -all {/\*.*?\*/} $text { } text
-    regsub -all {\\\n} $text { } text
-    set tokens {}
-    set position 0
-    set length [string length $text]
-    while {$position < $length} {
-        if {[regexp -start $position {\A\s+} $text space]} {
-            incr position [string length $space]
-            continue
-        }
-        if {[regexp -start $position {\A"([^"]*)"} $text whole inner]} {
-            lappend tokens [list string $inner]
-        } elseif {[regexp -start $position {\A[(){}:;,]} $text whole]} {
-            lappend tokens [list $whole $whole]
-        } elseif {[regexp -start $position {\A[^\s(){}:;,"]+} $text whole]} {
-            lappend tokens [list word $whole]
-        } else {
-            error "nivora::compare: unreadable text at \"[string range $text $position [expr {$position + 20}]]\""
-        }
-        incr position [string length $whole]
-    }
-    return $tokens
-}
-
-proc nivora::compare::parse {text} {
-    variable stream [tokens $text]
-    variable at 0
-    set items [parse_items 0]
-    if {$at != [llength $stream]} {
-        error "nivora::compare: text left after the last group"
-    }
-    return $items
-}
-
-proc nivora::compare::next_token {} {
-    variable stream
-    variable at
-    if {$at >= [llength $stream]} {
-        error "nivora::compare: the file ends inside a group"
-    }
-    set token [lindex $stream $at]
-    incr at
-    return $token
-}
-
-proc nivora::compare::expect {kind} {
-    lassign [next_token] found value
-    if {$found ne $kind} {
-        error "nivora::compare: \"$kind\" expected, \"$value\" found"
-    }
-    return $value
-}
-
-proc nivora::compare::parse_items {inside} {
-    variable stream
-    variable at
-    set items {}
-    while {$at < [llength $stream]} {
-        lassign [lindex $stream $at] kind value
-        if {$kind eq "\}"} {
-            if {!$inside} {
-                error "nivora::compare: a closing brace with no group open"
-            }
-            incr at
-            return $items
-        }
-        set name [expect word]
-        lassign [next_token] kind value
-        switch -- $kind {
-            : {
-                set words {}
-                while {[lindex [set token [next_token]] 0] ne ";"} {
-                    lappend words [lindex $token 1]
-                }
-                lappend items [list attribute $name [join $words { }]]
-            }
-            ( {
-                set arguments {}
-                while {[lindex [set token [next_token]] 0] ne ")"} {
-                    if {[lindex $token 0] in {string word}} {
-                        lappend arguments [lindex $token 1]
-                    }
-                }
-                lassign [next_token] kind value
-                if {$kind eq ";"} {
-                    lappend items [list complex $name $arguments]
-                } elseif {$kind eq "\{"} {
-                    lappend items [list group $name $arguments [parse_items 1]]
-                } else {
-                    error "nivora::compare: \"$value\" after the arguments of $name"
-                }
-            }
-            default {
-                error "nivora::compare: \"$value\" after $name"
-            }
-        }
-    }
-    if {$inside} {
-        error "nivora::compare: the file ends inside a group"
-    }
-    return $items
 }
 
 # FIGURES
@@ -230,10 +125,7 @@ proc nivora::compare::read_liberty {path} {
     if {![file exists $path]} {
         error "nivora::compare: no Liberty file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {parse $text} items]} {
+    if {[catch {nivora::char::liberty_parse [nivora::char::read_file $path]} items]} {
         error "nivora::compare: $path: $items"
     }
     set figures [dict create]

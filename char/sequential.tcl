@@ -187,10 +187,9 @@ proc nivora::char::bisection_plan {{stages 1}} {
             for {set j 0} {$j < $count} {incr j} {
                 set entry [dict create name $name/$i/$j kind $kind edge $edge clock $i data $j]
                 if {$i == 0 && $j == 0} {
-                    set reach [expr {([lindex $ramps 0] + [lindex $ramps 0]) / 2.0}]
                     dict set entry neighbours {}
-                    dict set entry low [expr {-$reach - 0.6}]
-                    dict set entry high [expr {$reach + 0.8}]
+                    dict set entry low [expr {-[lindex $ramps 0] - 0.6}]
+                    dict set entry high [expr {[lindex $ramps 0] + 0.8}]
                 } elseif {$i > 0 && $j > 0} {
                     dict set entry neighbours [list $name/[expr {$i - 1}]/$j $name/$i/[expr {$j - 1}] \
                         $name/[expr {$i - 1}]/[expr {$j - 1}]]
@@ -245,25 +244,10 @@ proc nivora::char::bisection_plan {{stages 1}} {
 # A seed file holds one line a search, its name and the result of the run
 # that wrote it in ns. A search it does not name starts from its window.
 proc nivora::char::read_seeds {path} {
-    set seeds [dict create]
     if {$path eq "" || ![file exists $path]} {
-        return $seeds
+        return [dict create]
     }
-    set number 0
-    foreach line [split [read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![is_number [lindex $line 1]]} {
-            error "nivora::char: $path line $number is not \"search value\": $line"
-        }
-        if {[dict exists $seeds [lindex $line 0]]} {
-            error "nivora::char: $path line $number repeats [lindex $line 0]"
-        }
-        dict set seeds {*}$line
-    }
-    return $seeds
+    return [parse_table $path]
 }
 
 proc nivora::char::seeded_plan {plan seeds} {

@@ -88,7 +88,7 @@ test compare-11 {a garbled number, a short table and a missing file fail} -body 
 test compare-12 {a group left open fails} -body {
     set path [file join [scratch_dir] open.lib]
     nivora::views::write_text $path [string range $compare_text 0 end-3]
-    list [catch {nivora::compare::read_liberty $path} message] [string match "*ends inside a group" $message]
+    list [catch {nivora::compare::read_liberty $path} message] [string match "*is not closed" $message]
 } -result {1 1}
 
 rename compare_copy {}

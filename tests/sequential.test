@@ -119,7 +119,7 @@ test sequential-3 {a missing seed file gives no seeds, and a file gives one a se
 test sequential-4 {a garbled or repeated seed line fails} -body {
     list [catch {nivora::char::read_seeds [flop_seed_file "setup_rise/0/0 -0.0l6\n"]} message] $message \
         [catch {nivora::char::read_seeds [flop_seed_file "setup_rise/0/0 0.1\nsetup_rise/0/0 0.2\n"]} message] $message
-} -match glob -result {1 {nivora::char: */seeds.txt line 1 is not "search value": setup_rise/0/0 -0.0l6} 1 {nivora::char: */seeds.txt line 2 repeats setup_rise/0/0}}
+} -match glob -result {1 {nivora::char: */seeds.txt line 1 is not "key value": setup_rise/0/0 -0.0l6} 1 {nivora::char: */seeds.txt line 2 repeats setup_rise/0/0}}
 
 test sequential-5 {a seed goes to its own search, and a seed for no search of the deck fails} -body {
     set plan [nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/2 0.5}]
