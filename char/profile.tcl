@@ -89,7 +89,7 @@ proc nivora::profile::summary {folder} {
         set count [dict get $entry transients]
         set points [dict get $entry points]
         set trial [expr {[dict get $entry edge] > 0}]
-        lappend lines [format "| %s | %d | %.1f | %.0f | %.2f | %s | %s |" $kind $count [dict get $entry seconds] \
+        lappend lines [format "| %s | %d | %.1f | %.0f | %.4g | %s | %s |" $kind $count [dict get $entry seconds] \
             [expr {double($points) / $count}] [expr {[dict get $entry simulated] / $count}] \
             [expr {$trial ? [format %.0f%% [expr {100.0 * [dict get $entry before] / $points}]] : "-"}] \
             [expr {$trial ? [format %.0f%% [expr {100.0 * [dict get $entry edge] / $points}]] : "-"}]]

@@ -667,7 +667,11 @@ step it names. None of the three steps is built yet.
      - medium
      - The bar is half, side by side on one machine, with the projection at
        most 20 minutes there and 0.4 as the aim.
-     - The side-by-side run in the CI times report, not made yet.
+     - The side-by-side run in the CI times report: ``make sim`` took 621 s
+       at b8caa1d and 207 s at cb7025d (0.33), or 414 s (0.67) with every
+       search started without its seed. The first release projects to about
+       9.5 minutes of ``make sim`` on two cores from the committed seeds, 19
+       minutes without them.
    * - NR5
      - Magic joins the straps through every cut, so A and B of a chain with
        plain straps extract as one net, and signoff's lvs refuses a

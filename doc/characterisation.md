@@ -238,6 +238,34 @@ fixed-count bisection. sync2_1 runs 70 such transients (three more reference
 delays) and 60 searches, so 190 transients from seeds and 553 (tt) or 559
 (ss) without. The times of each job are in the CI times report.
 
+### Against the bisection of b8caa1d
+
+The Liberty files that `make lib` wrote at commit cb7025d were compared with
+those of commit b8caa1d, the last written by the fixed-count bisection and
+the 1 ps step of the clock-to-Q tables:
+
+    git show b8caa1d:lib/liberty/nivora__tt_025C_1v80.lib > build/b8caa1d.lib
+    tclsh char/compare.tcl build/b8caa1d.lib lib/liberty/nivora__tt_025C_1v80.lib
+
+and the same at ss. Every value lies within 2 ps or 2% of the old one at both
+corners. Capacitance and leakage did not change, since their transients did
+not. The table gives the largest change of each kind that moved.
+
+| corner | kind | values | largest change | old | new | entry |
+|---|---|---|---|---|---|---|
+| tt | delay | 294 | 0.54 ps (0.14%) | 0.39119 | 0.390647 | sync2_1 Q timing(CLK,rising_edge)/cell_fall[0.01000000 0.00133517] |
+| tt | energy | 350 | 0.11 fJ (0.51%) | 0.0211524 | 0.0210453 | sync2_1 Q internal_power(CLK)/rise_power[0.01000000 0.00050000] |
+| tt | hold | 36 | 1.53 ps (0.64%) | -0.239531 | -0.238 | sync2_1 D timing(CLK,hold_rising)/fall_constraint[1.50000000 1.50000000] |
+| tt | pulse width | 12 | 1.86 ps (0.32%) | 0.574136 | 0.576 | sync2_1 CLK timing(CLK,min_pulse_width)/fall_constraint[0.50000000] |
+| tt | setup | 36 | 1.83 ps (1.60%) | 0.114173 | 0.116 | dfxtp_1 D timing(CLK,setup_rising)/rise_constraint[0.50000000 1.50000000] |
+| tt | slew | 294 | 0.60 ps (1.52%) | 0.0394451 | 0.0400455 | sync2_1 Q timing(CLK,rising_edge)/rise_transition[0.01000000 0.00050000] |
+| ss | delay | 294 | 0.77 ps (0.11%) | 0.671548 | 0.670781 | sync2_1 Q timing(CLK,rising_edge)/cell_fall[0.01000000 0.00050000] |
+| ss | energy | 350 | 0.06 fJ (0.36%) | 0.0158842 | 0.0158271 | dfxtp_1 Q internal_power(CLK)/fall_power[0.01000000 0.00133517] |
+| ss | hold | 36 | 1.45 ps (2.82%) | -0.0514518 | -0.05 | sync2_1 D timing(CLK,hold_rising)/fall_constraint[0.50000000 0.50000000] |
+| ss | pulse width | 12 | 1.41 ps (0.11%) | 1.24459 | 1.246 | dfxtp_1 CLK timing(CLK,min_pulse_width)/fall_constraint[1.50000000] |
+| ss | setup | 36 | 1.63 ps (1.85%) | 0.0883659 | 0.09 | dfxtp_1 D timing(CLK,setup_rising)/fall_constraint[1.50000000 0.50000000] |
+| ss | slew | 294 | 0.35 ps (0.53%) | 0.0655637 | 0.0659124 | sync2_1 Q timing(CLK,rising_edge)/rise_transition[0.65074300 0.00050000] |
+
 ### Leakage
 
 An operating point can't choose a latch state, so one transient walks the
