@@ -96,7 +96,7 @@ lib: views
 	$(MAKE) sim CORNERS="tt ss" SEEDS=lib/seeds
 	for seeds in $(BUILD)/char/*/*/seeds.txt; do \
 	    cmp $$seeds lib/seeds/$$(basename $$(dirname $$(dirname $$seeds)))/$$(basename $$(dirname $$seeds)).txt \
-	        || { echo "make lib: $$seeds moved when run from its own results; run make lib again"; exit 1; }; done
+	        || { echo "make lib: $$seeds differs from the run without seeds, so a verdict depends on the offsets tried before it"; exit 1; }; done
 	cp $(BUILD)/nivora_site.lef $(BUILD)/nivora__*.lef lib/lef/
 	cp $(BUILD)/nivora__*.cdl lib/cdl/
 	cp $(BUILD)/nivora__*.v lib/verilog/

@@ -166,14 +166,14 @@ test sequential-6c {the leakage run measures each of the eight states once} -bod
 # The deck's search run by ngspice on a made-up trial: it passes from the
 # boundary (ns) up, and with a slope its delay rises linearly below the
 # boundary (ps a ps), over a limit of 300 ps, down to 50 ps below it.
-proc flop_run_search {entry boundary {slope 0}} {
+proc flop_run_search {entry boundary {slope 0} {vectors {}}} {
     set folder [scratch_dir]
     set edge [nivora::char::seconds $boundary]
     set trial [list "let verdict = 0" "let delay = -1" "if x > $edge - 1e-16" "let verdict = 1" "end"]
     if {$slope > 0} {
         lappend trial "if x > $edge - 5e-11" "let delay = 3e-10 + $slope * ($edge - x)" "end"
     }
-    set lines [list "* search" ".control" "let limit_rise_0 = 3e-10" \
+    set lines [list "* search" ".control" "let limit_rise_0 = 3e-10" {*}[lmap {name value} $vectors {string cat "let $name = " $value}] \
         {*}[nivora::char::bisection_lines $entry {} $trial limit_rise_0] "quit" ".endc" ".end"]
     nivora::char::write_file [file join $folder deck.sp] "[join $lines \n]\n"
     set here [pwd]
@@ -216,6 +216,17 @@ test sequential-2d {a window wholly below or above the boundary widens until it 
 test sequential-2e {delays that meet the limit bring the search in with fewer trials} -body {
     flop_found [flop_run_search $flop_first 0.1234 0.5] s
 } -result {0.124 4}
+
+# A plane window of 0.2 ns either side of 0.12 + 0.1 - 0.05 ns = 0.17 ns
+proc flop_plane {first second} {
+    set entry {name s/1/1 kind setup neighbours {s/0/1 s/1/0 s/0/0} margin 0.2}
+    set table [flop_run_search $entry 0.1234 0 [list res_s_0_1 $first res_s_1_0 $second res_s_0_0 5e-11]]
+    list [rounded [expr {[dict get $table s/1/1/offset/1] / 1e-9}]] [rounded [nivora::char::bisection_result $table s/1/1]]
+}
+
+test sequential-2e1 {a point with three neighbours starts at the plane through them, in either order} -body {
+    list [flop_plane 1.2e-10 1e-10] [flop_plane 1e-10 1.2e-10]
+} -result {{0.17 0.124} {0.17 0.124}}
 
 test sequential-2f {a trial that never passes ends the search at its bound} -body {
     set table [flop_run_search $flop_first 50.0]
@@ -737,6 +748,7 @@ rename flop_bisection {}
 rename flop_search {}
 rename flop_run_search {}
 rename flop_found {}
+rename flop_plane {}
 rename flop_seed_file {}
 rename flop_table {}
 rename flop_table_file {}
