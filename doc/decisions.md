@@ -127,3 +127,19 @@ so they run without `PDK_ROOT`.
 and keeps a folder that still holds anything else, with a line that says so.
 A recipe left in `PREFIX/nivora/cells` by an older install would load with the
 package, so `make install` names every such file and leaves it in place.
+
+## Characterisation from seeds
+
+`make sim` starts each setup, hold and pulse-width search of a flip-flop from
+its committed result in `lib/seeds/`, and checks that result in two trials:
+the grid point at the seed passes and the one 2 ps below fails. CI then
+characterises the flip-flops in a third of the time of the fixed-count
+bisection, and the result is the one a search without seeds finds, because
+the offsets lie on a fixed grid and the timing of every transient follows
+from the point's neighbours, never from its seed (Characterisation note,
+Search). `make lib` holds this by a run without seeds and a run from its
+results, which must agree. A cell that changes without `make lib` costs its
+searches more trials in CI, and the Liberty no longer equals the committed
+one, which signoff's rebuilt check reports as before. Deleting `lib/seeds`,
+or `make sim SEEDS=`, returns every search to its window, at two thirds of
+the old time.
