@@ -79,7 +79,8 @@ has since added about ten minutes to `make sim`: in the CI run of commit
 the CI run of commit ef6c8bd the steps of `make all` took 1060 s, on a machine
 slower that day, and `make test` 89 s, most of it the first install of
 matplotlib into `build/venv`. In the CI run of commit 3d96028 they took 866 s
-and 80 s.
+and 80 s, and in that of commit ca520b3, with the faster characterisation,
+244 s and 62 s.
 
 The single targets stay for working on one step. `make views` draws every
 built cell and writes its views into `build/`. `make extract` runs `signoff

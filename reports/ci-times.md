@@ -2,36 +2,39 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 3d96028 (the energy bench), with a read-only copy of the locked lists
-beside the clone. It exited 0 with SIGNOFF OPEN and 95 pending rows. The
-machine was an AMD EPYC. The commits after 3d96028 move shared code of the two
-benches into `studies/session.tcl` and `studies/figures.py`, and change the
-documents.
+commit ca520b3 (the characterisation speed-up), with a read-only copy of the
+locked lists beside the clone. It exited 0 with SIGNOFF OPEN and 95 pending
+rows. The machine was an AMD EPYC. The commits after ca520b3 change `make
+lib`'s message, a test and the documents.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (423 tests, with matplotlib put into `build/venv` from PyPI) | 80 | |
-| make views | 1 | 2 |
-| signoff extract (`make extract`) | 4 | 3 |
-| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss, with the three cross-checks) | 791 | 20 |
-| make block (platform, GDS, flow and picture) | 70 | 8 |
-| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 163 | 25 |
-| whole run | 1109 | 60 |
+| make test (449 tests, with matplotlib put into `build/venv` from PyPI) | 62 | |
+| make views | 0 | 2 |
+| signoff extract (`make extract`) | 5 | 3 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss from the committed seeds, with the three cross-checks) | 191 | 20 |
+| make block (platform, GDS, flow and picture) | 48 | 8 |
+| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 142 | 25 |
+| whole run | 446 | 60 |
 
-The tau and energy benches ran inside `signoff run`, whose spec check took
-147 s. The energy bench's nine sessions took 1 to 6 s each, two at a time
+The Liberty files that the run wrote equalled the committed ones (signoff's
+rebuilt check, 18 of 18), and signoff's liberty and arcs checks passed every
+item of the built cells, as at 3d96028. The run at 3d96028 took 1109 s, with
+`make sim` at 791 s and `signoff run` at 163 s (spec check 147 s).
+
+In the run at 3d96028 the tau and energy benches ran inside `signoff run`,
+whose spec check took 147 s (111 s at ca520b3). The energy bench's nine sessions took 1 to 6 s each, two at a time
 (the second check 1 s, the flip-flops 4 to 6 s). The tau bench's sessions
 took 64 s (dfxtp_1), 56 s (the kit's SPICE netlist) and 44 s (the kit cell
 extracted), and its kick runs 2 s each. The energy bench therefore adds well
 under a minute to the run. `make test` holds 47 more tests than at ef6c8bd,
 two of which run ngspice on a synthetic cell (about 2 s each).
 
-The Liberty files that the run wrote equalled the committed ones (signoff's
-rebuilt check, 18 of 18). `make sim` took 791 s here, with the jobs at 6 to
-9 s (inv_1), 136 and 139 s (dfxtp_1) and 498 and 479 s (sync2_1). It is still
-past the 12 minutes at which the design review (DR24) asks for the
-characteriser to be sped up before the next cell joins `make sim`.
+`make sim` took 791 s at 3d96028, with the jobs at 6 to 9 s (inv_1), 136 and
+139 s (dfxtp_1) and 498 and 479 s (sync2_1), past the 12 minutes at which the
+design review (DR24) asked for the characteriser to be sped up before the next
+cell joins `make sim`.
 
 The previous record, at commit ef6c8bd (the tau bench), took 1341 s on an
 Intel Xeon at 2.00 GHz, with `make sim` at 968 s and `signoff run` at 191 s
