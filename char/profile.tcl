@@ -114,6 +114,9 @@ proc nivora::profile::run {cell corner_name seeds} {
     set folder [file join build profile $corner_name $cell]
     file mkdir $folder
     set arguments [list $cell $recipe $corner_name $netlist]
+
+    # Decks before the seeds took no seed argument, and the script profiles
+    # those too
     if {[llength [info args nivora::char::sequential_deck]] > 4} {
         lappend arguments [nivora::char::read_seeds $seeds]
     }
