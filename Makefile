@@ -26,7 +26,7 @@ SEEDS ?= lib/seeds
 TABLES = $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/$(cell)/reduced.tcl))
 CHAR_SOURCES = $(wildcard char/*.tcl) $(wildcard tcl/nivora/*.tcl tcl/nivora/cells/*.tcl)
 
-.PHONY: all views extract sim tables block lib seeds test tau-report energy-report install uninstall clean
+.PHONY: all views mh extract sim tables block lib seeds test tau-report energy-report mh-table install uninstall clean
 
 # Each step needs the one before, so they run in turn even under make -j
 all:
@@ -38,6 +38,12 @@ all:
 views:
 	$(MAGIC) scripts/views.tcl < /dev/null
 	@test -s $(BUILD)/nivora_site.lef
+	$(MAKE) mh
+
+# The mh_dfxtp_1 candidates' netlists, plain and with the estimated parasitics
+# of their planned layouts, which signoff simulates until the cell is drawn
+mh:
+	tclsh studies/mh/write.tcl $(BUILD)/mh
 
 extract:
 	signoff extract signoff/nivora.toml $(addprefix nivora__,$(CELLS))
@@ -136,6 +142,17 @@ tau-report: $(PLOT_PYTHON)
 	-$(TAU_COMMAND)
 	tclsh studies/tau/report.tcl $(TAU_RUN) "$$(git describe --always --dirty)" "$(TAU_COMMAND)"
 	$(PLOT_PYTHON) studies/tau/plot.py $(TAU_RUN) reports/tau.png
+
+# Every candidate and both calibration cells through the tau and energy
+# benches, capture at tt and ss, and the table. The calibration needs the kit
+# cell's extraction.
+MH_RUNS = $(BUILD)/mh-runs
+mh-table:
+	signoff extract signoff/nivora.toml nivora__dfxtp_1 sky130_fd_sc_hd__dfxtp_1
+	$(MAKE) mh
+	rm -rf $(MH_RUNS)
+	tclsh studies/mh/table.tcl run $(MH_RUNS)
+	tclsh studies/mh/table.tcl report $(MH_RUNS) "$$(git describe --always --dirty)" "make mh-table" reports/mh_candidates.md
 
 energy-report: $(PLOT_PYTHON)
 	rm -rf $(ENERGY_RUN)

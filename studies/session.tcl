@@ -79,24 +79,77 @@ proc nivora::study::check_extracted {text cell source} {
     error "nivora::study: $source holds no subcircuit $cell"
 }
 
+# A cell with no layout yet is simulated from its schematic, which signoff
+# writes under the bare title line "* CELL". Kind signoff takes whichever of
+# the two signoff gave, and nothing else.
+proc nivora::study::signoff_kind {text cell source} {
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase -- {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
+            set above [expr {$index > 0 ? [string trim [lindex $lines [expr {$index - 1}]]] : ""}]
+            switch -- $above [list \
+                "* $cell, extracted by Magic" {return extracted} \
+                "* $cell" {return schematic}]
+            error "nivora::study: $cell in $source has the title \"$above\", which is neither signoff's extraction nor its schematic"
+        }
+        incr index
+    }
+    error "nivora::study: $source holds no subcircuit $cell"
+}
+
 proc nivora::study::cell_text {kind cell netlist_text netlist} {
     switch -- $kind {
         extracted {
             return [check_extracted $netlist_text $cell $netlist]
         }
+        schematic {
+            if {[signoff_kind $netlist_text $cell $netlist] ne "schematic"} {
+                error "nivora::study: $cell in $netlist is not signoff's schematic"
+            }
+            return [cut_subckt $netlist_text $cell $netlist]
+        }
         plain {
             return [kit_cell $cell]
         }
         default {
-            error "nivora::study: a netlist kind of \"$kind\" is neither extracted nor plain"
+            error "nivora::study: a netlist kind of \"$kind\" is neither extracted, schematic nor plain"
         }
     }
 }
 
-# A deck includes signoff's netlist for an extracted cell, or the kit's
+# Sessions as "label cell kind" lines, for the reports to name each netlist.
+# A kick check gives the kind of the netlist it read.
+proc nivora::study::sessions_text {plan} {
+    set lines {}
+    dict for {label entry} $plan {
+        set kind [expr {[dict exists $entry source] ? [dict get $entry source] : [dict get $entry kind]}]
+        lappend lines "$label [dict get $entry cell] $kind"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc nivora::study::read_sessions {label text} {
+    set sessions [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || [lindex $words 2] ni {extracted schematic plain}} {
+            error "$label: sessions line $number is not \"label cell kind\": $line"
+        }
+        dict set sessions [lindex $words 0] [dict create cell [lindex $words 1] kind [lindex $words 2]]
+    }
+    return $sessions
+}
+
+# A deck includes signoff's netlist for an extracted cell or a schematic, or the kit's
 # subcircuit written beside it
 proc nivora::study::dut_file {kind netlist folder cell text writer} {
-    if {$kind eq "extracted"} {
+    if {$kind in {extracted schematic}} {
         return $netlist
     }
     set path [file join $folder $cell.spice]

@@ -167,9 +167,9 @@ test energy-cv2-4 {an output that never swings fails} -body {
 } -match glob -result {1 {*y was 0.9 V as its max in cycle 1, where it should be high}}
 
 # FIGURES
-proc energy_results {dfxtp kit} {
+proc energy_results {dfxtp kit {mh 40.0}} {
     set results [dict create]
-    foreach label {dfxtp kit kit_spice sync2} total [list $dfxtp $kit 25.0 90.0] {
+    foreach label {mh dfxtp kit kit_spice sync2} total [list $mh $dfxtp $kit 25.0 90.0] {
         foreach activity {0 1} {
             dict set results ${label}_a$activity [dict create cell [expr {$total - 3.0}] clk 2.0 d 1.0 total $total]
         }
@@ -182,10 +182,10 @@ test energy-figures-1 {ratios put each netlist over the kit's extraction, whiche
     foreach pair {{60.0 50.0} {50.0 60.0}} {
         set figures [nivora::energy::figures [energy_results {*}$pair] [energy_cv2 183.0 3.0]]
         lappend results [format %.3f [dict get $figures dfxtp_over_kit_a1]] [format %.3f [dict get $figures kit_spice_over_kit_a0]] \
-            [format %.3f [dict get $figures sync2_over_two_kit_a1]]
+            [format %.3f [dict get $figures sync2_over_two_kit_a1]] [format %.3f [dict get $figures mh_over_kit_a0]]
     }
     set results
-} -result {1.200 0.500 0.900 0.833 0.417 0.750}
+} -result {1.200 0.500 0.900 0.800 0.833 0.417 0.750 0.667}
 
 test energy-figures-2 {the second check's error is printed without its sign, the difference with it} -body {
     set results {}
@@ -198,14 +198,26 @@ test energy-figures-2 {the second check's error is printed without its sign, the
 
 test energy-figures-3 {every netlist and activity is printed in four parts} -body {
     set figures [nivora::energy::figures [energy_results 50.0 50.0] [energy_cv2 183.0 3.0]]
-    llength [lsearch -all -regexp [dict keys $figures] {^(dfxtp|kit|kit_spice|sync2)_a[01]_(fj|cell_fj|clk_fj|d_fj)$}]
-} -result 32
+    llength [lsearch -all -regexp [dict keys $figures] {^(mh|dfxtp|kit|kit_spice|sync2)_a[01]_(fj|cell_fj|clk_fj|d_fj)$}]
+} -result 40
 
 test energy-figures-4 {a session with no energies fails} -body {
     set results [energy_results 50.0 50.0]
     dict unset results kit_spice_a1
     list [catch {nivora::energy::figures $results [energy_cv2 183.0 3.0]} message] $message
 } -match glob -result {1 {*no energies for the session kit_spice_a1}}
+
+test energy-figures-5 {mh_dfxtp_1 is put over the kit's extraction at each activity, whichever is larger} -body {
+    set results {}
+    foreach pair {{45.0 50.0} {55.0 50.0}} {
+        lassign $pair mh kit
+        set energies [energy_results 60.0 $kit $mh]
+        dict set energies mh_a1 total [expr {2.0 * $mh}]
+        set figures [nivora::energy::figures $energies [energy_cv2 183.0 3.0]]
+        lappend results [format %.3f [dict get $figures mh_over_kit_a0]] [format %.3f [dict get $figures mh_over_kit_a1]]
+    }
+    set results
+} -result {0.900 1.800 1.100 2.200}
 
 # DECKS
 # The bench's folders from a netlist that holds the cells as signoff writes them
@@ -220,7 +232,7 @@ proc energy_prepared {{netlist {}}} {
         SIGNOFF_HEADER $header SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]]
 }
 
-test energy-deck-1 {nine sessions, and only the plain kit decks leave signoff's netlist out} -body {
+test energy-deck-1 {eleven sessions, and only the plain kit decks leave signoff's netlist out} -body {
     set prepared [energy_prepared]
     set netlist [file normalize [file join $energy_cases energy_cells.spice]]
     set results {}
@@ -229,7 +241,7 @@ test energy-deck-1 {nine sessions, and only the plain kit decks leave signoff's 
         lappend results [dict get $job label] [expr {[string first $netlist $text] >= 0}]
     }
     set results
-} -result {dfxtp_a0 1 dfxtp_a1 1 kit_a0 1 kit_a1 1 kit_spice_a0 0 kit_spice_a1 0 sync2_a0 1 sync2_a1 1 cv2 1}
+} -result {mh_a0 1 mh_a1 1 dfxtp_a0 1 dfxtp_a1 1 kit_a0 1 kit_a1 1 kit_spice_a0 0 kit_spice_a1 0 sync2_a0 1 sync2_a1 1 cv2 1}
 
 test energy-deck-2 {every session drives CLK and D through the driver and a twin on supplies of their own} -body {
     set prepared [energy_prepared]

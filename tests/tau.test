@@ -341,7 +341,7 @@ test tau-bench-1 {the plain kit decks never include signoff's netlist, and the o
         lappend results [dict get $job label] [expr {[string first $netlist $text] >= 0}]
     }
     set results
-} -result {dfxtp 1 kit 0 kit_extracted 1 kick_dfxtp 0 kick_kit 0}
+} -result {mh 1 dfxtp 1 kit 0 kit_extracted 1 kick_mh 0 kick_dfxtp 0 kick_kit 0 kick_kit_extracted 0}
 
 test tau-bench-2 {the kit cell's deck holds the kit's own subcircuit} -body {
     set prepared [tau_prepared]
@@ -358,6 +358,31 @@ test tau-bench-3 {a netlist whose kit cell lacks the extracted title fails} -bod
     list [catch {nivora::tau::prepare [dict create SIGNOFF_DIR $dir SIGNOFF_NETLIST $netlist \
         SIGNOFF_HEADER $netlist SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]} message] $message
 } -match glob -result {1 {*sky130_fd_sc_hd__dfxtp_1 in * lacks signoff's line*}}
+
+test tau-bench-3a {mh_dfxtp_1 runs from signoff's schematic or its extraction, and any other title fails} -body {
+    set results {}
+    foreach title {{* nivora__mh_dfxtp_1} {* nivora__mh_dfxtp_1, extracted by Magic} {* nivora__mh_dfxtp_1 plain}} {
+        set dir [scratch_dir]
+        set netlist [file join $dir cells.spice]
+        nivora::char::write_file $netlist [string map [list "* nivora__mh_dfxtp_1\n" "$title\n"] \
+            [nivora::char::read_file [file join $tau_cases tau_cells.spice]]]
+        if {[catch {nivora::tau::prepare [dict create SIGNOFF_DIR $dir SIGNOFF_NETLIST $netlist \
+                SIGNOFF_HEADER $netlist SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]} prepared]} {
+            lappend results [string match {*has the title "\* nivora__mh_dfxtp_1 plain", which is neither*} $prepared]
+            continue
+        }
+        set plan [dict get $prepared plan]
+        lappend results [dict get $plan mh kind] [dict get $plan kick_mh source]
+    }
+    set results
+} -result {schematic schematic extracted extracted 1}
+
+test tau-bench-3b {the sessions file names each netlist's kind, and a garbled line fails} -body {
+    set plan [dict get [tau_prepared] plan]
+    set sessions [nivora::study::read_sessions test [nivora::study::sessions_text $plan]]
+    list [dict get $sessions mh kind] [dict get $sessions kit kind] [dict get $sessions kick_kit_extracted kind] \
+        [catch {nivora::study::read_sessions test "mh nivora__mh_dfxtp_1 drawn\n"} message] $message
+} -result {schematic plain extracted 1 {test: sessions line 1 is not "label cell kind": mh nivora__mh_dfxtp_1 drawn}}
 
 test tau-bench-4 {a bench run without signoff's settings fails} -setup {
     set saved [array get ::env SIGNOFF_*]
@@ -538,6 +563,28 @@ test tau-figures-2b {a kick fit that fails its gates is named} -body {
     set kicks [dict create kit [dict create tau 45.0 r2 0.99 drop_small 5.5 drop_large -0.5]]
     dict get [nivora::tau::figures $fits $kicks] failures
 } -result {{kick kit: r² 0.99000 is under 0.995} {kick kit: dropping the smallest level moves tau by +5.50%, not under 5%}}
+
+test tau-figures-2c {mh_dfxtp_1 over each reference, and its kick error under the plain name, in both orders} -body {
+    set results {}
+    set fit [dict create r2 0.999 drop_small 1.0 drop_large -1.0]
+    foreach pair {{30.0 36.0} {36.0 30.0}} {
+        lassign $pair fitted kicked
+        set fits [dict create mh [dict merge $fit [dict create tau $fitted]] dfxtp [dict merge $fit [dict create tau 60.0]] \
+            kit [dict merge $fit [dict create tau 44.0]]]
+        set kicks [dict create mh [dict merge $fit [dict create tau $kicked]] kit [dict merge $fit [dict create tau 46.0]]]
+        set figures [dict get [nivora::tau::figures $fits $kicks] figures]
+        foreach name {mh_over_kit mh_over_dfxtp kick_error_pct mh_kick_over_kit_kick} {
+            lappend results [format %.3f [dict get $figures $name]]
+        }
+    }
+    set results
+} -result {0.682 0.500 20.000 0.783 0.818 0.600 16.667 0.652}
+
+test tau-figures-2d {no kick error is printed without mh_dfxtp_1's kick} -body {
+    set fits [dict create dfxtp [dict create tau 60.0 r2 0.999 drop_small 1.0 drop_large -1.0]]
+    set kicks [dict create dfxtp [dict create tau 80.0 r2 0.999 drop_small 1.0 drop_large -1.0]]
+    dict exists [dict get [nivora::tau::figures $fits $kicks] figures] kick_error_pct
+} -result 0
 
 test tau-figures-3 {a kick check with no fit to compare fails} -body {
     list [catch {nivora::tau::figures {} {dfxtp {tau 50.0 r2 1.0}}} message] $message

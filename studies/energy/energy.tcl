@@ -30,8 +30,10 @@ namespace eval nivora::energy {
     variable cv2_supplies {inverter vvinv inverter_twin vvinv_twin}
 
     # Sessions: label, cell, source, stages. kit is the reference of the
-    # locked rows.
+    # locked rows. mh_dfxtp_1 runs from whichever netlist signoff gives, its
+    # schematic until it is drawn.
     variable netlists {
+        mh        nivora__mh_dfxtp_1       signoff   1
         dfxtp     nivora__dfxtp_1          extracted 1
         kit       sky130_fd_sc_hd__dfxtp_1 extracted 1
         kit_spice sky130_fd_sc_hd__dfxtp_1 plain     1
@@ -301,6 +303,9 @@ proc nivora::energy::prepare {signoff} {
     set jobs {}
     set plan [dict create]
     foreach {label cell kind stages} $netlists {
+        if {$kind eq "signoff"} {
+            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
+        }
         set cell_text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
         foreach activity $activities {
             set session ${label}_a$activity
@@ -309,7 +314,8 @@ proc nivora::energy::prepare {signoff} {
             set dut [nivora::study::dut_file $kind $netlist $folder $cell $cell_text studies/energy/energy.tcl]
             nivora::study::write_file [file join $folder deck.sp] [deck $session $cell $cell_text $dut $header $vdd $activity $stages]
             lappend jobs [dict create label $session folder $folder]
-            dict set plan $session [dict create label $label activity $activity stages $stages folder $folder]
+            dict set plan $session [dict create label $label cell $cell kind $kind activity $activity \
+                stages $stages folder $folder]
         }
     }
     set cell_text [nivora::study::check_extracted $netlist_text $cv2_cell $netlist]
@@ -337,7 +343,8 @@ proc nivora::energy::figures {results cv2} {
         }
     }
     # sync2_1 stands against two kit flip-flops in a chain
-    foreach {name numerator count} {dfxtp_over_kit dfxtp 1 kit_spice_over_kit kit_spice 1 sync2_over_two_kit sync2 2} {
+    foreach {name numerator count} {mh_over_kit mh 1  dfxtp_over_kit dfxtp 1  kit_spice_over_kit kit_spice 1
+                                     sync2_over_two_kit sync2 2} {
         foreach activity $activities {
             set reference [dict get $results kit_a$activity total]
             if {$reference <= 0} {
@@ -374,6 +381,8 @@ proc nivora::energy::run {} {
         lappend lines [nivora::study::figure_line $name $value]
     }
     nivora::study::write_file [file join [dict get $signoff SIGNOFF_DIR] energy_figures.txt] "[join $lines \n]\n"
+    nivora::study::write_file [file join [dict get $signoff SIGNOFF_DIR] energy_sessions.txt] \
+        [nivora::study::sessions_text [dict get $prepared plan]]
     set timing [join [lmap {label s} $seconds {format "%s %.0f s" $label $s}] ", "]
     return [dict create lines $lines timing $timing]
 }

@@ -31,8 +31,10 @@ namespace eval nivora::tau {
     variable kick_stop 3e-9
     variable kick_step 1e-12
 
-    # Sessions: label, cell, source
+    # Sessions: label, cell, source. mh_dfxtp_1 runs from whichever netlist
+    # signoff gives, its schematic until it is drawn.
     variable sessions {
+        mh             nivora__mh_dfxtp_1       signoff
         dfxtp          nivora__dfxtp_1          extracted
         kit            sky130_fd_sc_hd__dfxtp_1 plain
         kit_extracted  sky130_fd_sc_hd__dfxtp_1 extracted
@@ -42,8 +44,10 @@ namespace eval nivora::tau {
     # node is driven; pins are held at fractions of the supply that close the
     # loop and open the slave.
     variable kicks {
+        mh {cell nivora__mh_dfxtp_1 kind signoff nodes {m mb} pins {CLK 1 D 0}}
         dfxtp {cell nivora__dfxtp_1 kind extracted nodes {m mb} pins {CLK 1 D 0}}
         kit {cell sky130_fd_sc_hd__dfxtp_1 kind plain nodes {a_466_413# a_634_159#} pins {CLK 1 D 0}}
+        kit_extracted {cell sky130_fd_sc_hd__dfxtp_1 kind extracted nodes {a_466_413 a_634_159} pins {CLK 1 D 0}}
     }
 }
 
@@ -432,6 +436,9 @@ proc nivora::tau::prepare {signoff} {
     set jobs {}
     set plan [dict create]
     foreach {label cell kind} $sessions {
+        if {$kind eq "signoff"} {
+            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
+        }
         set folder [file normalize [file join $dir tau_$label]]
         file mkdir $folder
         set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
@@ -442,16 +449,20 @@ proc nivora::tau::prepare {signoff} {
     }
     foreach {label entry} $kicks {
         set cell [dict get $entry cell]
+        set kind [dict get $entry kind]
+        if {$kind eq "signoff"} {
+            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
+        }
         set folder [file normalize [file join $dir kick_$label]]
         file mkdir $folder
-        set text [nivora::study::cell_text [dict get $entry kind] $cell $netlist_text $netlist]
+        set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
         set exposed [nivora::study::expose $text $cell kick_$cell [dict get $entry nodes]]
         set dut [file join $folder kick_$cell.spice]
-        nivora::study::write_file $dut "* $cell ([dict get $entry kind]) with its latch nodes as ports: written by studies/tau/tau.tcl\n$exposed\n"
+        nivora::study::write_file $dut "* $cell ($kind) with its latch nodes as ports: written by studies/tau/tau.tcl\n$exposed\n"
         nivora::study::write_file [file join $folder deck.sp] [kick_deck $label kick_$cell $exposed $dut $header \
             $vdd [dict get $entry nodes] [dict get $entry pins]]
         lappend jobs [dict create label kick_$label folder $folder]
-        dict set plan kick_$label [dict create cell $cell kind kick folder $folder]
+        dict set plan kick_$label [dict create cell $cell kind kick source $kind folder $folder]
     }
     return [dict create jobs $jobs plan $plan vdd $vdd]
 }
@@ -470,7 +481,8 @@ proc nivora::tau::figures {fits kick_fits} {
             lappend failures "$label: $reason"
         }
     }
-    foreach {name numerator denominator} {dfxtp_over_kit dfxtp kit kit_extracted_over_kit kit_extracted kit} {
+    foreach {name numerator denominator} {mh_over_kit mh kit  mh_over_dfxtp mh dfxtp  dfxtp_over_kit dfxtp kit
+                                          kit_extracted_over_kit kit_extracted kit} {
         if {[dict exists $fits $numerator] && [dict exists $fits $denominator]} {
             lappend figures $name [expr {[dict get $fits $numerator tau] / [dict get $fits $denominator tau]}]
         }
@@ -488,6 +500,15 @@ proc nivora::tau::figures {fits kick_fits} {
             ${label}_kick_difference_pct $difference ${label}_kick_error_pct [expr {abs($difference)}]
         foreach reason [judge $kick level] {
             lappend failures "kick $label: $reason"
+        }
+    }
+
+    # The locked row reads mh_dfxtp_1's kick error under the plain name
+    if {[dict exists $kick_fits mh]} {
+        set difference [kick_difference [dict get $kick_fits mh tau] [dict get $fits mh tau]]
+        lappend figures kick_error_pct [expr {abs($difference)}]
+        if {[dict exists $kick_fits kit]} {
+            lappend figures mh_kick_over_kit_kick [expr {[dict get $kick_fits mh tau] / [dict get $kick_fits kit tau]}]
         }
     }
     return [dict create figures $figures failures $failures]
@@ -538,6 +559,7 @@ proc nivora::tau::run {} {
     set dir [dict get $signoff SIGNOFF_DIR]
     nivora::study::write_file [file join $dir tau_points.csv] "[join $rows \n]\n"
     nivora::study::write_file [file join $dir tau_figures.txt] "[join $lines \n]\n"
+    nivora::study::write_file [file join $dir tau_sessions.txt] [nivora::study::sessions_text [dict get $prepared plan]]
     set timing [join [lmap {label s} $seconds {format "%s %.0f s" $label $s}] ", "]
     return [dict create lines $lines failures [dict get $outcome failures] timing $timing]
 }
