@@ -19,6 +19,7 @@ namespace eval nivora::mh {
     }
     variable variants {plain estimated}
     variable netlist_folder build/mh
+    variable study_folder [file dirname [file normalize [info script]]]
 
     # Figures a run must leave
     variable tau_figures {tau_mh_ps mh_kick_ps tau_kit_ps kit_kick_ps tau_dfxtp_ps dfxtp_kick_ps
@@ -294,8 +295,7 @@ proc nivora::mh::rows {folder} {
     set rows {}
     foreach name [candidates] {
         set recipe [recipe $name]
-        set row [dict create name $name sites [dict get [candidate_body $name] sites] \
-            devices [llength [dict get $recipe devices]]]
+        set row [dict create name $name sites [dict get $recipe sites] devices [llength [dict get $recipe devices]]]
         foreach variant {plain estimated} {
             dict set row $variant [read_run [file join $folder $name.$variant]]
         }
@@ -375,6 +375,9 @@ proc nivora::mh::table_main {arguments} {
     variable variants
     variable calibrations
     set usage "usage: tclsh studies/mh/table.tcl run FOLDER | report FOLDER COMMIT COMMAND OUT"
+    if {[candidates] eq {}} {
+        uplevel #0 [list source [file join $nivora::mh::study_folder candidates.tcl]]
+    }
     switch -- [lindex $arguments 0] {
         run {
             if {[llength $arguments] != 2} {
