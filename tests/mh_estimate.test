@@ -399,3 +399,16 @@ test mh-couple-2 {a coupling comes out of both nets' wire capacitance, never bel
     set lines [nivora::mh::cap_lines {a 1.0 b 0.1 c 0.5} {b B} {{a b} 0.3}]
     list $lines [catch {nivora::mh::cap_lines {a 1.0} {} {{a z} 0.3}} message] $message
 } -result {{{Cw0 a VGND 0.7f} {Cw1 B VGND 0f} {Cw2 c VGND 0.5f} {Cc0 a B 0.3f}} 1 {nivora::mh: a coupling on z, which has no wire capacitance}}
+
+# LONG GATES
+test mh-junction-9 {a long gate shares a region by its edge gap, 0.63 um at most, and ends further out} -body {
+    set results {}
+    foreach gap {0.29 0.63 0.64} {
+        set long [list MN2 nfet 0.42 0.5 1 {x b VGND VNB} {b n}]
+        set table [nivora::mh::junctions [list [mh_nfet MN1 0.42 {y a VGND} a] $long] \
+            [list a 1.0 b [expr {1.0 + 0.325 + $gap}]]]
+        lappend results [format %.4f [dict get $table MN1 as]] [format %.4f [dict get $table MN2 ad]]
+    }
+    set regions [nivora::mh::regions [list [list MN2 nfet 0.42 0.5 1 {x b VGND VNB} {b n}]] {b 2.0}]
+    lappend results {*}[lmap region $regions {format %.3f [dict get $region x]}]
+} -result {0.0609 0.1218 0.1323 0.1218 0.1218 0.1218 1.605 2.395}

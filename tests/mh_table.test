@@ -142,8 +142,8 @@ test mh-table-14 {a garbled or short capture file and a missing phase fail} -bod
     nivora::char::write_file $path [string map {{ss fall_1.5 pass} {}} $text]
     lappend results [catch {nivora::mh::read_run $folder} message] [string match {*has no capture case fall_1.5 at ss} $message]
     nivora::char::write_file $path $text
-    nivora::char::write_file [file join $folder phases.txt] "phase/ckb 4e-11\n"
-    lappend results [catch {nivora::mh::read_run $folder} message] [string match {*phase/ckd*} $message]
+    nivora::char::write_file [file join $folder phases.txt] "phase/ckd 8e-11\n"
+    lappend results [catch {nivora::mh::read_run $folder} message] [string match {*phase/ckb*} $message]
     set results
 } -result {1 1 1 1 1 1}
 
@@ -152,3 +152,22 @@ test mh-table-15 {a phase delay that is not a delay fails} -body {
     nivora::char::write_file $path "phase/ckb -1e-12\nphase/ckd 8e-11\n"
     list [catch {nivora::mh::read_phases $path} message] $message
 } -match glob -result {1 {*the ckb delay "-1e-12" is not a delay}}
+
+test mh-table-16 {a cell with CLK as its second phase has ckd 0, and a third phase fails} -body {
+    set path [file join [scratch_dir] table.txt]
+    nivora::char::write_file $path "phase/ckb 4e-11\n"
+    set phases [nivora::mh::read_phases $path]
+    nivora::char::write_file $path "phase/ckb 4e-11\nphase/cke 1e-11\n"
+    list $phases [nivora::mh::phase_text $phases] [catch {nivora::mh::read_phases $path} message] \
+        [string match {*holds phase/cke, which the deck did not plan} $message]
+} -result {{ckd 0.0 ckb 4e-11} {phase/ckb 4e-11
+} 1 1}
+
+test mh-table-17 {the phase deck measures the phases a cell has} -body {
+    set folder [scratch_dir]
+    set netlist [file join $folder cell.cdl]
+    nivora::char::write_file $netlist ".subckt nivora__mh_dfxtp_1 CLK D Q VPWR VGND VPB VNB\nXMN1 ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"
+    set deck [nivora::mh::phase_deck $netlist]
+    list [regexp -all {meas tran m_ckb trig v\(clk\) val=0.9 rise=1 targ v\(xdut.ckb\) val=0.9 fall=1} $deck] \
+        [regexp -all {m_ckd} $deck]
+} -result {1 0}

@@ -106,7 +106,13 @@ proc nivora::mh::read_capture {path} {
 }
 
 # CLOCK PHASES
-# ckb falls and ckd rises after CLK rises; the delays are from CLK's 50%
+# ckb falls and ckd rises after CLK rises; the delays are from CLK's 50%. A
+# cell with no ckd uses CLK itself as that phase.
+proc nivora::mh::phase_nets {text} {
+    set words [regexp -all -inline {\S+} $text]
+    return [lmap phase {ckb ckd} {expr {$phase in $words ? $phase : [continue]}}]
+}
+
 proc nivora::mh::phase_deck {netlist} {
     variable phase_stop
     variable phase_edge
@@ -115,20 +121,25 @@ proc nivora::mh::phase_deck {netlist} {
     set middle [format %.6g [expr {$vdd / 2.0}]]
     set start [nivora::char::seconds [expr {$phase_edge - 0.01}]]
     set end [nivora::char::seconds [expr {$phase_edge + 0.01}]]
+    set text [nivora::study::cut_subckt [nivora::char::read_file $netlist] nivora__mh_dfxtp_1 $netlist]
+    set phases [phase_nets $text]
+    if {"ckb" ni $phases} {
+        error "nivora::mh: $netlist has no clock phase ckb"
+    }
     set lines [list "* clock phases of nivora__mh_dfxtp_1 at tt: written by studies/mh/table.tcl"]
     lappend lines {*}[nivora::char::model_lines tt] ".temp [dict get $corner temp]" \
         [nivora::study::driver_text] ".include [file normalize $netlist]" \
         "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0" \
         "Vclkin clkin 0 pwl(0 $vdd $start $vdd $end 0)" "Vd d 0 0" \
-        "Xclk clkin clk vpwr vgnd drv" \
-        [nivora::study::instance Xdut [nivora::study::cut_subckt [nivora::char::read_file $netlist] nivora__mh_dfxtp_1 $netlist] \
-            nivora__mh_dfxtp_1] \
+        "Xclk clkin clk vpwr vgnd drv" [nivora::study::instance Xdut $text nivora__mh_dfxtp_1] \
         "Cq q vgnd 5f" ".control" "set noaskquit" "shell rm -f table.txt" \
-        "tran 1e-12 [nivora::char::seconds $phase_stop]" \
-        "meas tran m_ckb trig v(clk) val=$middle rise=1 targ v(xdut.ckb) val=$middle fall=1" \
-        "meas tran m_ckd trig v(clk) val=$middle rise=1 targ v(xdut.ckd) val=$middle rise=1" \
-        "echo \"phase/ckb \$&m_ckb\" >> table.txt" "echo \"phase/ckd \$&m_ckd\" >> table.txt" \
-        ".endc" ".end"
+        "tran 1e-12 [nivora::char::seconds $phase_stop]"
+    foreach phase $phases {
+        set edge [expr {$phase eq "ckb" ? "fall" : "rise"}]
+        lappend lines "meas tran m_$phase trig v(clk) val=$middle rise=1 targ v(xdut.$phase) val=$middle $edge=1" \
+            "echo \"phase/$phase \$&m_$phase\" >> table.txt"
+    }
+    lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -136,23 +147,31 @@ proc nivora::mh::phases {netlist folder} {
     file mkdir $folder
     nivora::char::write_file [file join $folder deck.sp] [phase_deck $netlist]
     nivora::char::run_ngspice $folder phases
-    set path [file join $folder table.txt]
-    return [read_phases $path]
+    return [read_phases [file join $folder table.txt]]
 }
 
+# ckd is 0 where CLK itself is the second phase
 proc nivora::mh::read_phases {path} {
-    set table [nivora::char::check_keys $path [nivora::char::parse_table $path] {phase/ckb phase/ckd}]
-    foreach phase {ckb ckd} {
-        set delay [dict get $table phase/$phase]
+    set table [nivora::char::parse_table $path]
+    set planned [expr {[dict exists $table phase/ckd] ? {phase/ckb phase/ckd} : {phase/ckb}}]
+    set table [nivora::char::check_keys $path $table $planned]
+    set phases [dict create ckd 0.0]
+    dict for {key delay} $table {
+        set phase [lindex [split $key /] 1]
         if {![nivora::char::is_number $delay] || $delay <= 0} {
             error "nivora::mh: $path: the $phase delay \"$delay\" is not a delay"
         }
+        dict set phases $phase $delay
     }
-    return [dict create ckb [dict get $table phase/ckb] ckd [dict get $table phase/ckd]]
+    return $phases
 }
 
 proc nivora::mh::phase_text {phases} {
-    return "phase/ckb [dict get $phases ckb]\nphase/ckd [dict get $phases ckd]\n"
+    set text "phase/ckb [dict get $phases ckb]\n"
+    if {[dict get $phases ckd] > 0} {
+        append text "phase/ckd [dict get $phases ckd]\n"
+    }
+    return $text
 }
 
 # ONE RUN'S FIGURES
@@ -329,7 +348,8 @@ proc nivora::mh::markdown {folder commit command} {
         "energy benches as the schematic of nivora__mh_dfxtp_1, once plain and once with the parasitics" \
         "of its planned layout (\`-D candidate=NAME -D parasitics=plain|estimated\`), beside the" \
         "extracted dfxtp_1 and the kit cell of the same run. Energies are over the kit's extracted" \
-        "sky130_fd_sc_hd__dfxtp_1. ckb and ckd are the clock phases' 50% delays from CLK rising." ""]
+        "sky130_fd_sc_hd__dfxtp_1. ckb and ckd are the clock phases' 50% delays from CLK rising, and CLK" \
+        "stands for ckd in a cell that takes CLK itself as its second phase." ""]
     lappend lines "| candidate | tau plain (ps) | tau est. (ps) | kick est. (ps) | kick - fit | ckb / ckd (ps) | energy a0 plain / est. | energy a1 plain / est. | devices | sites | capture tt | capture ss | against it |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
@@ -344,9 +364,10 @@ proc nivora::mh::markdown {folder commit command} {
         set against [reasons $row]
         set tau [dict get $estimated tau_mh_ps]
         set kick [dict get $estimated mh_kick_ps]
-        lappend lines [format "| %s | %.1f | %.1f | %.1f | %+.1f%% | %.0f / %.0f | %s | %s | %d | %d | %s | %s | %s |" \
+        set ckd [expr {[dict get $estimated ckd_ps] > 0 ? [format %.0f [dict get $estimated ckd_ps]] : "CLK"}]
+        lappend lines [format "| %s | %.1f | %.1f | %.1f | %+.1f%% | %.0f / %s | %s | %s | %d | %d | %s | %s | %s |" \
             [dict get $row name] [dict get $plain tau_mh_ps] $tau $kick [expr {100.0 * ($kick - $tau) / $tau}] \
-            [dict get $estimated ckb_ps] [dict get $estimated ckd_ps] {*}$ratios \
+            [dict get $estimated ckb_ps] $ckd {*}$ratios \
             [dict get $row devices] [dict get $row sites] [capture_words $row tt] [capture_words $row ss] \
             [expr {$against eq {} ? "none" : [join $against {; }]}]]
     }

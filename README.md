@@ -38,8 +38,10 @@ themselves.
 | `nivora::cell NAME ?-out DIR?` | one cell and its views, in `build/` by default | built for tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
 | `make sim CORNERS="tt ss"` | Liberty at each corner from our own ngspice runs | built for inv_1, dfxtp_1 and sync2_1 (tap_1 and fill_1 get area and supplies) |
 | `make block` | a block of every row cell, placed and routed by OpenROAD | built with tap_1, fill_1, inv_1, dfxtp_1 and sync2_1 |
-| `make tau-report` | the tau bench alone, and its report in `reports/tau.md` and `reports/tau.png` | built on dfxtp_1 and the kit's dfxtp_1; mh_dfxtp_1 is not chosen yet |
-| `make energy-report` | the energy bench alone, and its report in `reports/energy.md` and `reports/energy.png` | built on dfxtp_1 and the kit's dfxtp_1; mh_dfxtp_1 is not chosen yet |
+| `make tau-report` | the tau bench alone, and its report in `reports/tau.md` and `reports/tau.png` | built on dfxtp_1 and the kit's dfxtp_1; the report does not show mh_dfxtp_1 yet |
+| `make energy-report` | the energy bench alone, and its report in `reports/energy.md` and `reports/energy.png` | built on dfxtp_1 and the kit's dfxtp_1; the report does not show mh_dfxtp_1 yet |
+| `make mh` | the mh_dfxtp_1 candidates' netlists in `build/mh/`, plain and with the estimated parasitics of their planned layouts (part of `make views`) | built; mh_dfxtp_1 is chosen but not drawn |
+| `make mh-table` | every candidate and both calibration cells through the tau and energy benches, capture at tt and ss, and `reports/mh_candidates.md` | built; takes about half an hour |
 | `nivora::viachain mcon\|via -links N` | a via chain with its marker, in its own child cell | not built yet |
 | `nivora::ringosc inv_1 -stages 31 -enable nand2b_1` | a ring oscillator of library cells | not built yet |
 | `nivora::metachain CUT` | a launch skew ladder feeding the cell under test | not built yet |
@@ -127,9 +129,15 @@ the energy per clock cycle of the same flip-flops at activity 0 and 1, with
 the charge that their CLK and D pins draw, and checks its sum with inv_1 on
 a 100 fF capacitor against C V². `make energy-report` rewrites the energy
 report (`reports/energy.md`, with `reports/energy.png`), and the energy note
-(`doc/energy.md`) gives the method and the results. The chains,
-ring-oscillator and metachain benches, and the rows that need mh_dfxtp_1,
-are on `signoff/pending`.
+(`doc/energy.md`) gives the method and the results. Both benches run
+nivora__mh_dfxtp_1 too. It has no layout yet, so signoff simulates the
+schematic that `[vars]` picks in `signoff/nivora.toml` (`candidate` and
+`parasitics`, for example `signoff sim signoff/nivora.toml tau -D
+candidate=nfet_write -D parasitics=plain`). The candidates are in
+`studies/mh/candidates.tcl`, and the mh_dfxtp_1 note (`doc/mh_dfxtp_1.md`)
+gives the estimate, the choice and its circuit. The chains,
+ring-oscillator and metachain benches, and the rows that need mh_dfxtp_1
+drawn, are on `signoff/pending`.
 
 ## Views
 
