@@ -28,16 +28,6 @@ proc capture_table {vdd {changes {}} {drop {}}} {
     return $path
 }
 
-proc capture_verdicts {results} {
-    set verdicts {}
-    dict for {corner_name cases} $results {
-        dict for {name result} $cases {
-            lappend verdicts $corner_name/$name [dict get $result verdict]
-        }
-    }
-    return $verdicts
-}
-
 proc capture_netlist {text} {
     set path [file join [scratch_dir] cell.spice]
     nivora::char::write_file $path $text
@@ -161,19 +151,26 @@ test mh_capture-verdict-4 {a table's verdicts follow its samples} -body {
 } -result {fail pass pass fail}
 
 # NGSPICE
+# The Tcl inside Magic has no clock command, which the session runner times
+# its sessions with, so these runs go through tclsh
+proc capture_run {netlist corners} {
+    catch {exec tclsh [file join $::capture_cases mh_capture_run.tcl] $netlist [scratch_dir] $corners 2>@1} output
+    return $output
+}
+
 test mh_capture-run-1 {a plain master-slave flip-flop captures every case at tt} -body {
-    capture_verdicts [nivora::mh::capture [file join $capture_cases mh_capture_plain.spice] [scratch_dir] tt]
+    capture_run [file join $capture_cases mh_capture_plain.spice] tt
 } -result {tt/rise_0.01 pass tt/fall_0.01 pass tt/rise_1.5 pass tt/fall_1.5 pass}
 
 test mh_capture-run-2 {a master keeper that D cannot overcome fails every case at tt} -body {
-    capture_verdicts [nivora::mh::capture [file join $capture_cases mh_capture_stuck.spice] [scratch_dir] tt]
+    capture_run [file join $capture_cases mh_capture_stuck.spice] tt
 } -result {tt/rise_0.01 fail tt/fall_0.01 fail tt/rise_1.5 fail tt/fall_1.5 fail}
 
 test mh_capture-run-3 {an ngspice error is an error, not a fail} -body {
     set text [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_nokit} \
         [nivora::char::read_file [file join $capture_cases mh_capture_plain.spice]]]
-    list [catch {nivora::mh::capture [capture_netlist $text] [scratch_dir] tt} message] $message
-} -match glob -result {1 {nivora::char: ngspice failed on capture at tt: Error: *}}
+    capture_run [capture_netlist $text] tt
+} -match glob -result {failed: nivora::char: ngspice failed on capture at tt: Error: *}
 
 test mh_capture-cli-1 {the command prints a line a corner and case and exits 1 on a fail} -body {
     set status [catch {exec tclsh [file join $root studies mh capture.tcl] \

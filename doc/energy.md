@@ -22,13 +22,15 @@ signoff's netlist and on ngspice's logs, and the session runner.
 
 ## Sessions
 
-The bench's `cell` list names nivora__dfxtp_1, sky130_fd_sc_hd__dfxtp_1,
-nivora__sync2_1 and nivora__inv_1, so `$SIGNOFF_NETLIST` holds all four as
-`signoff extract` wrote them. One ngspice session runs for each netlist and activity, and one
+The bench's `cell` list names nivora__mh_dfxtp_1, nivora__dfxtp_1,
+sky130_fd_sc_hd__dfxtp_1, nivora__sync2_1 and nivora__inv_1, so
+`$SIGNOFF_NETLIST` holds the last four as `signoff extract` wrote them, and
+mh_dfxtp_1 as the schematic that `[vars]` picks until it is drawn. One ngspice session runs for each netlist and activity, and one
 more for the second check, one thread each and two at a time.
 
 | label | netlist |
 |---|---|
+| `mh` | nivora__mh_dfxtp_1 from `$SIGNOFF_NETLIST`, its schematic or, once drawn, its extraction |
 | `dfxtp` | nivora__dfxtp_1 from `$SIGNOFF_NETLIST` |
 | `kit` | sky130_fd_sc_hd__dfxtp_1 from `$SIGNOFF_NETLIST`, the reference of the locked rows (DR14) |
 | `kit_spice` | sky130_fd_sc_hd__dfxtp_1 cut out of the kit's `sky130_fd_sc_hd.spice` at run time; this deck never includes `$SIGNOFF_NETLIST` |
@@ -116,8 +118,9 @@ and the twin.
 
 They are also written to `energy_figures.txt` in the run's folder. The locked
 rows read `dfxtp_over_kit_a1`, `cv2_error_pct`, `mh_over_kit_a0` and
-`mh_over_kit_a1`. The last two wait for mh_dfxtp_1 and stay on
-`signoff/pending`.
+`mh_over_kit_a1`. The last two are printed for the schematic of the chosen
+candidate, and their rows stay on `signoff/pending` until mh_dfxtp_1 is
+drawn.
 
 ## Results
 

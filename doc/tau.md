@@ -23,12 +23,14 @@ signoff's netlist and on ngspice's logs, and the session runner.
 ## Sessions
 
 signoff gives the command one netlist, `$SIGNOFF_NETLIST`, that holds
-nivora__dfxtp_1 and sky130_fd_sc_hd__dfxtp_1 as `signoff extract` wrote them
-(the bench's `cell` list names both). Three ngspice sessions run, one a
-netlist, and two short kick runs (below), one thread each, two at a time:
+nivora__dfxtp_1 and sky130_fd_sc_hd__dfxtp_1 as `signoff extract` wrote them,
+and nivora__mh_dfxtp_1 as its schematic until the cell is drawn (the bench's
+`cell` list names all three). Four ngspice sessions run, one a netlist, and
+four short kick runs (below), one thread each, two at a time:
 
 | session | netlist |
 |---|---|
+| `mh` | nivora__mh_dfxtp_1 from `$SIGNOFF_NETLIST`: the candidate that `[vars]` picks, from the schematic under signoff's bare title line "* nivora__mh_dfxtp_1", or the extraction once drawn |
 | `dfxtp` | nivora__dfxtp_1 from `$SIGNOFF_NETLIST` |
 | `kit` | sky130_fd_sc_hd__dfxtp_1 cut out of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` at run time; this deck never includes `$SIGNOFF_NETLIST` |
 | `kit_extracted` | sky130_fd_sc_hd__dfxtp_1 from `$SIGNOFF_NETLIST` |
@@ -100,27 +102,33 @@ ran faster than the latch's. Its fit read 44.7 ps on the kit cell and
 one rate from 10 uV on.
 
 It runs on dfxtp_1's master latch (nodes m and mb) and on the kit cell's
-(a_466_413# and a_634_159#, from its SPICE netlist). The mh_dfxtp_1
-candidates get an entry of their own in the bench's `kicks` list.
+(a_466_413# and a_634_159#, from its SPICE netlist), of the kit cell's
+extraction (the same nodes without the #) and of mh_dfxtp_1 (m and mb, which
+every candidate names so). The bench prints `kick_error_pct` for
+mh_dfxtp_1, which the locked row reads, and `mh_kick_over_kit_kick`, its kick
+over that of the kit's SPICE netlist.
 
 ## Figures
 
 Printed as `name = number`, and written with the nine points of each fit to
 `tau_figures.txt` and `tau_points.csv` in the run's folder:
 
-- `tau_dfxtp_ps`, `tau_kit_ps`, `tau_kit_extracted_ps`, and for each of the
-  three `r2_*`, `drop_small_*_pct` and `drop_large_*_pct`;
-- `dfxtp_over_kit` and `kit_extracted_over_kit`, each over the kit's SPICE
-  netlist;
+- `tau_mh_ps`, `tau_dfxtp_ps`, `tau_kit_ps`, `tau_kit_extracted_ps`, and
+  for each of the four `r2_*`, `drop_small_*_pct` and `drop_large_*_pct`;
+- `mh_over_kit`, `dfxtp_over_kit` and `kit_extracted_over_kit`, each over the
+  kit's SPICE netlist, and `mh_over_dfxtp`;
 - `tau_lower_*_ps` and `tau_upper_*_ps`, the fits of the five smallest and
   the five largest offsets, which show a slope that drifts;
 - `dfxtp_kick_ps`, `dfxtp_kick_r2`, `dfxtp_kick_drop_small_pct`,
   `dfxtp_kick_drop_large_pct`, `dfxtp_kick_difference_pct` (signed) and
   `dfxtp_kick_error_pct` (without its sign, since the locked row sets only a
-  maximum), and the same for `kit`.
+  maximum), and the same for `mh`, `kit` and `kit_extracted`;
+- `kick_error_pct`, mh_dfxtp_1's kick error again under the name the locked
+  row reads, and `mh_kick_over_kit_kick`.
 
-The locked rows read `mh_over_kit`, `mh_over_dfxtp` and `kick_error_pct`,
-which wait for mh_dfxtp_1 and stay on `signoff/pending`. The kick error of
+The locked rows read `mh_over_kit`, `mh_over_dfxtp` and `kick_error_pct`.
+Until mh_dfxtp_1 is drawn they are printed for the schematic of the chosen
+candidate, and the rows stay on `signoff/pending`. The kick error of
 dfxtp_1 is printed under its own name, so that it is not read as
 mh_dfxtp_1's.
 
