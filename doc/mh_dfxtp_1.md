@@ -74,12 +74,103 @@ li1 only, as the architecture asks.
 
 ## Choosing it
 
-RESULTS
+Five candidates went through the tau and energy benches, from their plain
+CDL and with the estimated parasitics of their planned layouts, and through
+capture at tt and ss with D ramps of 0.01 and 1.5 ns (`make mh-table`, runs
+of the studies code at commit 0384b9f, in `reports/mh_candidates.md`). The
+bounds are an estimated tau of at most 0.72 of the kit's SPICE netlist
+(31.9 ps), an estimated kick of at most 0.72 of the kit's kick (33.3 ps) and
+within 15% of the fit, an estimated energy of at most 0.9 of the kit cell's
+extraction at both activities, at most 21 sites, and capture in every case.
+
+| candidate | master | tau est. (ps) | kick est. (ps) | energy a0 / a1 | against it |
+|---|---|---|---|---|---|
+| svt_loop | dfxtp_1 with pfet_01v8 in its master loop | 41.2 | 51.2 | 1.051 / 0.972 | tau, kick, energy |
+| tg_loop | two full inverters closed by a transmission gate | 49.1 | 48.1 | 0.932 / 1.604 | tau, kick, energy, capture |
+| nfet_write | two full inverters never opened, written by nfet stacks | 31.5 | 32.1 | 0.581 / 1.384 | energy at activity 1 |
+| keeper_footed | clocked keeper, slave set by CLK-footed stacks | 32.1 | 32.6 | 0.720 / 1.067 | tau, energy at activity 1 |
+| keeper_c2mos | clocked keeper, clocked-inverter slave | 28.6 | 32.2 | 0.735 / 0.893 | nothing |
+
+keeper_c2mos is the only candidate within every bound, so the rule picks it.
+The runs showed where the others lose.
+
+- Our dfxtp_1 with a pfet_01v8 loop (svt_loop) keeps the open slave on mb,
+  and its kick comes out 24% slower than its fit, as dfxtp_1's does.
+- A transmission gate in the loop (tg_loop) adds its resistance to the
+  resolving loop and did not capture D rising at tt, even from its plain CDL.
+- Writing a loop that is never opened (nfet_write) gives the best plain tau,
+  but every write fights the loop's pfet until the node crosses, and the
+  slave's footed stacks fight its pfets in the same way, so the energy with D
+  toggling is 1.38 of the kit's.
+- The clocked keeper needs no fight to be written. With the footed slave
+  (keeper_footed) the slave's fight alone takes it past the energy bound, and
+  the slave's clocked inverter (keeper_c2mos) removes it.
+
+In keeper_c2mos the clock devices of the keeper sit at the rails and are as
+wide as its data devices, which kept its series stack from halving its share
+of the loop's gain. One clock inverter and CLK itself serve as the phases,
+so the cell has one switching clock node of its own, and its energy with D
+held is 0.735 of the kit's.
 
 ## The estimate
 
-ESTIMATE
+Each candidate is a device list with a planned column for every gate
+(`studies/mh/candidates.tcl`, in the recipe form of the package). `make mh`
+writes two netlists of it to `build/mh/`: the plain CDL from the package's
+own CDL writer, and the same CDL with the parasitics of the planned layout
+(`studies/mh/estimate.tcl`).
+
+- Junctions. A terminal at a row end or a break gets its own region 0.29 um
+  long. Two neighbouring gates that carry the same net on their facing
+  sides share the region between them, if their edges stand at most 0.63 um
+  apart, and split it equally. A region of length L between widths Wa and Wb
+  has area L (Wa + Wb) / 2 and perimeter 2 L + Wa + Wb. On our dfxtp_1's
+  recipe this gives Magic's ad, as, pd and ps of all 22 devices to within
+  2.9%, the worst being the full nodes between 0.36 and 0.42 um devices.
+- Wire. Every signal net gets a capacitor of 0.217 fF for each gate and
+  diffusion region on it, plus 0.180 fF/um of run, where the run is the
+  span of its terminals plus any planned line beyond it. A series node
+  between two stacked gates gets none. The two constants are the least
+  squares fit to the wire totals of the nine signal nets of our extracted
+  dfxtp_1.
+- Coupling. Nets that swing against each other draw twice the charge of a
+  grounded capacitor, so 0.18 fF couples the input and output of every
+  inverter and 0.78 fF the two clock phases, both taken out of the nets'
+  capacitors. They are the means over both extracted cells (0.05 to 0.31 fF
+  for nine inverters, 0.58 and 0.98 fF for the phases). Without them the
+  estimate came out 8.6% (ours) and 17.4% (the kit's) low on energy with D
+  held.
+
+The kit's dfxtp_1 is estimated the same way, with its junctions copied
+device by device from its extracted netlist and its gate positions from a
+Magic extraction of its layout (`studies/mh/kit_positions.tcl`, which wrote
+`studies/mh/kit_positions.txt`).
+
+The calibration runs the same benches on both cells, estimated, beside
+their extractions in the same run:
+
+| cell | tau | kick | energy a0 | energy a1 |
+|---|---|---|---|---|
+| nivora__dfxtp_1 | -0.8% | -2.6% | +0.4% | +0.7% |
+| sky130_fd_sc_hd__dfxtp_1 | +1.4% | -0.2% | -8.0% | -3.7% |
+
+Every figure lies within the 10% that the bounds of the choice allow. The
+kit's energy comes out low mostly at its clock phases, which carry 2.95 and
+2.43 fF of wire in its extraction against 2.59 and 1.97 fF by the rule, and
+couple by 0.98 fF against the rule's 0.78 fF.
 
 ## Hazards
 
-HAZARDS
+- CLK is the second clock phase. After CLK rises, the input gate's nfet MN4
+  stays on until ckb falls, while the keeper and the slave input are
+  already on. D that changes in that window still reaches m, so the cell
+  has a hold time about as long as the ckb delay, and longer with a slow
+  CLK edge. The characteriser's hold search measures it. A second clock
+  inverter would close the window at the cost of another clock node.
+- D drives m through the input gate with no input inverter, as in dfxtp_1,
+  so while CLK is low D sees the junctions on m and the bench's D driver
+  pays for charging m.
+- The margins of the choice are small. The kick is 13% slower than the fit
+  against the 15% allowed, and the energy with D toggling is within 1% of
+  0.9 of the kit cell's. The layout must keep m and mb as short as planned,
+  and the drawn cell is held to the locked rows after extraction.
