@@ -265,7 +265,9 @@ or a probe before the plan changed.
        mh_dfxtp_1 item points it at each candidate.
      - Item 6: the kick runs on the master latches of dfxtp_1 and of the kit
        cell, from a list that takes each latch's nodes and pin levels
-       (tau note, Kick check).
+       (tau note, Kick check). Item 8: the list gains mh_dfxtp_1's m and mb,
+       which every candidate names so, and the candidate table gives each
+       candidate's estimated kick beside its fit (test tau-figures-2c).
    * - DR18
      - Four sessions at the probe's 3.3 minutes each take at least 6.6
        minutes on 2 cores, and 48 bisection steps resolve t0 far below the
@@ -296,7 +298,8 @@ or a probe before the plan changed.
      - Item 7 landed before item 8: ``signoff sim signoff/nivora.toml energy
        --corner tt`` prints both activities for dfxtp_1 and the kit cell
        (energy report), so the candidates of item 8 can be run through it.
-       Item 8's candidate table remains.
+       Item 8's candidate table holds all five candidates to both benches,
+       and two of them pass tau and miss energy (mh_dfxtp_1 note).
    * - DR21
      - ``signoff sim ... --schematic`` writes the schematic of every cell of
        the bench, so the kit's extracted dfxtp_1 (50.0 / 100.7 fJ, 64.1 ps)
@@ -311,7 +314,10 @@ or a probe before the plan changed.
        title line.
      - Item 6: tests tau-netlist-4 (our CDL and the kit's SPICE netlist in
        the extracted place fail) and tau-bench-3 (a kit cell without the
-       title line fails). Item 8's calibration rows.
+       title line fails). Item 8: tests tau-bench-3a (mh_dfxtp_1 is taken
+       from signoff's schematic or its extraction, and any other title
+       fails) and mh-table-13 (a candidate run whose mh_dfxtp_1 was not its
+       schematic fails the table), and the calibration rows.
    * - DR22
      - Offsets of 10^k s from k = -13 ran past the end of the log law: on the
        kit's dfxtp_1, k = -13 to -11 gives 31.9 ps with r² 0.959, so a
@@ -334,8 +340,9 @@ or a probe before the plan changed.
      - The estimate must come within 10% on both our dfxtp_1 and the kit's
        (junction geometry from its extracted netlist), which the 32 ps and
        0.9 bounds absorb.
-     - Item 8's calibration rows. The tau bench gives the extracted
-       references: 59.5 ps for dfxtp_1 and 68.1 ps for the kit cell.
+     - Item 8's calibration rows (``make mh-table``, candidate report): the
+       estimate lies within 2.6% of extraction on our dfxtp_1 and within
+       8.0% on the kit's, for tau, kick and energy at both activities.
    * - DR24
      - The report put ``make sim`` at about 42 minutes once mh_dfxtp_1,
        sync3_1, dfrtp_1 and the core cells are added. Its premise was wrong
@@ -748,3 +755,54 @@ hold_rise/0/2 left every verdict as it was. It reported four cases.
        The error names 6 ps.
      - Tests compare-4 to compare-8 and sequential-19b.
 
+
+Item 8 chose mh_dfxtp_1 on schematics (mh_dfxtp_1 note, candidate report).
+Three findings came from its own runs (MC1 to MC3). One fresh reviewer, given
+the specification, the architecture and the mh_dfxtp_1 note, looked for
+failing cases at the corners, in the write of the loop, in the clock phases
+and in the tau measurement, and reported MR1 onwards.
+
+.. list-table:: Review of the mh_dfxtp_1 choice
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MC1
+     - With nivora__mh_dfxtp_1 in the energy bench and no layout, signoff
+       holds every row of that bench to the schematic, so
+       ``energy_dfxtp_a1`` and ``energy_cv2_check``, whose figures come from
+       extracted cells only, fail as "met on the schematic". The locked rows
+       carry no ``cell`` key that would tie them to their cells.
+     - medium
+     - Both rows stay open on ``signoff/pending`` under a ``tool:`` reason
+       that gives their schematic items' figures (0.964 and 4.94%), until
+       mh_dfxtp_1 is drawn. The tau bench has only rows of mh_dfxtp_1.
+     - ``signoff run``: the items ``energy_dfxtp_a1/schematic`` and
+       ``energy_cv2_check/schematic`` pass.
+   * - MC2
+     - The first estimate put every wire capacitance to ground. It came out
+       8.6% low on our dfxtp_1's energy with D held and 17.4% low on the
+       kit's, past the 10% of DR23, because the clock phases and each
+       inverter's input and output swing against each other.
+     - high
+     - 0.18 fF couples each inverter's input and output and 0.78 fF the two
+       clock phases, taken out of the nets' own capacitors (the means over
+       both extracted cells).
+     - Calibration rows of the candidate report; tests mh-couple-1 and
+       mh-couple-2.
+   * - MC3
+     - A first nfet-written candidate wrote m from the D pin through a pass
+       nfet. The bench's driver could not pull D up against the loop's nfet
+       and D stalled at 0.75 V, which a capture deck with an ideal D source
+       did not show.
+     - medium
+     - The tau and energy benches drive D through the bench's driver, so
+       every candidate is written by it at tt, and a Q that misses its level
+       fails the energy run. The capture check keeps ideal D ramps, which
+       set the slews of 0.01 and 1.5 ns exactly.
+     - The candidate table: every candidate's energy runs, with D through
+       the driver, passed their checks of Q's level in each cycle.

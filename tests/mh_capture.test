@@ -181,6 +181,7 @@ test mh_capture-cli-1 {the command prints a line a corner and case and exits 1 o
 } -result {1 1 {child process exited abnormally} 8 {{tt rise_0.01 fail} {tt fall_0.01 fail} {tt rise_1.5 fail} {tt fall_1.5 fail} {ss rise_0.01 fail} {ss fall_0.01 fail} {ss rise_1.5 fail} {ss fall_1.5 fail}}}
 
 test mh_capture-cli-2 {the command exits 2 when it cannot run} -body {
-    set status [catch {exec tclsh [file join $root studies mh capture.tcl] [file join [scratch_dir] none.spice]} output options]
+    set status [catch {exec tclsh [file join $root studies mh capture.tcl] [file join [scratch_dir] none.spice] \
+        [scratch_dir]} output options]
     list $status [lindex [dict get $options -errorcode] 2] $output
 } -match glob -result {1 2 {capture: nivora::mh: no netlist */none.spice}}

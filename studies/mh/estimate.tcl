@@ -132,8 +132,6 @@ proc nivora::mh::check_devices {label devices columns} {
     variable row_kinds
     variable bodies
     variable prefixes
-    variable length
-    variable tolerance
     set names {}
     set places {}
     foreach device $devices {

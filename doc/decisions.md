@@ -143,3 +143,17 @@ searches more trials in CI, and the Liberty no longer equals the committed
 one, which signoff's rebuilt check reports as before. Deleting `lib/seeds`,
 or `make sim SEEDS=`, returns every search to its window, at two thirds of
 the old time.
+
+## mh_dfxtp_1 from its schematic
+
+Until mh_dfxtp_1 is drawn, signoff simulates the schematic of the candidate
+that `[vars]` names, with the parasitics that `studies/mh/estimate.tcl`
+gives its planned layout. The tau and energy benches run it beside the
+extracted dfxtp_1 and kit cell, so the candidate table and the locked rows
+read the same figures. signoff then holds every row of the energy bench to
+the schematic, the rows of dfxtp_1 and inv_1 included, so those two wait on
+`tool:` rows that give their figures (Design review, MC1). The other way,
+leaving mh_dfxtp_1 out of the energy bench, would have kept those rows
+closed but run the candidates through a second configuration that CI never
+sees. The estimate is calibrated on our dfxtp_1 and on the kit's, and the
+choice leaves the 10% that the calibration allows (mh_dfxtp_1 note).

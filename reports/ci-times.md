@@ -2,21 +2,32 @@
 
 We time CI on two cores because a later machine may have no more. The run
 below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit ca520b3 (the characterisation speed-up), with a read-only copy of the
-locked lists beside the clone. It exited 0 with SIGNOFF OPEN and 95 pending
-rows. The machine was an AMD EPYC. The commits after ca520b3 change `make
-lib`'s message, a test and the documents.
+commit c8ac472 (the mh_dfxtp_1 candidates), with a read-only copy of the
+locked lists beside the clone. It exited 0 with SIGNOFF OPEN and 97 pending
+rows. The machine was an AMD EPYC. The commits after c8ac472 change tests,
+the notes and this report.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (449 tests, with matplotlib put into `build/venv` from PyPI) | 62 | |
-| make views | 0 | 2 |
+| make test (548 tests, with matplotlib put into `build/venv` from PyPI) | 76 | |
+| make views (with the candidates' netlists of `make mh`) | 1 | 2 |
 | signoff extract (`make extract`) | 5 | 3 |
-| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss from the committed seeds, with the three cross-checks) | 191 | 20 |
-| make block (platform, GDS, flow and picture) | 48 | 8 |
-| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 142 | 25 |
-| whole run | 446 | 60 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss from the committed seeds, with the three cross-checks) | 210 | 20 |
+| make block (platform, GDS, flow and picture) | 63 | 8 |
+| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 164 | 25 |
+| whole run | 519 | 60 |
+
+The tau and energy benches now run nivora__mh_dfxtp_1 from the chosen
+candidate's estimated schematic as well. In this run the tau bench's
+sessions took 40 s (mh_dfxtp_1), 68 s (dfxtp_1), 67 s (the kit's SPICE
+netlist) and 53 s (the kit cell extracted), and its four kick runs 2 s each.
+The energy bench's eleven sessions took 2 to 11 s each. signoff's spec check
+took 131 s, against 111 s at ca520b3.
+
+The record before, at commit ca520b3 (the characterisation speed-up), took
+446 s: `make test` 62 s, `make sim` 191 s, `make block` 48 s and `signoff run`
+142 s.
 
 The Liberty files that the run wrote equalled the committed ones (signoff's
 rebuilt check, 18 of 18), and signoff's liberty and arcs checks passed every
