@@ -171,3 +171,14 @@ test mh-table-17 {the phase deck measures the phases a cell has} -body {
     list [regexp -all {meas tran m_ckb trig v\(clk\) val=0.9 rise=1 targ v\(xdut.ckb\) val=0.9 fall=1} $deck] \
         [regexp -all {m_ckd} $deck]
 } -result {1 0}
+
+test mh-table-18 {capture words keep plain before estimated, and one word where both agree} -body {
+    set row [mh_row a 25.0]
+    dict set row estimated capture tt rise_1.5 fail
+    set results [list [nivora::mh::capture_words $row tt] [nivora::mh::capture_words $row ss]]
+    set plain_fails $row
+    dict set plain_fails plain capture tt fall_0.01 fail
+    set same $row
+    dict set same plain capture tt rise_1.5 fail
+    lappend results [nivora::mh::capture_words $plain_fails tt] [nivora::mh::capture_words $same tt]
+} -result {{all / fails rise_1.5} all {fails fall_0.01 / fails rise_1.5} {fails rise_1.5}}

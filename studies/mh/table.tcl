@@ -334,7 +334,10 @@ proc nivora::mh::capture_words {row corner} {
         }
         lappend words [expr {$failed eq {} ? "all" : "fails [join $failed {, }]"}]
     }
-    return [join [lsort -unique $words] " / "]
+    if {[lindex $words 0] eq [lindex $words 1]} {
+        return [lindex $words 0]
+    }
+    return [join $words " / "]
 }
 
 proc nivora::mh::markdown {folder commit command} {
@@ -349,7 +352,8 @@ proc nivora::mh::markdown {folder commit command} {
         "of its planned layout (\`-D candidate=NAME -D parasitics=plain|estimated\`), beside the" \
         "extracted dfxtp_1 and the kit cell of the same run. Energies are over the kit's extracted" \
         "sky130_fd_sc_hd__dfxtp_1. ckb and ckd are the clock phases' 50% delays from CLK rising, and CLK" \
-        "stands for ckd in a cell that takes CLK itself as its second phase." ""]
+        "stands for ckd in a cell that takes CLK itself as its second phase. Capture gives the cases that" \
+        "failed, plain / estimated where the two differ." ""]
     lappend lines "| candidate | tau plain (ps) | tau est. (ps) | kick est. (ps) | kick - fit | ckb / ckd (ps) | energy a0 plain / est. | energy a1 plain / est. | devices | sites | capture tt | capture ss | against it |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
