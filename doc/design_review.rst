@@ -806,3 +806,58 @@ and in the tau measurement, and reported MR1 onwards.
        set the slews of 0.01 and 1.5 ns exactly.
      - The candidate table: every candidate's energy runs, with D through
        the driver, passed their checks of Q's level in each cycle.
+   * - MR1
+     - The tau bench fits with D rising. On the reviewer's netlist of
+       keeper_c2mos a rising D gave 29.2 ps, whose slope drifts from 29.5 to
+       28.1 ps, and a falling D 32.0 ps, next to the kick (32.7 ps). The
+       candidate table's 28.6 ps fit and 32.2 ps kick show the same gap, so
+       the choice passed the 31.9 ps bound on the faster of two fits.
+     - high
+     - The rule of the choice is kept, since it holds the kick as well (at
+       most 33.3 ps and within 15% of the fit), and the fit's direction is
+       the architecture's. The mh_dfxtp_1 note gives both directions and the
+       margin, and the drawn cell is held to the kick over the kit's kick by
+       the goal that the next issue adds.
+     - Candidate report (kick column); mh_dfxtp_1 note, Hazards.
+   * - MR2
+     - On the reviewer's kick deck a fit from 10 uV depended on the node
+       kicked (32.0 ps on m, 30.5 ps on mb, and 43.4 and 40.1 ps on the
+       kit's), while a fit from 100 uV agreed on both nodes.
+     - medium
+     - None. The bench's own kick, run on keeper_c2mos (estimated) and the
+       kit's SPICE netlist, gave 32.20 and 32.16 ps (m, mb) and 46.28 and
+       45.95 ps from 10 uV, and 32.23, 32.17, 46.37 and 45.92 ps from 100 uV,
+       so its window has reached the dominant mode. The reviewer's deck
+       releases the node differently.
+     - A run of the bench's kick procedures with both windows on both nodes
+       (not kept as a test).
+   * - MR3
+     - A rising D must cross 50% 101 ps before CLK at tt and 667 ps before a
+       1.5 ns CLK edge at ss on the reviewer's netlist (100 and 575 ps on the
+       estimated one), past the 0.43 ns the characteriser searches, so the
+       ss Liberty of the drawn cell would fail. Only MP4, gated by CLK,
+       writes a full high onto m, and MN2 closes the keeper as CLK passes an
+       nfet threshold. The capture check varied D's ramp, not CLK's.
+     - high
+     - Not fixed in the choice. A second clock inverter (ck = !ckb on MN2,
+       MP4, MN7 and MP8) gives -10 ps at tt and -221 ps at ss on the
+       estimated netlist, but in a probe it costs 10.6 and 11.9 fJ a cycle,
+       0.95 and 1.01 of the kit's energy, past the 0.9 bound. The drawing
+       issue must take one of the two before characterising the cell.
+     - ``miss:mh_setup_slow_clock`` and test mh-miss-1
+       (``studies/mh/setup.tcl``, tests mh-setup-1 to mh-setup-5).
+   * - MR4
+     - The slave latch of keeper_c2mos resolves at 68.2 ps with CLK held
+       low, against 42.7 ps for the kit's slave. It matters only when the
+       master is still unresolved as CLK falls.
+     - low
+     - None for this release. The three-stage hardened synchroniser of the
+       next release must size its slave or bound its tau.
+     - The reviewer's kick run on s; ``spec:next:mh_sync3`` on
+       ``signoff/pending``.
+
+The reviewer also ran, with no fault: CLK falling at 0.05 and 1.5 ns after
+D changed mid-phase (Q held within 3 mV at tt, ss and ff), hold for a falling
+D (no worse than the kit's in any case run), the write while CLK is low (D
+always overwrote m) and tau at ss (53.4 to 54.0 ps by every method, against
+98.5 ps for the kit).

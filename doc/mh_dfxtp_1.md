@@ -76,8 +76,8 @@ li1 only, as the architecture asks.
 
 Five candidates went through the tau and energy benches, from their plain
 CDL and with the estimated parasitics of their planned layouts, and through
-capture at tt and ss with D ramps of 0.01 and 1.5 ns (`make mh-table`, runs
-of the studies code at commit 0384b9f, in `reports/mh_candidates.md`). The
+capture at tt and ss with D ramps of 0.01 and 1.5 ns (`make mh-table` at
+commit dabd371, in `reports/mh_candidates.md`). The
 bounds are an estimated tau of at most 0.72 of the kit's SPICE netlist
 (31.9 ps), an estimated kick of at most 0.72 of the kit's kick (33.3 ps) and
 within 15% of the fit, an estimated energy of at most 0.9 of the kit cell's
@@ -161,16 +161,31 @@ couple by 0.98 fF against the rule's 0.78 fF.
 
 ## Hazards
 
-- CLK is the second clock phase. After CLK rises, the input gate's nfet MN4
-  stays on until ckb falls, while the keeper and the slave input are
-  already on. D that changes in that window still reaches m, so the cell
-  has a hold time about as long as the ckb delay, and longer with a slow
-  CLK edge. The characteriser's hold search measures it. A second clock
-  inverter would close the window at the cost of another clock node.
+- A rising D must come early, and earlier with a slow CLK edge (Design
+  review, MR3). Only MP4, whose gate is CLK itself, writes a full high onto
+  m, since MN4 passes a high only to VDD less its threshold, and MN2 starts
+  to close the keeper as soon as CLK passes an nfet threshold. On the
+  estimated netlist (`studies/mh/setup.tcl`) D must cross 50% 100 ps before
+  CLK at tt with a 0.05 ns edge and 575 ps before at ss with a 1.5 ns edge,
+  past the 0.43 ns either side of the edge that the characteriser searches.
+  A falling D needs 36 and -17 ps. The reviewer's own netlist of the same
+  devices gave 101 and 667 ps. A second clock inverter, ck = !ckb, on MN2,
+  MP4, MN7 and MP8 gives -10 ps at tt and -221 ps at ss (a hold instead).
+  In a probe of that variant through the energy bench's decks, not part of
+  the candidate table, it cost 10.6 fJ a cycle with D held and 11.9 fJ with
+  D toggling (47.3 and 101.6 fJ, 0.95 and 1.01 of the kit's), past the 0.9
+  bound of the choice.
+  The drawn cell must settle this before it is characterised. The miss is
+  listed as `miss:mh_setup_slow_clock` (test mh-miss-1).
+- D that changes in the first picoseconds after CLK rises, while MN4 is
+  still on, was never taken in a probe at tt and ss (D rising 0 to 80 ps
+  after a 20 ps CLK edge), and a D edge from 40 ps before to 100 ps after CLK
+  falls left s within 12 mV of its rail.
 - D drives m through the input gate with no input inverter, as in dfxtp_1,
   so while CLK is low D sees the junctions on m and the bench's D driver
   pays for charging m.
 - The margins of the choice are small. The kick is 13% slower than the fit
   against the 15% allowed, and the energy with D toggling is within 1% of
-  0.9 of the kit cell's. The layout must keep m and mb as short as planned,
-  and the drawn cell is held to the locked rows after extraction.
+  0.9 of the kit cell's. The fit is made with D rising, and a falling D
+  gave the reviewer 32.0 ps against 29.2 ps rising, close to the kick
+  (Design review, MR1). The layout must keep m and mb as short as planned.
