@@ -98,19 +98,19 @@ The runs showed where the others lose.
   and its kick comes out 24% slower than its fit, as dfxtp_1's does.
 - A transmission gate in the loop (tg_loop) adds its resistance to the
   resolving loop and did not capture D rising at tt, even from its plain CDL.
-- Writing a loop that is never opened (nfet_write) gives the best plain tau,
-  but every write fights the loop's pfet until the node crosses, and the
+- Writing a loop that is never opened (nfet_write) passes tau and kick, but
+  every write fights the loop's pfet until the node crosses, and the
   slave's footed stacks fight its pfets in the same way, so the energy with D
   toggling is 1.38 of the kit's.
 - The clocked keeper needs no fight to be written. With the footed slave
-  (keeper_footed) the slave's fight alone takes it past the energy bound, and
-  the slave's clocked inverter (keeper_c2mos) removes it.
+  (keeper_footed) the slave's fight takes it past the energy bound at
+  activity 1, and the slave's clocked inverter (keeper_c2mos) removes it.
 
-In keeper_c2mos the clock devices of the keeper sit at the rails and are as
-wide as its data devices, which kept its series stack from halving its share
-of the loop's gain. One clock inverter and CLK itself serve as the phases,
-so the cell has one switching clock node of its own, and its energy with D
-held is 0.735 of the kit's.
+In keeper_c2mos the clock devices of the keeper are as wide as its data
+devices, so the series stack costs the loop little gain. One clock inverter
+and CLK itself serve as the phases, so the cell has one switching clock node
+of its own, and its energy with D held is 0.735 of the kit's. The price is
+the setup of a rising D with a slow CLK edge (Hazards).
 
 ## The estimate
 
