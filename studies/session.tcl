@@ -61,41 +61,40 @@ proc nivora::study::kit_cell {cell} {
     return [cut_subckt [read_file $path] $cell $path]
 }
 
-# A schematic in the place of signoff's extraction would pass every other
-# check, so its title line above the subcircuit is required.
-proc nivora::study::check_extracted {text cell source} {
+# The line right above a cell's first .subckt line, trimmed
+proc nivora::study::title_above {text cell source} {
     set lines [split $text \n]
     set index 0
     foreach line $lines {
         if {[regexp -nocase -- {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
-            set above [expr {$index > 0 ? [string trim [lindex $lines [expr {$index - 1}]]] : ""}]
-            if {$above ne "* $cell, extracted by Magic"} {
-                error "nivora::study: $cell in $source lacks signoff's line \"* $cell, extracted by Magic\", so it is not the netlist that signoff extracted"
-            }
-            return [cut_subckt $text $cell $source]
+            return [expr {$index > 0 ? [string trim [lindex $lines [expr {$index - 1}]]] : ""}]
         }
         incr index
     }
     error "nivora::study: $source holds no subcircuit $cell"
 }
 
+# A schematic in the place of signoff's extraction would pass every other
+# check, so its title line above the subcircuit is required.
+proc nivora::study::check_extracted {text cell source} {
+    if {[title_above $text $cell $source] ne "* $cell, extracted by Magic"} {
+        error "nivora::study: $cell in $source lacks signoff's line \"* $cell, extracted by Magic\", so it is not the netlist that signoff extracted"
+    }
+    return [cut_subckt $text $cell $source]
+}
+
 # A cell with no layout yet is simulated from its schematic, which signoff
 # writes under the bare title line "* CELL". Kind signoff takes whichever of
-# the two signoff gave, and nothing else.
-proc nivora::study::signoff_kind {text cell source} {
-    set lines [split $text \n]
-    set index 0
-    foreach line $lines {
-        if {[regexp -nocase -- {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
-            set above [expr {$index > 0 ? [string trim [lindex $lines [expr {$index - 1}]]] : ""}]
-            switch -- $above [list \
-                "* $cell, extracted by Magic" {return extracted} \
-                "* $cell" {return schematic}]
-            error "nivora::study: $cell in $source has the title \"$above\", which is neither signoff's extraction nor its schematic"
-        }
-        incr index
+# the two signoff gave, and nothing else; other kinds stand as given.
+proc nivora::study::netlist_kind {kind text cell source} {
+    if {$kind ne "signoff"} {
+        return $kind
     }
-    error "nivora::study: $source holds no subcircuit $cell"
+    set above [title_above $text $cell $source]
+    switch -- $above [list \
+        "* $cell, extracted by Magic" {return extracted} \
+        "* $cell" {return schematic}]
+    error "nivora::study: $cell in $source has the title \"$above\", which is neither signoff's extraction nor its schematic"
 }
 
 proc nivora::study::cell_text {kind cell netlist_text netlist} {
@@ -104,7 +103,7 @@ proc nivora::study::cell_text {kind cell netlist_text netlist} {
             return [check_extracted $netlist_text $cell $netlist]
         }
         schematic {
-            if {[signoff_kind $netlist_text $cell $netlist] ne "schematic"} {
+            if {[netlist_kind signoff $netlist_text $cell $netlist] ne "schematic"} {
                 error "nivora::study: $cell in $netlist is not signoff's schematic"
             }
             return [cut_subckt $netlist_text $cell $netlist]

@@ -99,7 +99,7 @@ test mh-wire-4 {a run on a net that no device is on fails, and so does a negativ
     set devices [list [mh_nfet MN1 0.42 {m ckb D} a]]
     list [catch {nivora::mh::wire_caps $devices {a 0.58} {ckd 1.0}} first] $first \
         [catch {nivora::mh::wire_caps $devices {a 0.58} {m -0.1}} second] $second
-} -match glob -result {1 {*run on ckd, which no device is on*} 1 {*run of m is "-0.1"*}}
+} -match glob -result {1 {*runs names the net ckd, which no device is on*} 1 {*run of m is "-0.1"*}}
 
 test mh-fit-1 {the fit recovers known constants} -body {
     set terms [dict create a {terminals 2 run 0.0} b {terminals 4 run 3.0} c {terminals 8 run 13.0}]

@@ -66,7 +66,7 @@ test mh-table-7 {no candidate meets every bound, so none is picked} -body {
 
 test mh-table-8 {a time constant that is no number fails} -body {
     list [catch {nivora::mh::reasons [mh_row a x 20.0]} message] $message
-} -result {1 {nivora::mh: a: "x" is not a time constant}}
+} -result {1 {nivora::tau: "x" is not a time constant}}
 
 # CALIBRATION
 test mh-table-9 {calibration errors against each cell's extraction, and the 10% bound both ways} -body {

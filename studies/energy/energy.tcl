@@ -303,9 +303,7 @@ proc nivora::energy::prepare {signoff} {
     set jobs {}
     set plan [dict create]
     foreach {label cell kind stages} $netlists {
-        if {$kind eq "signoff"} {
-            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
-        }
+        set kind [nivora::study::netlist_kind $kind $netlist_text $cell $netlist]
         set cell_text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
         foreach activity $activities {
             set session ${label}_a$activity

@@ -48,9 +48,7 @@ proc nivora::mh::fail {message} {
     return -code error "nivora::mh: $message"
 }
 
-proc nivora::mh::is_number {value} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
-}
+interp alias {} nivora::mh::is_number {} nivora::char::is_number
 
 # CANDIDATES
 proc nivora::mh::candidate {name body} {
@@ -112,7 +110,11 @@ proc nivora::mh::check_candidate {name body} {
         }
     }
 
-    set runs [dict get $body runs]
+    check_runs $label [dict get $body runs] $nets
+    return $body
+}
+
+proc nivora::mh::check_runs {label runs nets} {
     if {[catch {dict size $runs}]} {
         fail "$label: runs is not a list of nets and um"
     }
@@ -124,7 +126,6 @@ proc nivora::mh::check_candidate {name body} {
             fail "$label: the run of $net is \"$run\", not a length of 0 um or more"
         }
     }
-    return $body
 }
 
 proc nivora::mh::check_devices {label devices columns} {
@@ -380,14 +381,7 @@ proc nivora::mh::wire_terms {devices columns extra} {
     variable supplies
     variable signal_ports
     set nets [device_nets $devices]
-    dict for {net run} $extra {
-        if {$net ni $nets} {
-            fail "a planned run on $net, which no device is on"
-        }
-        if {![is_number $run] || $run < 0} {
-            fail "the planned run of $net is \"$run\", not a length of 0 um or more"
-        }
-    }
+    check_runs "the plan" $extra $nets
 
     set regions [regions $devices $columns]
     set gates [dict create]

@@ -20,12 +20,9 @@ proc nivora::mh::setup::seconds {ns} {
 # direction is rise or fall, clock_ramp the CLK edge in ns (0 to 100%).
 proc nivora::mh::setup::deck {corner_name netlist clock_ramp direction} {
     variable edge
-    variable data_ramp
     variable window
     variable steps
-    variable largest_step
     variable load
-    variable settle
     if {$direction ni {rise fall}} {
         error "nivora::mh::setup: a D edge \"$direction\": use rise or fall"
     }
@@ -39,13 +36,12 @@ proc nivora::mh::setup::deck {corner_name netlist clock_ramp direction} {
     set vdd [format %.6g [dict get $corner vdd]]
     lassign [expr {$direction eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] before after
     set text [nivora::study::cut_subckt [nivora::char::read_file $netlist] nivora__mh_dfxtp_1 $netlist]
-    set half [expr {$data_ramp / 2.0}]
     set lines [list "* setup of nivora__mh_dfxtp_1 at $corner_name, CLK edge $clock_ramp ns, D $direction: written by studies/mh/setup.tcl"]
     lappend lines {*}[nivora::char::model_lines $corner_name] ".temp [dict get $corner temp]" \
         ".include [file normalize $netlist]" "Vvpwr vpwr 0 $vdd" "Vvgnd vgnd 0 0" \
         "Vclk clk 0 pwl(0 0 0.2n 0 0.25n $vdd 0.8n $vdd 0.85n 0 [seconds [expr {$edge - $clock_ramp / 2.0}]] 0 [seconds [expr {$edge + $clock_ramp / 2.0}]] $vdd)" \
         "Vd d 0 pwl(0 $before 1n $before 1.1n $before 6n $before)" \
-        [nivora::study::instance Xdut $text nivora__mh_dfxtp_1 {CLK clk D d Q q}] \
+        [nivora::study::instance Xdut $text nivora__mh_dfxtp_1] \
         "Cq q vgnd ${load}f" ".control" "set noaskquit" "shell rm -f table.txt" \
         "let low = [seconds [lindex $window 0]]" "let high = [seconds [lindex $window 1]]" \
         "let x = 0" "let qf = 0" "let dw = vector(8)" \

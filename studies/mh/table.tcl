@@ -1,6 +1,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] session.tcl]
 source [file join [file dirname [file normalize [info script]]] estimate.tcl]
 source [file join [file dirname [file normalize [info script]]] capture.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tau tau.tcl]
 
 namespace eval nivora::mh {
     # Bounds of the choice. tau and kick are held to 0.8 of the kit's SPICE
@@ -95,8 +96,10 @@ proc nivora::mh::read_capture {path} {
         }
         dict set table [lindex $words 0] [lindex $words 1] [lindex $words 2]
     }
-    foreach corner {tt ss} {
-        foreach case {rise_0.01 fall_0.01 rise_1.5 fall_1.5} {
+    variable corners
+    variable cases
+    foreach corner $corners {
+        foreach case [dict keys $cases] {
             if {![dict exists $table $corner $case]} {
                 error "nivora::mh: $path has no capture case $case at $corner"
             }
@@ -222,11 +225,7 @@ proc nivora::mh::reasons {row} {
     set reasons {}
     set tau [dict get $estimated tau_mh_ps]
     set kick [dict get $estimated mh_kick_ps]
-    foreach value [list $tau $kick] {
-        if {![nivora::char::is_number $value] || $value <= 0} {
-            error "nivora::mh: [dict get $row name]: \"$value\" is not a time constant"
-        }
-    }
+    set spread [expr {abs([nivora::tau::kick_difference $kick $tau])}]
     set bound [expr {$tau_share * [dict get $estimated tau_kit_ps]}]
     if {$tau > $bound} {
         lappend reasons [format "tau %.1f ps over %.1f ps" $tau $bound]
@@ -235,7 +234,6 @@ proc nivora::mh::reasons {row} {
     if {$kick > $bound} {
         lappend reasons [format "kick %.1f ps over %.1f ps" $kick $bound]
     }
-    set spread [expr {100.0 * abs($kick - $tau) / $tau}]
     if {$spread > $kick_spread} {
         lappend reasons [format "kick %.1f%% from the fit" $spread]
     }

@@ -436,9 +436,7 @@ proc nivora::tau::prepare {signoff} {
     set jobs {}
     set plan [dict create]
     foreach {label cell kind} $sessions {
-        if {$kind eq "signoff"} {
-            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
-        }
+        set kind [nivora::study::netlist_kind $kind $netlist_text $cell $netlist]
         set folder [file normalize [file join $dir tau_$label]]
         file mkdir $folder
         set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
@@ -449,10 +447,7 @@ proc nivora::tau::prepare {signoff} {
     }
     foreach {label entry} $kicks {
         set cell [dict get $entry cell]
-        set kind [dict get $entry kind]
-        if {$kind eq "signoff"} {
-            set kind [nivora::study::signoff_kind $netlist_text $cell $netlist]
-        }
+        set kind [nivora::study::netlist_kind [dict get $entry kind] $netlist_text $cell $netlist]
         set folder [file normalize [file join $dir kick_$label]]
         file mkdir $folder
         set text [nivora::study::cell_text $kind $cell $netlist_text $netlist]
