@@ -48,6 +48,18 @@ proc nivora::char::grid_lines {indent name template table first {second {}}} {
     return $lines
 }
 
+# The constraint templates are named by their count of index points
+proc nivora::char::constraint_template {} {
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    return constraint_${count}x$count
+}
+
+proc nivora::char::pulse_template {} {
+    variable constraint_slews
+    return pulse_[llength $constraint_slews]
+}
+
 # HEADER
 # The constraint and pin energy templates go in only with a sequential cell,
 # so a library of logic cells stays as it was.
@@ -112,13 +124,13 @@ proc nivora::char::liberty_header {corner_name {sequential 0}} {
             "        variable_1 : input_transition_time;" \
             "        index_1([lib_list $slews]);" \
             "    \}" \
-            "    lu_table_template (constraint_3x3) \{" \
+            "    lu_table_template ([constraint_template]) \{" \
             "        variable_1 : related_pin_transition;" \
             "        variable_2 : constrained_pin_transition;" \
             "        index_1([lib_list $constraint_slews]);" \
             "        index_2([lib_list $constraint_slews]);" \
             "    \}" \
-            "    lu_table_template (pulse_3) \{" \
+            "    lu_table_template ([pulse_template]) \{" \
             "        variable_1 : related_pin_transition;" \
             "        index_1([lib_list $constraint_slews]);" \
             "    \}"
@@ -244,7 +256,7 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
             lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
                 "                timing_type : min_pulse_width;"
             foreach name {rise_constraint fall_constraint} {
-                lappend lines {*}[grid_lines 16 $name pulse_3 [dict get $reduced pulse $name] $constraint_slews]
+                lappend lines {*}[grid_lines 16 $name [pulse_template] [dict get $reduced pulse $name] $constraint_slews]
             }
             lappend lines "            \}"
         }
@@ -253,7 +265,7 @@ proc nivora::char::liberty_cell {cell recipe reduced} {
                 lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
                     "                timing_type : $type;"
                 foreach name {rise_constraint fall_constraint} {
-                    lappend lines {*}[grid_lines 16 $name constraint_3x3 \
+                    lappend lines {*}[grid_lines 16 $name [constraint_template] \
                         [dict get $reduced constraints $type $name] $constraint_slews $constraint_slews]
                 }
                 lappend lines "            \}"

@@ -1,7 +1,9 @@
 namespace eval nivora::char {
-    # Setup, hold and pulse width use the index of the kit's sky130_fd_sc_hd
-    # dfxtp_1, for CLK (related pin) and D (constrained pin).
-    variable constraint_slews {0.01 0.5 1.5}    ;# ns
+    # The index of the setup, hold and pulse-width tables, for CLK (related
+    # pin) and D (constrained pin). The searches also run midway between
+    # neighbours, and a table is raised where it would interpolate short of
+    # a midpoint's result.
+    variable constraint_slews {0.01 0.1 0.3 0.7 1.5}    ;# ns
     variable pushout 1.05                       ;# clock-to-Q allowed at a constraint, against long setup and hold
     variable resolution 0.002                   ;# ns, bisection target
     variable trial_bound 30                     ;# trials a grid point may take
@@ -157,6 +159,17 @@ proc nivora::char::first_stage {context} {
 # r(i,j-1) - r(i-1,j-1), which came within 0.17 ns of the result on
 # dfxtp_1 and sync2_1 at tt and ss. The deck keeps the results in vectors,
 # so the windows are known to ngspice only.
+# The slews searched: the index, with the midpoint between each pair of
+# neighbours. Search i sits at index point i / 2 when i is even.
+proc nivora::char::search_slews {} {
+    variable constraint_slews
+    set slews [list [lindex $constraint_slews 0]]
+    foreach low [lrange $constraint_slews 0 end-1] high [lrange $constraint_slews 1 end] {
+        lappend slews [expr {($low + $high) / 2.0}] $high
+    }
+    return $slews
+}
+
 proc nivora::char::neighbour_margin {ramp_change} {
     return [expr {0.1 + 0.4 * $ramp_change}]
 }
@@ -176,10 +189,10 @@ proc nivora::char::pulse_names {} {
 # neighbours, whose results give the centre as first + second - third,
 # and its margin, the half-width of its window.
 proc nivora::char::bisection_plan {{stages 1}} {
-    variable constraint_slews
     variable plane_margin
-    set count [llength $constraint_slews]
-    set ramps [lmap slew $constraint_slews {ramp $slew}]
+    set searched [search_slews]
+    set count [llength $searched]
+    set ramps [lmap slew $searched {ramp $slew}]
     set plan {}
     foreach name [constraint_names] {
         lassign [split $name _] kind edge
@@ -473,11 +486,11 @@ proc nivora::char::range {first last} {
 # after CLK for hold, and the pulse width for pulses, so each bisection looks
 # for the least passing x.
 proc nivora::char::constraint_setup {context entry} {
-    variable constraint_slews
     variable lead
     set vdd [dict get $context vdd]
     set fast [ramp 0.01]
-    set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
+    set searched [search_slews]
+    set clock_ramp [ramp [lindex $searched [dict get $entry clock]]]
     set settle [dict get $context settle]
     set ready [expr {[prepare_time $context from] + $settle}]
     set clear [expr {[prepare_time $context fall] + $fast + 0.05}]
@@ -501,7 +514,7 @@ proc nivora::char::constraint_setup {context entry} {
         return $lines
     }
 
-    set data_ramp [ramp [lindex $constraint_slews [dict get $entry data]]]
+    set data_ramp [ramp [lindex $searched [dict get $entry data]]]
     set half_data [seconds [expr {$data_ramp / 2.0}]]
     if {[dict get $entry kind] eq "setup"} {
         set earliest [list [seconds [expr {$ready + $clock_ramp / 2.0}]] \
@@ -536,7 +549,6 @@ proc nivora::char::output_rises {entry} {
 }
 
 proc nivora::char::constraint_trial {context entry} {
-    variable constraint_slews
     variable lead
     set vdd [dict get $context vdd]
     set fast [seconds [ramp 0.01]]
@@ -544,7 +556,8 @@ proc nivora::char::constraint_trial {context entry} {
     set data [dict get $context data]
     set rises [output_rises $entry]
     set limit limit_[limit_stage $entry][expr {$rises ? "rise" : "fall"}]_[dict get $entry clock]
-    set clock_ramp [ramp [lindex $constraint_slews [dict get $entry clock]]]
+    set searched [search_slews]
+    set clock_ramp [ramp [lindex $searched [dict get $entry clock]]]
     set half_clock [seconds [expr {$clock_ramp / 2.0}]]
     set change [seconds [prepare_time $context data]]
     set change_end [seconds [expr {[prepare_time $context data] + [ramp 0.01]}]]
@@ -585,7 +598,7 @@ proc nivora::char::constraint_trial {context entry} {
     }
 
     # Q starts at the opposite of the level that the edge captures
-    set data_ramp [ramp [lindex $constraint_slews [dict get $entry data]]]
+    set data_ramp [ramp [lindex $searched [dict get $entry data]]]
     set half_data [seconds [expr {$data_ramp / 2.0}]]
     set captured [expr {$rises ? $vdd : 0}]
     set before [expr {$rises ? 0 : $vdd}]
@@ -833,7 +846,6 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} 
     variable slews
     variable loads
     variable nominal
-    variable constraint_slews
     variable pushout
     variable trial_step
     variable table_step
@@ -884,7 +896,8 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} 
     if {$stages > 1} {
         lappend watched last_ reference_last $context
     }
-    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+    set searched [search_slews]
+    for {set i 0} {$i < [llength $searched]} {incr i} {
         foreach {stage - -} $watched {
             lappend persistent limit_${stage}rise_$i limit_${stage}fall_$i
         }
@@ -915,8 +928,8 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} 
     # Clock-to-Q with long setup and hold at each constraint slew and the
     # nominal load; the limits are the push-out over them.
     foreach {stage reference watch} $watched {
-        for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-            set run [clock_to_q_lines $watch [lindex $constraint_slews $i] $load]
+        for {set i 0} {$i < [llength $searched]} {incr i} {
+            set run [clock_to_q_lines $watch [lindex $searched $i] $load]
             lappend lines {*}[dict get $run lines]
             lappend lines {*}[clock_to_q_measures $watch $reference/$i [dict get $run edges] [dict get $run window]]
             foreach edge {rise fall} {
@@ -951,7 +964,7 @@ proc nivora::char::sequential_deck {cell recipe corner_name netlist {seeds {}}} 
     lappend lines "echo \"transients \$&transients\" >> table.txt" "echo \"retries \$&retries\" >> table.txt" \
         "quit" ".endc" ".end"
     lappend planned transients retries
-    set transients [expr {[llength $slews] * [llength $loads] + [llength $watched] / 3 * [llength $constraint_slews] \
+    set transients [expr {[llength $slews] * [llength $loads] + [llength $watched] / 3 * [llength $searched] \
         + 2 * [llength $slews] + 1}]
     return [dict create text "[join $lines \n]\n" keys $planned transients $transients searches $searches]
 }
@@ -1048,7 +1061,7 @@ proc nivora::char::reduce_sequential {recipe corner_name table searches} {
     variable slews
     variable loads
     variable nominal
-    variable constraint_slews
+    set searched [search_slews]
     set vdd [dict get [corner $corner_name] vdd]
     set pins [flop_pins $recipe]
     set clock [dict get $pins clock]
@@ -1125,8 +1138,8 @@ proc nivora::char::reduce_sequential {recipe corner_name table searches} {
     }
     set references [expr {[dict get $pins stages] > 1 ? {reference reference_last} : {reference}}]
     foreach reference $references {
-        for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-            lappend points $reference/$i [lindex $constraint_slews $i] $load
+        for {set i 0} {$i < [llength $searched]} {incr i} {
+            lappend points $reference/$i [lindex $searched $i] $load
         }
     }
     foreach {point slew point_load} $points {
@@ -1184,9 +1197,101 @@ proc nivora::char::reduce_sequential {recipe corner_name table searches} {
         lassign [split $key /] edge index
         dict set pulse $edge $index [tcl::mathfunc::max {*}$values]
     }
+
+    # Each table is raised where it would interpolate short of a midpoint.
+    # The results on the search grid are kept beside the tables.
+    dict set result searched [dict create constraints $constraints pulse $pulse]
+    set raised [dict create]
+    dict for {type groups} $constraints {
+        dict for {group values} $groups {
+            lassign [guard_grid $values] published raise
+            dict set constraints $type $group $published
+            dict set raised $type $group $raise
+        }
+    }
+    dict for {group values} $pulse {
+        lassign [guard_line $values] published raise
+        dict set pulse $group $published
+        dict set raised min_pulse_width $group $raise
+    }
     dict set result constraints $constraints
     dict set result pulse $pulse
+    dict set result raised $raised
     return $result
+}
+
+# INTERPOLATION GUARD
+# A tool reads a constraint between index points by linear interpolation,
+# and where the cell's need bends away from the straight line the value
+# read there is short. Every point midway between index neighbours is
+# searched as well, and each index point is raised by the greatest
+# shortfall at a midpoint of the squares (or intervals) it bounds. Every
+# corner of a square then rises by at least that square's shortfall, so the
+# value interpolated at each searched midpoint is no less than its result.
+# Results come on the search grid, point i of which is index point i / 2
+# when i is even; the tables and the raises come back on the index.
+proc nivora::char::guard_line {values} {
+    set count [dict size $values]
+    if {$count < 3 || $count % 2 == 0} {
+        error "nivora::char: a pulse table of $count searches is not an index with its midpoints"
+    }
+    set points [expr {($count + 1) / 2}]
+    set short [lrepeat $points 0.0]
+    for {set k 0} {$k < $points - 1} {incr k} {
+        set low [dict get $values [expr {2 * $k}]]
+        set high [dict get $values [expr {2 * $k + 2}]]
+        set gap [expr {[dict get $values [expr {2 * $k + 1}]] - ($low + $high) / 2.0}]
+        foreach end [list $k [expr {$k + 1}]] {
+            lset short $end [expr {max([lindex $short $end], $gap)}]
+        }
+    }
+    set published [dict create]
+    set raise [dict create]
+    for {set k 0} {$k < $points} {incr k} {
+        dict set published $k [expr {[dict get $values [expr {2 * $k}]] + [lindex $short $k]}]
+        dict set raise $k [lindex $short $k]
+    }
+    return [list $published $raise]
+}
+
+proc nivora::char::guard_grid {values} {
+    set count [dict size $values]
+    if {$count < 3 || $count % 2 == 0 || [llength [lsort -unique [lmap row [dict values $values] {dict size $row}]]] != 1
+            || [dict size [lindex [dict values $values] 0]] != $count} {
+        error "nivora::char: a constraint table of $count rows is not an index with its midpoints on both axes"
+    }
+    set points [expr {($count + 1) / 2}]
+    set short [lrepeat $points [lrepeat $points 0.0]]
+    for {set i 0} {$i < $points - 1} {incr i} {
+        for {set j 0} {$j < $points - 1} {incr j} {
+            # Corners of the square, and its four edge midpoints and centre
+            set corners [lmap {a b} [list $i $j [expr {$i + 1}] $j $i [expr {$j + 1}] [expr {$i + 1}] [expr {$j + 1}]] {
+                dict get $values [expr {2 * $a}] [expr {2 * $b}]
+            }]
+            lassign $corners c00 c10 c01 c11
+            set gap 0.0
+            foreach {a b interpolated} [list \
+                    [expr {2 * $i + 1}] [expr {2 * $j}] [expr {($c00 + $c10) / 2.0}] \
+                    [expr {2 * $i + 1}] [expr {2 * $j + 2}] [expr {($c01 + $c11) / 2.0}] \
+                    [expr {2 * $i}] [expr {2 * $j + 1}] [expr {($c00 + $c01) / 2.0}] \
+                    [expr {2 * $i + 2}] [expr {2 * $j + 1}] [expr {($c10 + $c11) / 2.0}] \
+                    [expr {2 * $i + 1}] [expr {2 * $j + 1}] [expr {($c00 + $c10 + $c01 + $c11) / 4.0}]] {
+                set gap [expr {max($gap, [dict get $values $a $b] - $interpolated)}]
+            }
+            foreach {a b} [list $i $j [expr {$i + 1}] $j $i [expr {$j + 1}] [expr {$i + 1}] [expr {$j + 1}]] {
+                lset short $a $b [expr {max([lindex $short $a $b], $gap)}]
+            }
+        }
+    }
+    set published [dict create]
+    set raise [dict create]
+    for {set i 0} {$i < $points} {incr i} {
+        for {set j 0} {$j < $points} {incr j} {
+            dict set published $i $j [expr {[dict get $values [expr {2 * $i}] [expr {2 * $j}]] + [lindex $short $i $j]}]
+            dict set raise $i $j [lindex $short $i $j]
+        }
+    }
+    return [list $published $raise]
 }
 
 proc nivora::char::leakage_watts {reduced key} {

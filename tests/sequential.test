@@ -82,7 +82,7 @@ test sequential-1 {a first point has a window, an edge point one neighbour and a
         set entry [lsearch -inline -index 1 $plan $name]
         list [dict get $entry neighbours] [expr {[dict exists $entry margin] ? [rounded [dict get $entry margin] 4] : "-"}]
     }
-} -result {{{} -} {setup_rise/0/1 0.7667} {hold_fall/1/0 0.7667} {{hold_fall/1/1 hold_fall/2/0 hold_fall/1/0} 0.2} {{} -} {pulse_low_rise/1 0.7667}}
+} -result {{{} -} {setup_rise/0/1 0.13} {hold_fall/1/0 0.13} {{hold_fall/1/1 hold_fall/2/0 hold_fall/1/0} 0.2} {{} -} {pulse_low_rise/1 0.13}}
 
 test sequential-2 {a first point's window holds the fast corner of every table} -body {
     lmap entry [nivora::char::bisection_plan] {
@@ -102,7 +102,7 @@ test sequential-6 {each point starts from neighbours measured before it} -body {
         lappend done [dict get $entry name]
     }
     list [llength $done] $late
-} -result {48 {}}
+} -result {360 {}}
 
 # SEEDS
 proc flop_seed_file {text} {
@@ -124,8 +124,8 @@ test sequential-4 {a garbled or repeated seed line fails} -body {
 test sequential-5 {a seed goes to its own search, and a seed for no search of the deck fails} -body {
     set plan [nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/2 0.5}]
     list [lmap entry $plan {expr {[dict exists $entry seed] ? [list [dict get $entry name] [dict get $entry seed]] : [continue]}}] \
-        [catch {nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/3 0.5}} message] $message
-} -result {{{hold_rise/1/2 0.5}} 1 {nivora::char: a seed for hold_rise/1/3, which is no search of the deck}}
+        [catch {nivora::char::seeded_plan [nivora::char::bisection_plan] {hold_rise/1/9 0.5}} message] $message
+} -result {{{hold_rise/1/2 0.5}} 1 {nivora::char: a seed for hold_rise/1/9, which is no search of the deck}}
 
 # The vector that largest_lines leaves, as ngspice computes it
 proc flop_largest {expressions} {
@@ -341,14 +341,14 @@ test sequential-19b {a search that met its bound, or whose pulse passed at the l
 test sequential-19c {the transients of a job are the fixed ones and every trial} -body {
     set table [dict replace [flop_table $flop_tt tt] setup_fall/1/0/trials 3]
     expr {[nivora::char::planned_transients $flop_tt $table] - [dict get $flop_tt transients]}
-} -result 97
+} -result 721
 
 # SETUP AGAINST HOLD
 proc flop_constraints {setup hold} {
     set changes [dict merge [flop_bisection setup_rise/0/0 $setup] [flop_bisection hold_rise/0/0 $hold]]
     set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
-    return [list [rounded [dict get $reduced constraints setup_rising rise_constraint 0 0]] \
-        [rounded [dict get $reduced constraints hold_rising rise_constraint 0 0]]]
+    return [list [rounded [dict get $reduced searched constraints setup_rising rise_constraint 0 0]] \
+        [rounded [dict get $reduced searched constraints hold_rising rise_constraint 0 0]]]
 }
 
 test sequential-20 {setup and hold land in their own tables} -body {
@@ -365,14 +365,14 @@ test sequential-22 {D rising and D falling land in rise_constraint and fall_cons
     set names {}
     foreach {bisection type edge} {setup_rise setup_rising rise_constraint setup_fall setup_rising fall_constraint
             hold_rise hold_rising rise_constraint hold_fall hold_rising fall_constraint} {
-        lappend names [expr {abs([dict get $reduced constraints $type $edge 1 2]
+        lappend names [expr {abs([dict get $reduced searched constraints $type $edge 1 2]
             - [nivora::char::bisection_result $table $bisection/1/2]) < 1e-12}]
     }
     foreach {edge high} {rise_constraint pulse_high fall_constraint pulse_low} {
         set widths [lmap capture {rise fall} {
             nivora::char::bisection_result $table ${high}_$capture/2
         }]
-        lappend names [expr {[dict get $reduced pulse $edge 2] == [tcl::mathfunc::max {*}$widths]}]
+        lappend names [expr {[dict get $reduced searched pulse $edge 2] == [tcl::mathfunc::max {*}$widths]}]
     }
     set names
 } -result {1 1 1 1 1 1}
@@ -385,7 +385,7 @@ proc flop_pulse {rise fall} {
         set changes [dict merge $changes [flop_bisection $name $value]]
     }
     set reduced [flop_reduce $::flop_tt [flop_table $::flop_tt tt $changes]]
-    return [rounded [dict get $reduced pulse rise_constraint 1]]
+    return [rounded [dict get $reduced searched pulse rise_constraint 1]]
 }
 
 test sequential-22a {the high pulse width takes the longer capture when Q rises slower} -body {
@@ -395,6 +395,112 @@ test sequential-22a {the high pulse width takes the longer capture when Q rises 
 test sequential-22b {the high pulse width takes the longer capture when Q falls slower} -body {
     flop_pulse 1.7e-10 1.9e-10
 } -result 0.19
+
+# INTERPOLATION GUARD
+# A line of searches as a dict, point k at value k
+proc guard_values {values} {
+    set result [dict create]
+    set k 0
+    foreach value $values {
+        dict set result $k $value
+        incr k
+    }
+    return $result
+}
+
+# A grid of searches from rows of values
+proc guard_rows {rows} {
+    set result [dict create]
+    set i 0
+    foreach row $rows {
+        dict set result $i [guard_values $row]
+        incr i
+    }
+    return $result
+}
+
+test sequential-guard-1 {a line that bends above its chord raises both ends by the midpoint's shortfall} -body {
+    lassign [nivora::char::guard_line [guard_values {0.0 0.03 0.04}]] published raise
+    list [lmap {k v} $published {rounded $v}] [lmap {k v} $raise {rounded $v}]
+} -result {{0.01 0.05} {0.01 0.01}}
+
+test sequential-guard-2 {a line that bends below its chord is kept as searched} -body {
+    lassign [nivora::char::guard_line [guard_values {0.0 0.01 0.04}]] published raise
+    list [lmap {k v} $published {rounded $v}] [lmap {k v} $raise {rounded $v}]
+} -result {{0 0.04} {0 0}}
+
+test sequential-guard-3 {a point between two intervals takes the greater shortfall, in either order} -body {
+    lmap values {{0.0 0.02 0.0 0.005 0.0} {0.0 0.005 0.0 0.02 0.0}} {
+        lmap {k v} [lindex [nivora::char::guard_line [guard_values $values]] 1] {rounded $v}
+    }
+} -result {{0.02 0.02 0.005} {0.005 0.02 0.02}}
+
+test sequential-guard-4 {a square whose centre lies above the mean of its corners raises all four corners} -body {
+    lassign [nivora::char::guard_grid [guard_rows {{0 0 0} {0 0.04 0} {0 0 0}}]] published raise
+    list [lmap {i row} $published {lmap {j v} $row {rounded $v}}] 
+} -result {{{0.04 0.04} {0.04 0.04}}}
+
+test sequential-guard-5 {an edge midpoint above its two corners raises the whole square} -body {
+    lassign [nivora::char::guard_grid [guard_rows {{0 0.01 0} {0 0 0} {0 0 0}}]] published raise
+    lmap {i row} $raise {lmap {j v} $row {rounded $v}}
+} -result {{0.01 0.01} {0.01 0.01}}
+
+test sequential-guard-6 {a corner shared by two squares takes the greater shortfall, in either order} -body {
+    lmap centres {{0.03 0.01} {0.01 0.03}} {
+        lassign $centres left right
+        set rows [list {0 0 0 0 0} [list 0 $left 0 $right 0] {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0}]
+        lmap {i row} [lindex [nivora::char::guard_grid [guard_rows $rows]] 1] {lmap {j v} $row {rounded $v}}
+    }
+} -result {{{0.03 0.03 0.01} {0.03 0.03 0.01} {0 0 0}} {{0.01 0.03 0.03} {0.01 0.03 0.03} {0 0 0}}}
+
+test sequential-guard-7 {after the guard every searched midpoint lies at or below the bilinear value there} -body {
+    set rows {}
+    for {set i 0} {$i < 5} {incr i} {
+        set row {}
+        for {set j 0} {$j < 5} {incr j} {
+            lappend row [expr {0.05 * sqrt($i + 1.0) - 0.02 * $j * $j / 16.0 + 0.003 * (($i * 7 + $j * 3) % 5)}]
+        }
+        lappend rows $row
+    }
+    set values [guard_rows $rows]
+    set published [lindex [nivora::char::guard_grid $values] 0]
+    set short {}
+    for {set a 0} {$a < 5} {incr a} {
+        for {set b 0} {$b < 5} {incr b} {
+            set i [expr {$a / 2}]
+            set j [expr {$b / 2}]
+            set u [expr {($a % 2) / 2.0}]
+            set v [expr {($b % 2) / 2.0}]
+            set i1 [expr {min($i + 1, 2)}]
+            set j1 [expr {min($j + 1, 2)}]
+            set value [expr {(1 - $u) * (1 - $v) * [dict get $published $i $j] + $u * (1 - $v) * [dict get $published $i1 $j]
+                + (1 - $u) * $v * [dict get $published $i $j1] + $u * $v * [dict get $published $i1 $j1]}]
+            if {$value < [dict get $values $a $b] - 1e-12} {
+                lappend short $a/$b
+            }
+        }
+    }
+    set short
+} -result {}
+
+test sequential-guard-8 {searches that are not an index with its midpoints fail} -body {
+    list [catch {nivora::char::guard_line [guard_values {0 0.1 0.2 0.3}]} line] $line \
+        [catch {nivora::char::guard_grid [guard_rows {{0 0 0} {0 0 0}}]} grid] $grid
+} -result {1 {nivora::char: a pulse table of 4 searches is not an index with its midpoints} 1 {nivora::char: a constraint table of 2 rows is not an index with its midpoints on both axes}}
+
+# flop_table puts hold_fall/i/j at (244 + 9i + j) x 2 ps, a plane, so only
+# the centre of the first square, moved to 0.9 ns, lies above the mean of
+# its corners (0.508 ns)
+test sequential-guard-9 {the searched results, the raised tables and the raises all come out of the reduction} -body {
+    set table [flop_table $flop_tt tt [flop_bisection hold_fall/1/1 9e-10]]
+    set reduced [flop_reduce $flop_tt $table]
+    set searched [dict get $reduced searched constraints hold_rising fall_constraint]
+    set raise [dict get $reduced raised hold_rising fall_constraint 0 0]
+    list [dict size $searched] [dict size [dict get $reduced constraints hold_rising fall_constraint]] \
+        [rounded [expr {[dict get $reduced constraints hold_rising fall_constraint 0 0] - [dict get $searched 0 0]}]] \
+        [rounded $raise] [dict size [dict get $reduced pulse rise_constraint]] \
+        [expr {abs([dict get $reduced raised hold_rising fall_constraint 4 4]) < 1e-12}]
+} -result {9 5 0.392 0.392 5 1}
 
 # REDUCTION
 test sequential-23 {Q rising and falling delays become ns in cell_rise and cell_fall} -body {
@@ -454,7 +560,7 @@ test sequential-31 {Q 0.037 V short of its rail after the clock edge fails, and 
 } -match glob -result {1 {nivora::char: Q did not settle after its rise at slew 0.0531329 ns, load 0.00356533 pF (1.763 V against 1.8* V)} 0}
 
 test sequential-32 {Q away from its old level at the clock edge fails} -body {
-    list [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {start_fall/reference/1 0.9}]} message] $message
+    list [catch {flop_reduce $flop_tt [flop_table $flop_tt tt {start_fall/reference/5 0.9}]} message] $message
 } -match glob -result {1 {nivora::char: Q was not settled before the clock edge for its fall at slew 0.5 ns, load 0.00356533 pF (0.9 V against 1.8* V)}}
 
 test sequential-33 {Q moving while CLK toggles with Q held fails} -body {
@@ -468,7 +574,7 @@ test sequential-34 {the deck's title line names the cell, the corner and char/ch
 
 test sequential-35 {the fixed transients add the grid, references, pins and leakage} -body {
     list [llength [dict get $flop_tt searches]] [dict get $flop_tt transients]
-} -result {48 67}
+} -result {360 73}
 
 test sequential-36 {a netlist whose ports are in another order is refused} -body {
     set netlist [file join [scratch_dir] nivora__dfxtp_1.spice]
@@ -542,7 +648,7 @@ test sequential-41 {the pulse widths are a CLK timing group, high in rise_constr
     set pulse [flop_group $text "timing_type : min_pulse_width"]
     list [regexp {pin \("CLK"\).*?timing \(\) \{\s*related_pin : "CLK";\s*timing_type : min_pulse_width;} $text] \
         [flop_values $pulse rise_constraint] [flop_values $pulse fall_constraint]
-} -result {1 {{0.17100000 0.33500000 0.50000000}} {{0.20500000 0.49200000 0.90300000}}}
+} -result {1 {{0.17100000 0.20000000 0.25000000 0.33500000 0.50000000}} {{0.20500000 0.30000000 0.40000000 0.49200000 0.90300000}}}
 
 test sequential-42 {CLK to Q is a rising_edge arc, and D's energy carries when !CLK} -body {
     set text [flop_liberty]
@@ -554,7 +660,7 @@ test sequential-43 {a library of logic cells keeps its header, and one with the 
     set inv [nivora::char::read_reduced [file join $flop_cases char_inv_reduced.tcl]]
     set logic [nivora::char::liberty tt [list [list inv_1 [nivora::char::recipe inv_1] $inv]] tests/sequential.test]
     set both [flop_liberty]
-    lmap text [list $logic $both] {regexp -all {(lu_table_template|power_lut_template) \((energy_7|constraint_3x3|pulse_3)\)} $text}
+    lmap text [list $logic $both] {regexp -all {(lu_table_template|power_lut_template) \((energy_7|constraint_5x5|pulse_5)\)} $text}
 } -result {0 3}
 
 test sequential-44 {a constraint table with a missing entry fails} -body {
@@ -654,13 +760,13 @@ test sequential-56 {setup, hold and the first stage's pulses watch q1, and clock
     list [regexp -all {meas tran m_end find v\(xdut\.q1\)} $text] [regexp -all {meas tran m_end find v\(q\)} $text] \
         [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(q\)[^\n]*\necho "delay_rise/0/0 \$&\1"} $text] \
         [regexp {meas tran (m\d+) trig v\(clk\) [^\n]* targ v\(xdut\.q1\)[^\n]*\necho "delay_rise/reference/0 \$&\1"} $text]
-} -result {48 12 1 1}
+} -result {360 36 1 1}
 
 test sequential-57 {two stages add three references and the later stage's pulse searches} -body {
     set deck [sync_deck]
     list [expr {[dict get $deck transients] - [dict get $flop_tt transients]}] \
         [expr {[llength [dict get $deck searches]] - [llength [dict get $flop_tt searches]]}]
-} -result {3 12}
+} -result {9 36}
 
 # The high pulse width at CLK slew 1 with the first stage at first and the
 # later stage at last (s), the other captures far below both
@@ -672,7 +778,7 @@ proc sync_pulse {first last} {
         set changes [dict merge $changes [flop_bisection $name $value]]
     }
     set reduced [nivora::char::reduce_sequential $::sync_recipe tt [flop_table $deck tt $changes] [dict get $deck searches]]
-    return [rounded [dict get $reduced pulse rise_constraint 1]]
+    return [rounded [dict get $reduced searched pulse rise_constraint 1]]
 }
 
 test sequential-56a {the high pulse width takes the later stage when it needs the longer pulse} -body {
@@ -685,7 +791,7 @@ test sequential-56b {the high pulse width takes the first stage when it needs th
 
 test sequential-56c {a later stage's reference that did not settle fails} -body {
     set deck [sync_deck]
-    set table [flop_table $deck tt {settled_rise/reference_last/2 1.7}]
+    set table [flop_table $deck tt {settled_rise/reference_last/8 1.7}]
     list [catch {nivora::char::reduce_sequential $::sync_recipe tt $table [dict get $deck searches]} message] $message
 } -match glob -result {1 {nivora::char: Q did not settle after its rise at slew 1.5 ns*}}
 
@@ -700,7 +806,7 @@ test sequential-57a {the later stage's pulse bisections start from their own nei
         expr {[dict exists $entry stage] && [string match pulse_high_rise* [dict get $entry name]]
             ? [list [dict get $entry name] [dict get $entry neighbours]] : [continue]}
     }
-} -result {{pulse_high_rise_last/0 {}} {pulse_high_rise_last/1 pulse_high_rise_last/0} {pulse_high_rise_last/2 pulse_high_rise_last/1}}
+} -result {{pulse_high_rise_last/0 {}} {pulse_high_rise_last/1 pulse_high_rise_last/0} {pulse_high_rise_last/2 pulse_high_rise_last/1} {pulse_high_rise_last/3 pulse_high_rise_last/2} {pulse_high_rise_last/4 pulse_high_rise_last/3} {pulse_high_rise_last/5 pulse_high_rise_last/4} {pulse_high_rise_last/6 pulse_high_rise_last/5} {pulse_high_rise_last/7 pulse_high_rise_last/6} {pulse_high_rise_last/8 pulse_high_rise_last/7}}
 
 test sequential-58 {the leakage walk of two stages clocks D low twice first and takes two edges before Q rises} -body {
     set walk [nivora::char::leakage_walk 2]

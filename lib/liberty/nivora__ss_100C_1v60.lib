@@ -53,15 +53,15 @@ library ("nivora__ss_100C_1v60") {
         variable_1 : input_transition_time;
         index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
     }
-    lu_table_template (constraint_3x3) {
+    lu_table_template (constraint_5x5) {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.01000000, 0.50000000, 1.50000000");
-        index_2("0.01000000, 0.50000000, 1.50000000");
+        index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+        index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
     }
-    lu_table_template (pulse_3) {
+    lu_table_template (pulse_5) {
         variable_1 : related_pin_transition;
-        index_1("0.01000000, 0.50000000, 1.50000000");
+        index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
     }
 
     cell ("nivora__dfxtp_1") {
@@ -145,13 +145,13 @@ library ("nivora__ss_100C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
-                rise_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.47600000, 0.61000000, 1.03200000");
+                rise_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.47600000, 0.47400000, 0.51800000, 0.71600000, 1.04400000");
                 }
-                fall_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.34200000, 0.67200000, 1.24600000");
+                fall_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.34200000, 0.35600000, 0.51900000, 0.82900000, 1.26300000");
                 }
             }
         }
@@ -177,37 +177,45 @@ library ("nivora__ss_100C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00400000, 0.24400000, 0.68600000", \
-                        "-0.17200000, 0.04200000, 0.48200000", \
-                        "-0.39000000, -0.18200000, 0.24600000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.00400000, 0.03000000, 0.13700000, 0.36400000, 0.70000000", \
+                        "-0.03200000, -0.01000000, 0.09500000, 0.32400000, 0.66000000", \
+                        "-0.10800000, -0.08600000, 0.01100000, 0.23400000, 0.57200000", \
+                        "-0.22600000, -0.20200000, -0.11600000, 0.09900000, 0.43300000", \
+                        "-0.39000000, -0.35800000, -0.27800000, -0.07300000, 0.25700000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.10800000, 0.36400000, 0.89200000", \
-                        "-0.05600000, 0.19400000, 0.70800000", \
-                        "-0.17200000, 0.09000000, 0.54800000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.10900000, 0.14700000, 0.25000000, 0.49400000, 0.90200000", \
+                        "0.05900000, 0.09900000, 0.20400000, 0.45600000, 0.86400000", \
+                        "-0.01400000, 0.02600000, 0.12800000, 0.37400000, 0.78200000", \
+                        "-0.08800000, -0.04800000, 0.06100000, 0.28000000, 0.67200000", \
+                        "-0.17200000, -0.13200000, -0.01500000, 0.19800000, 0.55600000");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.12600000, 0.25800000, 0.74000000", \
-                        "0.31400000, 0.35800000, 0.77800000", \
-                        "0.53200000, 0.41600000, 0.69400000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.12700000, 0.09900000, 0.16500000, 0.35900000, 0.74300000", \
+                        "0.16600000, 0.13800000, 0.20700000, 0.40200000, 0.78200000", \
+                        "0.25100000, 0.21700000, 0.25100000, 0.43600000, 0.79400000", \
+                        "0.37900000, 0.33700000, 0.31300000, 0.45650000, 0.76850000", \
+                        "0.54100000, 0.49500000, 0.43500000, 0.46100000, 0.69700000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00400000, -0.14000000, -0.27600000", \
-                        "0.12600000, -0.08400000, -0.26600000", \
-                        "0.23400000, -0.02400000, -0.31800000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.00600000, -0.03200000, -0.09400000, -0.17000000, -0.27200000", \
+                        "0.04350000, 0.00550000, -0.06600000, -0.14100000, -0.24300000", \
+                        "0.09550000, 0.05550000, -0.03700000, -0.13100000, -0.24500000", \
+                        "0.16250000, 0.12450000, 0.01500000, -0.12700000, -0.28000000", \
+                        "0.24250000, 0.20650000, 0.08900000, -0.10900000, -0.31800000");
                 }
             }
         }
@@ -528,13 +536,13 @@ library ("nivora__ss_100C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
-                rise_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.56600000, 0.74800000, 1.31600000");
+                rise_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.56600000, 0.56400000, 0.62000000, 0.89500000, 1.33300000");
                 }
-                fall_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.41200000, 0.73000000, 1.33800000");
+                fall_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.41200000, 0.43400000, 0.57300000, 0.89500000, 1.35700000");
                 }
             }
         }
@@ -560,37 +568,45 @@ library ("nivora__ss_100C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.06400000, 0.15200000, 0.59400000", \
-                        "-0.27000000, -0.06000000, 0.37400000", \
-                        "-0.56800000, -0.35000000, 0.07200000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("-0.06400000, -0.04400000, 0.04600000, 0.26950000, 0.60750000", \
+                        "-0.10100000, -0.08300000, 0.00600000, 0.22750000, 0.56750000", \
+                        "-0.18900000, -0.16500000, -0.07900000, 0.13900000, 0.47500000", \
+                        "-0.34400000, -0.31200000, -0.23000000, -0.02200000, 0.30800000", \
+                        "-0.56800000, -0.52800000, -0.44400000, -0.24300000, 0.08300000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.08400000, 0.34200000, 0.89800000", \
-                        "-0.10400000, 0.14800000, 0.69000000", \
-                        "-0.28200000, -0.01200000, 0.47600000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.08400000, 0.12200000, 0.22600000, 0.47600000, 0.90800000", \
+                        "0.03400000, 0.07400000, 0.18000000, 0.43300000, 0.86500000", \
+                        "-0.04400000, -0.00400000, 0.09800000, 0.34500000, 0.77500000", \
+                        "-0.15000000, -0.11000000, 0.00100000, 0.22500000, 0.64100000", \
+                        "-0.28200000, -0.24200000, -0.12300000, 0.10400000, 0.48400000");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.21800000, 0.32000000, 0.87000000", \
-                        "0.42000000, 0.45200000, 0.95400000", \
-                        "0.71000000, 0.57200000, 0.95400000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.21800000, 0.17000000, 0.21200000, 0.43000000, 0.86300000", \
+                        "0.25400000, 0.21200000, 0.25200000, 0.46800000, 0.89800000", \
+                        "0.34300000, 0.29700000, 0.31600000, 0.52800000, 0.94600000", \
+                        "0.50300000, 0.45300000, 0.41400000, 0.58100000, 0.96500000", \
+                        "0.72100000, 0.66900000, 0.59600000, 0.63300000, 0.95650000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.02000000, -0.15000000, -0.33600000", \
-                        "0.18200000, -0.05000000, -0.27200000", \
-                        "0.35400000, 0.08600000, -0.25800000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.02200000, -0.01600000, -0.08900000, -0.14500000, -0.32900000", \
+                        "0.06250000, 0.02250000, -0.05700000, -0.14300000, -0.29300000", \
+                        "0.13400000, 0.09600000, -0.00700000, -0.12900000, -0.27700000", \
+                        "0.23450000, 0.19650000, 0.08400000, -0.08700000, -0.26700000", \
+                        "0.36250000, 0.32650000, 0.21000000, -0.01100000, -0.25800000");
                 }
             }
         }

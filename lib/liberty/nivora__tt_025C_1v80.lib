@@ -53,15 +53,15 @@ library ("nivora__tt_025C_1v80") {
         variable_1 : input_transition_time;
         index_1("0.01000000, 0.02305060, 0.05313290, 0.12247400, 0.28231100, 0.65074300, 1.50000000");
     }
-    lu_table_template (constraint_3x3) {
+    lu_table_template (constraint_5x5) {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.01000000, 0.50000000, 1.50000000");
-        index_2("0.01000000, 0.50000000, 1.50000000");
+        index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+        index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
     }
-    lu_table_template (pulse_3) {
+    lu_table_template (pulse_5) {
         variable_1 : related_pin_transition;
-        index_1("0.01000000, 0.50000000, 1.50000000");
+        index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
     }
 
     cell ("nivora__dfxtp_1") {
@@ -145,13 +145,13 @@ library ("nivora__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
-                rise_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.25400000, 0.37000000, 0.55200000");
+                rise_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.25400000, 0.25600000, 0.31500000, 0.43200000, 0.56400000");
                 }
-                fall_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.19400000, 0.51200000, 0.93800000");
+                fall_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.19400000, 0.24000000, 0.40000000, 0.62600000, 0.95000000");
                 }
             }
         }
@@ -177,37 +177,45 @@ library ("nivora__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.01600000, 0.13000000, 0.18000000", \
-                        "-0.13200000, 0.03000000, 0.11600000", \
-                        "-0.21200000, -0.03000000, 0.13000000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("-0.01600000, 0.00700000, 0.09400000, 0.16600000, 0.18900000", \
+                        "-0.04800000, -0.02100000, 0.06100000, 0.13100000, 0.15900000", \
+                        "-0.10000000, -0.07400000, 0.01300000, 0.09500000, 0.13700000", \
+                        "-0.15800000, -0.12800000, -0.03900000, 0.07400000, 0.13200000", \
+                        "-0.21200000, -0.18000000, -0.09100000, 0.04600000, 0.15000000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.05000000, 0.29200000, 0.66600000", \
-                        "-0.05200000, 0.17800000, 0.54200000", \
-                        "-0.07400000, 0.17200000, 0.49200000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.05000000, 0.08600000, 0.19900000, 0.38600000, 0.67400000", \
+                        "0.01000000, 0.04600000, 0.16300000, 0.35400000, 0.64200000", \
+                        "-0.03400000, 0.00900000, 0.11400000, 0.30000000, 0.58400000", \
+                        "-0.06200000, -0.01700000, 0.08900000, 0.25700000, 0.53000000", \
+                        "-0.07400000, -0.02700000, 0.09300000, 0.25100000, 0.50100000");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.06800000, 0.20600000, 0.58000000", \
-                        "0.19200000, 0.23400000, 0.50400000", \
-                        "0.27200000, 0.19600000, 0.32400000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.06900000, 0.06300000, 0.13100000, 0.28100000, 0.58200000", \
+                        "0.10600000, 0.09600000, 0.15900000, 0.30500000, 0.59700000", \
+                        "0.16200000, 0.14200000, 0.17800000, 0.30300000, 0.55100000", \
+                        "0.22500000, 0.19700000, 0.18800000, 0.27400000, 0.46400000", \
+                        "0.27900000, 0.24500000, 0.20200000, 0.21300000, 0.32400000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.00600000, -0.08800000, -0.17400000", \
-                        "0.07800000, -0.08800000, -0.18200000", \
-                        "0.09600000, -0.14600000, -0.29200000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.00700000, -0.02600000, -0.06200000, -0.10600000, -0.17200000", \
+                        "0.03700000, -0.00100000, -0.04500000, -0.08700000, -0.15100000", \
+                        "0.06700000, 0.02500000, -0.04400000, -0.09500000, -0.16100000", \
+                        "0.09550000, 0.05150000, -0.04800000, -0.12700000, -0.20300000", \
+                        "0.10350000, 0.06150000, -0.05900000, -0.19100000, -0.29200000");
                 }
             }
         }
@@ -528,13 +536,13 @@ library ("nivora__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
-                rise_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.30600000, 0.48800000, 0.77000000");
+                rise_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.30600000, 0.31000000, 0.40400000, 0.57900000, 0.78500000");
                 }
-                fall_constraint ("pulse_3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    values("0.26600000, 0.57600000, 1.04600000");
+                fall_constraint ("pulse_5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.26600000, 0.38200000, 0.45200000, 0.70300000, 1.06100000");
                 }
             }
         }
@@ -560,37 +568,45 @@ library ("nivora__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("-0.05800000, 0.08600000, 0.14000000", \
-                        "-0.21400000, -0.04200000, 0.05800000", \
-                        "-0.35200000, -0.16000000, 0.03200000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("-0.05700000, -0.03500000, 0.04500000, 0.12700000, 0.14800000", \
+                        "-0.09100000, -0.06900000, 0.01500000, 0.09300000, 0.12000000", \
+                        "-0.16100000, -0.13500000, -0.04700000, 0.05700000, 0.09700000", \
+                        "-0.25100000, -0.22100000, -0.13100000, -0.00500000, 0.06900000", \
+                        "-0.35100000, -0.31500000, -0.22400000, -0.08100000, 0.05300000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.04400000, 0.29200000, 0.72200000", \
-                        "-0.09200000, 0.15200000, 0.56000000", \
-                        "-0.16400000, 0.09800000, 0.47000000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.04400000, 0.08000000, 0.18900000, 0.39500000, 0.72600000", \
+                        "0.00400000, 0.04000000, 0.15300000, 0.35700000, 0.68500000", \
+                        "-0.05800000, -0.01500000, 0.08900000, 0.29300000, 0.61500000", \
+                        "-0.11600000, -0.06900000, 0.04000000, 0.22800000, 0.53700000", \
+                        "-0.16400000, -0.11700000, 0.00800000, 0.18800000, 0.47900000");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
-                rise_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.13000000, 0.28600000, 0.78000000", \
-                        "0.28000000, 0.35200000, 0.76200000", \
-                        "0.41200000, 0.34400000, 0.64600000");
+                rise_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.13000000, 0.10400000, 0.18800000, 0.38400000, 0.77600000", \
+                        "0.16400000, 0.14200000, 0.22300000, 0.41800000, 0.79800000", \
+                        "0.23600000, 0.20600000, 0.25900000, 0.44400000, 0.79800000", \
+                        "0.32700000, 0.28900000, 0.28500000, 0.43800000, 0.74200000", \
+                        "0.42100000, 0.37900000, 0.32900000, 0.41000000, 0.65000000");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1("0.01000000, 0.50000000, 1.50000000");
-                    index_2("0.01000000, 0.50000000, 1.50000000");
-                    values("0.02200000, -0.09000000, -0.19400000", \
-                        "0.13600000, -0.05600000, -0.17000000", \
-                        "0.20600000, -0.06000000, -0.23800000");
+                fall_constraint ("constraint_5x5") {
+                    index_1("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    index_2("0.01000000, 0.10000000, 0.30000000, 0.70000000, 1.50000000");
+                    values("0.02300000, -0.01300000, -0.05900000, -0.11100000, -0.19100000", \
+                        "0.05800000, 0.01800000, -0.03700000, -0.08800000, -0.17000000", \
+                        "0.11100000, 0.06700000, -0.01900000, -0.07800000, -0.15800000", \
+                        "0.16550000, 0.12150000, 0.00900000, -0.08800000, -0.18000000", \
+                        "0.21350000, 0.17150000, 0.04500000, -0.11800000, -0.23600000");
                 }
             }
         }

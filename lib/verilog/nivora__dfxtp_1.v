@@ -26,8 +26,8 @@ module nivora__dfxtp_1 (
         Q <= D;
     specify
         (posedge CLK => (Q +: D)) = (0.327, 0.381);
-        $setuphold(posedge CLK, posedge D, -0.016, 0.068);
-        $setuphold(posedge CLK, negedge D, 0.05, 0.006);
+        $setuphold(posedge CLK, posedge D, -0.016, 0.069);
+        $setuphold(posedge CLK, negedge D, 0.05, 0.007);
         $width(posedge CLK, 0.254);
         $width(negedge CLK, 0.194);
     endspecify

@@ -28,8 +28,8 @@ module nivora__sync2_1 (
     end
     specify
         (posedge CLK => (Q +: D)) = (0.395, 0.436);
-        $setuphold(posedge CLK, posedge D, -0.058, 0.13);
-        $setuphold(posedge CLK, negedge D, 0.044, 0.022);
+        $setuphold(posedge CLK, posedge D, -0.057, 0.13);
+        $setuphold(posedge CLK, negedge D, 0.044, 0.023);
         $width(posedge CLK, 0.306);
         $width(negedge CLK, 0.266);
     endspecify

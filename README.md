@@ -135,7 +135,12 @@ schematic that `[vars]` picks in `signoff/nivora.toml` (`candidate` and
 `parasitics`, for example `signoff sim signoff/nivora.toml tau -D
 candidate=nfet_write -D parasitics=plain`). The candidates are in
 `studies/mh/candidates.tcl`, and the mh_dfxtp_1 note (`doc/mh_dfxtp_1.md`)
-gives the estimate, the choice and its circuit. The chains,
+gives the estimate, the choice and its circuit. The constraints
+bench (`studies/constraints/`) gives the extracted dfxtp_1 and sync2_1 the
+setup, hold and pulse widths that a timing tool interpolates from the
+Liberty file between its index points, at tt and ss, and counts the cases
+in which the flip-flop takes the wrong value (Characterisation note,
+section Constraints between index points). The chains,
 ring-oscillator and metachain benches, and the rows that need mh_dfxtp_1
 drawn, are on `signoff/pending`.
 

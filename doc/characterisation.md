@@ -160,11 +160,39 @@ Taking the last crossing fails a Q that glitches and comes back.
 Each figure is the least passing offset, and a pulse width is the greater
 of its two bisections. On dfxtp_1 the high pulse that lets Q fall is the
 longer one (254 ps against 149 ps at tt). A negative hold means D may change
-before the clock edge. Setup and hold share the kit's 3 x 3 index for CLK
-(`index_1`) and D (`index_2`), 0.01, 0.5 and 1.5 ns, and the pulse widths
-use the CLK values. A pulse shorter than its full ramp is a triangle that
+before the clock edge. A pulse shorter than its full ramp is a triangle that
 does not reach the rail, and the width is still taken between the 50%
 points. Unlike the kit's tables, the widths are not raised to the full ramp.
+
+### Index and interpolation guard
+
+Setup and hold share one 5 x 5 index for CLK (`index_1`) and D
+(`index_2`), and the pulse widths use the CLK values.
+
+| index | values (ns) |
+|---|---|
+| constraint slews, CLK and D | 0.01, 0.1, 0.3, 0.7, 1.5 |
+| searched slews | the index and each midpoint: 0.01, 0.055, 0.1, 0.2, 0.3, 0.5, 0.7, 1.1, 1.5 |
+
+A timing tool reads a constraint between index points by linear
+interpolation along each axis, and the need of the cell is curved. The hold
+of dfxtp_1 for D falling rises steeply with the CLK slew and then levels
+off, so a straight line between two index points lies below it. At the
+points where a constraint fails without any push-out first (the low pulse
+width of dfxtp_1 with Q rising, the hold of D falling of sync2_1 at slow
+CLK edges), a value a few picoseconds short already takes the wrong value.
+
+Every search therefore also runs midway between index neighbours, on the
+9 x 9 grid of searched slews (9 for each pulse-width search). Each value
+written at an index point is its own search result raised by the greatest
+shortfall of any square (or interval) that the point bounds. A square's
+shortfall is the largest amount by which a searched midpoint of it (the four
+edge midpoints and the centre) exceeds the bilinear value from its four
+corners, or zero. Every corner then rises by at least its squares'
+shortfalls, so the value that a tool interpolates at each searched midpoint
+is never below that point's search result. A pulse width is the greatest of
+its bisections at each searched slew before the guard. The raises are kept
+in `reduced.tcl` beside the search results (`raised` and `searched`).
 
 ### Search
 
@@ -176,7 +204,7 @@ makes a result independent of the window it was found from.
   below it. When the first passes and the second fails, the seed is taken
   again in two trials.
 - Otherwise the first trial takes the centre of the point's window. The
-  first point of each table (both slews 0.01 ns) has a window from -0.62 ns
+  first searched point of each table (both slews 0.01 ns) has a window from -0.62 ns
   to 0.82 ns, and the first pulse width from 5 ps to the full ramp plus
   1 ns. A point with one earlier neighbour (the first row and column) is
   bracketed around that neighbour's result, plus and minus 0.1 ns and 0.4
@@ -230,13 +258,14 @@ crossing away from the offsets it tries.
 
 ### Cost
 
-One corner of dfxtp_1 runs 67 transients that do not depend on the searches
-(49 for CLK to Q, 3 reference delays, 14 for the input pins and one for
-leakage) and one for each trial of its 48 searches. From exact seeds that is
-96 trials, and without seeds 388 at tt and 383 at ss, against the 552 of the
-fixed-count bisection. sync2_1 runs 70 such transients (three more reference
-delays) and 60 searches, so 190 transients from seeds and 553 (tt) or 559
-(ss) without. The times of each job are in the CI times report.
+One corner of dfxtp_1 runs 73 transients that do not depend on the searches
+(49 for CLK to Q, 9 reference delays, one for each searched CLK slew, 14 for
+the input pins and one for leakage) and one for each trial of its 360
+searches. From exact seeds that is 720 trials, and without seeds 2344 at tt
+and 2209 at ss. sync2_1 runs 82 such transients (nine more reference delays)
+and 396 searches, so 874 transients from seeds and 2651 (tt) or 2539 (ss)
+without, in the runs of `make lib` for the index above. The times of each
+job are in the CI times report.
 
 ### Against the bisection of b8caa1d
 
@@ -298,6 +327,10 @@ Verilator read the model.
   to the next (the first slave, the output between the stages and the next
   master) falls in no measured window, because CLK is measured with Q held
   and Q's arc with D settled.
+- The interpolation guard covers the searched midpoints. Between a midpoint
+  and an index point it holds only as far as the need of the cell is smooth,
+  and the noise of a search where the push-out is flat (up to about 30 ps
+  between neighbours for slow D edges) goes into the raises.
 
 ### Several stages
 
@@ -504,3 +537,50 @@ push-out, and at the figure of D falling q1 kept the old value. A copy of an
 earlier Liberty with the two hold tables exchanged failed at both corners.
 The first stage of sync2_1 holds D rising far longer than dfxtp_1 (69.2 ps
 at tt), because its clock inverters drive both stages.
+
+## Constraints between index points
+
+The constraints bench (`studies/constraints/constraints.tcl`, bench
+`constraints` of `signoff/nivora.toml`) gives the extracted dfxtp_1 and
+sync2_1 the setup, hold and pulse widths that a timing tool reads from the
+Liberty file between its index points. It runs at every corner, on the
+netlist and models that signoff supplies, and reads the Liberty file of
+that corner from `build/liberty/`.
+
+For every table of both cells the bench interpolates, as OpenSTA does, at
+each point midway between index neighbours: along CLK at each D index
+point, along D at each CLK index point, and at the centre of each square.
+A pulse width is taken at each midpoint of its CLK index, capturing a rise
+and a fall of the output, at the first stage and (for sync2_1) at the last.
+One more case is the hold of D falling of dfxtp_1 at CLK slew 0.3 ns and D
+slew 0.01 ns, where the tables of the kit's three slew points gave 48.6 ps
+and the flip-flop kept the wrong value.
+
+Each case is one transient with the bench's own waveforms, on the
+conditions of the testbench above (ramps by their 20% to 80% time, offsets
+between 50% points, Q on the nominal load, Gear integration and a 10 ps
+step).
+
+| case | before the measured edge | measured edge | judged at |
+|---|---|---|---|
+| setup | a clock pulse sets the stage to the old level | D moves to the new level at the offset before CLK | stage output |
+| hold | a clock pulse sets the stage to the new level, then D takes the old one | D returns to the new level at the offset after CLK | stage output |
+| high pulse | the stage holds the old level, D holds the new one | CLK high for the width | stage output |
+| low pulse | CLK high with the stage at the old level, D at the new one | CLK low for the width | stage output |
+| reference | as for setup, with D 1.5 ns before CLK | as the case | stage output |
+
+The stage output is Q of dfxtp_1, q1 of sync2_1 for setup, hold and the
+first-stage pulses, and Q of sync2_1 for the last stage, whose first stage
+takes the new level one pulse before the measured one. A case takes the
+right value when its stage output lies within 10% of the supply of its
+earlier level as the measured clock starts and of the right level at the
+end. The bench prints the cases (`cases`), those that took the wrong value
+(`wrong_captures`, which the row `liberty_constraint_capture` holds at 0),
+and the greatest push-out of the rest over the reference run at the same
+CLK slew (`worst_pushout_pct`, bound by no row). Each case's line is left in
+`constraints_cases.txt` in the run's folder.
+
+`tests/constraints.test` holds the interpolation against OpenSTA's own
+(its library hold time and setup time for one dfxtp_1 with a propagated
+clock), the reading of the file, the waveforms against hand-computed 50%
+points, and the verdicts.
