@@ -132,8 +132,8 @@ moved by 10.8 ps.
 | D `rise_power`, `fall_power` | supply energy less leakage as D toggles with CLK low, written with `when : "!CLK"` |
 | pin capacitance | charge into the pin as for logic cells, CLK as the mean of its two states and D with CLK low |
 | `leakage_power` | supply current in each of the eight states of CLK, D and Q |
-| `setup_rising`, `hold_rising` on D | bisection on the push-out criterion below |
-| `min_pulse_width` on CLK | bisection on the same criterion |
+| `setup_rising`, `hold_rising` on D | search on the push-out criterion below, then the interpolation guard |
+| `min_pulse_width` on CLK | search on the same criterion, then the guard |
 
 Q's arc energy leaves out the clock pin's own rise energy because a power
 tool adds the CLK pin's `rise_power` to every rising edge. The sum of the two
@@ -584,3 +584,23 @@ CLK slew (`worst_pushout_pct`, bound by no row). Each case's line is left in
 (its library hold time and setup time for one dfxtp_1 with a propagated
 clock), the reading of the file, the waveforms against hand-computed 50%
 points, and the verdicts.
+
+On the Liberty files of commit 03f9f5f, `signoff sim signoff/nivora.toml
+constraints` gave these figures.
+
+| corner | cases | wrong captures | greatest push-out | at |
+|---|---|---|---|---|
+| tt | 497 | 0 | +5.1% | sync2_1 hold of D rising, CLK 0.01 ns, D 0.5 ns |
+| ss | 497 | 0 | +5.6% | sync2_1 setup of D rising, CLK 1.5 ns, D 0.055 ns |
+
+The same bench on the tables of the kit's three slew points (commit
+e97a987) gave 18 wrong captures in 153 cases at tt and 5 at ss.
+
+The fault `no_interpolation_guard` of `signoff/nivora.toml` leaves the raises
+out of the tables (`tests/faults/no_interpolation_guard.patch`), and
+`tests/faults/reduce_again.tcl` reduces the tables of the last `make sim`
+again and writes the Liberty files from them. On that Liberty the bench
+found 21 wrong captures at tt and 6 at ss (`signoff run
+signoff/nivora.toml --only faults` on the tree of this commit's parent
+with the fault added), most of them low pulse widths and setups of a slow
+rising D, so the guard, not the index alone, keeps the tables safe.

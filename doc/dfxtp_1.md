@@ -96,8 +96,8 @@ a track crossing, and each does: D on li x-track 0.24, Q on 6.00 and CLK on
 
 ## Figures
 
-The figures below are read from the tt Liberty file that `make sim
-CORNERS="tt ss"` wrote at commit 9b3de5e (`lib/liberty/`), beside the kit's
+The figures below are read from the tt Liberty file that `make lib` wrote
+at commit 03f9f5f (`lib/liberty/`), beside the kit's
 sky130_fd_sc_hd__dfxtp_1 at tt from the kit's own Liberty file. Both tables
 use the same slew index. Delays are at CLK slew 0.0531 ns and a Q load of
 3.57 fF (ours) or 3.43 fF (the kit's nearest point). Constraints and pulse
@@ -109,23 +109,25 @@ widths are at slews of 0.01 ns.
 | CLK to Q rise / fall (ps) | 327 / 381 | 307 / 297 |
 | Q transition rise / fall (ps) | 74 / 90 | 47 / 30 |
 | setup, D rise / fall (ps) | -16 / 50 | 51 / 103 |
-| hold, D rise / fall (ps) | 69 / 6 | -29 / -47 |
-| pulse width high / low (ps) | 254 / 195 | 169 / 208 |
+| hold, D rise / fall (ps) | 69 / 7 | -29 / -47 |
+| pulse width high / low (ps) | 254 / 194 | 169 / 208 |
 | CLK / D capacitance (fF) | 1.99 / 4.80 | 1.79 / 1.68 |
 | leakage, mean of states (pW) | 13.8 | 8.4 |
 
 Our setup and hold are taken at a 5% push-out of CLK to Q, and we read the
 kit's as a 10% push-out (the setup is shorter and the hold longer at 10%),
 so the two columns of constraints are not measured alike. The window
-(setup plus hold) is 53 ps for D rising and 56 ps for D falling in both.
+(setup plus hold) is 53 ps for D rising and 57 ps for D falling, against
+22 ps and 56 ps in the kit's cell.
 
 Leaving out the input inverter shows in three places:
 
 - D sees about 4.8 fF with CLK low, because it charges m and the diffusions
   of the master stage through the open gate, which is almost three times the
   kit's input.
-- The hold grows with the D slew (69 ps at 0.01 ns, 206 ps at 0.5 ns and
-  580 ps at 1.5 ns for D rising), where the kit's falls. A slow D edge
+- The hold grows with the D slew (69 ps at 0.01 ns, 131 ps at 0.3 ns,
+  281 ps at 0.7 ns and 582 ps at 1.5 ns for D rising), where the kit's
+  falls. A slow D edge
   that starts before the clock edge passes onto m while the master gate is
   still closing, and an inverter would square it first.
 - Q falls 84 ps slower than in the kit's cell. s rises through the slave

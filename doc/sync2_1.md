@@ -77,19 +77,19 @@ characterisation note).
 
 ## Figures
 
-The table gives the tt Liberty figures of both flip-flops that
-`make sim CORNERS="tt ss"` wrote at commit 64fe636 (`lib/liberty/`). Delays
+The table gives the tt Liberty figures of both flip-flops that `make lib`
+wrote at commit 03f9f5f (`lib/liberty/`). Delays
 are at CLK slew 0.0531 ns and a Q load of 3.57 fF. Constraints and pulse
 widths are at slews of 0.01 ns.
 
 | figure | nivora__sync2_1 | nivora__dfxtp_1 |
 |---|---|---|
 | area (um2) | 46.35 (29 sites) | 25.57 (16 sites) |
-| CLK to Q rise / fall (ps) | 395 / 437 | 327 / 381 |
-| Q transition rise / fall (ps) | 74 / 89 | 74 / 90 |
-| setup, D rise / fall (ps) | -58 / 44 | -16 / 50 |
-| hold, D rise / fall (ps) | 129 / 22 | 69 / 6 |
-| pulse width high / low (ps) | 305 / 266 | 254 / 195 |
+| CLK to Q rise / fall (ps) | 395 / 436 | 327 / 381 |
+| Q transition rise / fall (ps) | 75 / 89 | 74 / 90 |
+| setup, D rise / fall (ps) | -57 / 44 | -16 / 50 |
+| hold, D rise / fall (ps) | 130 / 23 | 69 / 7 |
+| pulse width high / low (ps) | 306 / 266 | 254 / 194 |
 | CLK / D capacitance (fF) | 2.27 / 4.79 | 1.99 / 4.80 |
 | leakage, mean of states (pW) | 25.1 | 13.8 |
 
