@@ -1,11 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] session.tcl]
 
-# Constraints between index points: the setup, hold and pulse-width values
-# that OpenSTA reads from the Liberty file between its index points, by
-# bilinear interpolation, are given to the extracted flip-flops in ngspice,
-# and each must still take the right value. Each case is one transient on
-# the bench's own waveforms. A reference run with the data long settled
-# gives the clock-to-output delay against which the push-out is printed.
 namespace eval nivora::constraints {
     variable cells {dfxtp_1 sync2_1}
     # The case of the fault found on the tables of three slew points: D
@@ -43,7 +37,7 @@ proc nivora::constraints::numbers {text what} {
     return $values
 }
 
-proc nivora::constraints::complex_values {body name what} {
+proc nivora::constraints::complex_values {body name} {
     foreach item $body {
         if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
             return [lindex $item 2]
@@ -75,9 +69,9 @@ proc nivora::constraints::read_table {library table what} {
             break
         }
         lappend variables $variable
-        set index [complex_values $body index_$k $what]
+        set index [complex_values $body index_$k]
         if {$index eq {}} {
-            set index [complex_values $template index_$k $what]
+            set index [complex_values $template index_$k]
         }
         if {[llength $index] != 1} {
             error "nivora::constraints: $what has no index_$k"
@@ -93,7 +87,7 @@ proc nivora::constraints::read_table {library table what} {
         }
         lappend indices $index
     }
-    set rows [lmap row [complex_values $body values $what] {numbers $row "values of $what"}]
+    set rows [lmap row [complex_values $body values] {numbers $row "values of $what"}]
     set expected [lmap index $indices {llength $index}]
     if {[llength $expected] == 1} {
         set rows [lindex $rows 0]
