@@ -861,3 +861,89 @@ D changed mid-phase (Q held within 3 mV at tt, ss and ff), hold for a falling
 D (no worse than the kit's in any case run), the write while CLK is low (D
 always overwrote m) and tau at ss (53.4 to 54.0 ps by every method, against
 98.5 ps for the kit).
+
+The constraint tables changed from the kit's three slew points to the
+index 0.01, 0.1, 0.3, 0.7 and 1.5 ns, with searches midway between points and
+the interpolation guard (Characterisation note, section Index and
+interpolation guard). LC1 is the fault behind the change. One fresh
+reviewer, given the specification, the architecture and a note of the
+change, searched 17 x 17 grids of dfxtp_1 and parts of sync2_1 on the
+extracted netlists and reported CR1 onwards.
+
+.. list-table:: Review of the constraint index
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LC1
+     - Tables of three slew points interpolated a hold of 48.6 ps for dfxtp_1
+       (D falling, CLK 0.3 ns, tt), where about 60 ps is needed, and Q stayed
+       low.
+     - high
+     - Five-point index, midpoint searches and the interpolation guard.
+     - Row ``liberty_constraint_capture`` (constraints bench), fault
+       ``no_interpolation_guard``, tests constraints-* and sequential-guard-*.
+   * - CR1
+     - Seeded from neighbours, a search takes 5.2 to 6.1 trials, so the 396
+       searches of sync2_1 would cost 17 to 29 minutes a corner and CI would
+       pass 60 minutes.
+     - high
+     - None needed. Each search starts from the committed result of the last
+       run (``lib/seeds/``), so a clean clone runs two trials a search: 793
+       transients for dfxtp_1 and 874 for sync2_1 a corner in the seeded run
+       of ``make lib`` at commit 03f9f5f.
+     - The CI run in the CI times report.
+   * - CR2
+     - The guard raises every corner of a square by the square's whole
+       shortfall. Setup of D rising of dfxtp_1 at CLK 1.5 ns, D 0.7 ns (tt)
+       needs 20 ps and is written as 40 ps, because the need at D 1.1 ns lies
+       20 ps above the line. 30% short of 40 ps the cell is not disturbed.
+     - medium
+     - None in this change. The raise is the price of a concave need over a
+       wide interval, at most 21 ps in these tables, and always on the safe
+       side. A point at 1.1 ns would shrink it at about half as many searches
+       again. signoff's arcs check (works at, and disturbed 30% short of, its
+       grid point) passes every built cell.
+     - ``signoff run`` (arcs 86 of 98, every built cell); the raises in
+       ``build/char/CORNER/CELL/reduced.tcl``.
+   * - CR3
+     - A raised figure no longer equals the search result, so a cross-check
+       that holds it within 2 ps of a sweep fails where the raise passes
+       2 ps (4.5 ps at dfxtp_1's hold of D falling, CLK 0.3 ns, D 0.01 ns).
+     - low
+     - None needed. The setup sweep and the setup and hold check of sync2_1
+       take the first entry, raised by 0 to 2 ps in these tables, and a
+       larger raise there should fail them. The search results stay beside
+       the tables (``searched`` in ``reduced.tcl``).
+     - ``make sim`` cross-checks at tt and ss, which passed in ``make lib``
+       at commit 03f9f5f.
+   * - CR4
+     - At a midpoint that sets a raise the interpolated value equals the
+       search result, with no margin. dfxtp_1's hold of D falling at CLK
+       1.1 ns, D 0.055 ns takes the wrong value at 76 ps with a 50 ps step.
+     - low
+     - None needed. The bench runs at the characteriser's own 10 ps step
+       (``trial_step``), and at 2 and 5 ps steps the cell works down to 72 ps,
+       so the tables err on the safe side of the finer solution.
+     - Test constraints-run-1 (the bench's deck on the schematic).
+   * - CR5
+     - The bench binds only capture, at the points that the guard was fitted
+       to. At dfxtp_1's hold of D falling (CLK 0.2 ns, D 1.5 ns) a table 70 ps
+       low still captures, with 44% push-out.
+     - medium
+     - Not fixed in this change. The row is the capture of the fault's case.
+       The bench prints the greatest push-out (+5.1% at tt and +5.6% at ss on
+       the tables of 03f9f5f), and a probe of the same bench at quarter points
+       (736 cases a corner, none searched) took no wrong value, with +5.1% and
+       +5.6%. A push-out row would need a bound of its own.
+     - Fault ``no_interpolation_guard``; the greatest push-out in the
+       Characterisation note.
+
+The reviewer also found no wrong value at any quarter point it ran, with at
+least 2 ps of margin (dfxtp_1's setup and hold and sync2_1's hold of D
+falling at tt, and dfxtp_1's low pulse width at tt and ss), and first
+entries moved by at most 2 ps by the guard.

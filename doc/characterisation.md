@@ -601,6 +601,6 @@ out of the tables (`tests/faults/no_interpolation_guard.patch`), and
 `tests/faults/reduce_again.tcl` reduces the tables of the last `make sim`
 again and writes the Liberty files from them. On that Liberty the bench
 found 21 wrong captures at tt and 6 at ss (`signoff run
-signoff/nivora.toml --only faults` on the tree of this commit's parent
-with the fault added), most of them low pulse widths and setups of a slow
-rising D, so the guard, not the index alone, keeps the tables safe.
+signoff/nivora.toml --only faults` at commit 41a8747), most of them low
+pulse widths and setups of a slow rising D, so the guard, not the index
+alone, keeps the tables safe.
