@@ -150,15 +150,7 @@ proc nivora::char::first_stage {context} {
             data [expr {$fall + [dict get $prepare data] - [dict get $prepare fall]}] from $rise]]]
 }
 
-# BISECTION PLAN
-# Each table starts at its first grid point with a wide window. A point
-# with one earlier neighbour is bracketed around that neighbour's result,
-# with a half-width that grows with the change of ramp, because setup, hold
-# and pulse width all move with the ramps. A point with three earlier
-# neighbours is bracketed around the plane through them, r(i-1,j) +
-# r(i,j-1) - r(i-1,j-1), which came within 0.17 ns of the result on
-# dfxtp_1 and sync2_1 at tt and ss. The deck keeps the results in vectors,
-# so the windows are known to ngspice only.
+# SEARCH GRID
 # The slews searched: the index, with the midpoint between each pair of
 # neighbours. Search i sits at index point i / 2 when i is even.
 proc nivora::char::search_slews {} {
@@ -170,6 +162,15 @@ proc nivora::char::search_slews {} {
     return $slews
 }
 
+# BISECTION PLAN
+# Each table starts at its first grid point with a wide window. A point
+# with one earlier neighbour is bracketed around that neighbour's result,
+# with a half-width that grows with the change of ramp, because setup, hold
+# and pulse width all move with the ramps. A point with three earlier
+# neighbours is bracketed around the plane through them, r(i-1,j) +
+# r(i,j-1) - r(i-1,j-1), which came within 0.17 ns of the result on
+# dfxtp_1 and sync2_1 at tt and ss. The deck keeps the results in vectors,
+# so the windows are known to ngspice only.
 proc nivora::char::neighbour_margin {ramp_change} {
     return [expr {0.1 + 0.4 * $ramp_change}]
 }
