@@ -74,15 +74,10 @@ whole set-up:
 `make all` (also the default goal) runs `make views`, `make extract`, `make
 sim` and `make block` in that order, and ends with the routed block and its
 picture. `make test` runs the tcltest suite and ends with a plain `N passed, N
-failed` line. On two cores of a clean clone at commit af5df1a, `make all` took
-203 s and `make test` 44 s (CI times report, `reports/ci-times.md`). sync2_1
-has since added about ten minutes to `make sim`: in the CI run of commit
-64fe636 its steps of `make all` took 819 s together, and `make test` 35 s. In
-the CI run of commit ef6c8bd the steps of `make all` took 1060 s, on a machine
-slower that day, and `make test` 89 s, most of it the first install of
-matplotlib into `build/venv`. In the CI run of commit 3d96028 they took 866 s
-and 80 s, and in that of commit ca520b3, with the faster characterisation,
-244 s and 62 s.
+failed` line. In the CI run of commit 4be5d42 on two cores of a clean
+clone (CI times report, `reports/ci-times.md`), the steps of `make all` took
+381 s together and `make test` 60 s, with the first install of
+matplotlib into `build/venv`.
 
 The single targets stay for working on one step. `make views` draws every
 built cell and writes its views into `build/`. `make extract` runs `signoff

@@ -1,29 +1,34 @@
 # CI times
 
 We time CI on two cores because a later machine may have no more. The run
-below is `HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of
-commit c8ac472 (the mh_dfxtp_1 candidates), with a read-only copy of the
-locked lists beside the clone. It exited 0 with SIGNOFF OPEN and 97 pending
-rows. The machine was an AMD EPYC. The commits after c8ac472 change tests,
-the notes and this report.
+below is `HOME=<empty folder> taskset -c 2,3 bash .ci/run` on a clean clone of
+commit 4be5d42 (the constraint tables of five slew points with the
+interpolation guard), with a read-only copy of the locked lists beside the
+clone. It exited 0 with SIGNOFF OPEN and 98 pending rows. The machine was an
+AMD EPYC, and a second CI run shared it on two other cores for the first
+six minutes.
 
 | stage | wall time (s) | share (min) |
 |---|---|---|
 | setup (tool and kit checks) | 0 | |
-| make test (548 tests, with matplotlib put into `build/venv` from PyPI) | 76 | |
+| make test (601 tests, with matplotlib put into `build/venv` from PyPI) | 60 | |
 | make views (with the candidates' netlists of `make mh`) | 1 | 2 |
-| signoff extract (`make extract`) | 5 | 3 |
-| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss from the committed seeds, with the three cross-checks) | 210 | 20 |
-| make block (platform, GDS, flow and picture) | 63 | 8 |
-| signoff run (with the fault `sync2_d_clk_swapped` and the tau and energy benches) | 164 | 25 |
-| whole run | 519 | 60 |
+| signoff extract (`make extract`) | 4 | 3 |
+| make sim (inv_1, dfxtp_1 and sync2_1 at tt and ss from the committed seeds, with the three cross-checks) | 331 | 20 |
+| make block (platform, GDS, flow and picture) | 45 | 8 |
+| signoff run (with the faults `sync2_d_clk_swapped` and `no_interpolation_guard`, and the tau, energy and constraints benches) | 318 | 25 |
+| whole run | 759 | 60 |
 
-The tau and energy benches now run nivora__mh_dfxtp_1 from the chosen
-candidate's estimated schematic as well. In this run the tau bench's
-sessions took 40 s (mh_dfxtp_1), 68 s (dfxtp_1), 67 s (the kit's SPICE
-netlist) and 53 s (the kit cell extracted), and its four kick runs 2 s each.
-The energy bench's eleven sessions took 2 to 11 s each. signoff's spec check
-took 131 s, against 111 s at ca520b3.
+The sync2_1 jobs ran 874 transients each in 222 s (tt) and 232 s (ss), and
+the dfxtp_1 jobs 793 in 75 s and 83 s, against 190 and 163 transients with
+the three-point tables. signoff's spec check took 196 s, in which the
+constraints bench ran ten sessions a corner of 1 to 36 s, two at a time. The
+faults check took 102 s, most of it the constraints bench again on the
+Liberty without the guard.
+
+The record before, at commit c8ac472 (the mh_dfxtp_1 candidates), took
+519 s: `make test` 76 s, `make sim` 210 s, `make block` 63 s and
+`signoff run` 164 s.
 
 The record before, at commit ca520b3 (the characterisation speed-up), took
 446 s: `make test` 62 s, `make sim` 191 s, `make block` 48 s and `signoff run`
