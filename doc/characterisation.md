@@ -157,8 +157,8 @@ Taking the last crossing fails a Q that glitches and comes back.
 | pulse width high (`rise_constraint`) | CLK high between its 50% points, D changed at 0.35 ns | rises, and falls in a second bisection |
 | pulse width low (`fall_constraint`) | CLK low between its 50% points, after CLK rose at 0.05 ns and D changed at 0.35 ns | rises at the closing edge, and falls in a second bisection |
 
-Each figure is the least passing offset, and a pulse width is the greater
-of its two bisections. On dfxtp_1 the high pulse that lets Q fall is the
+Each search result is the least passing offset, and a pulse width is the
+greater of its two bisections. On dfxtp_1 the high pulse that lets Q fall is the
 longer one (254 ps against 149 ps at tt). A negative hold means D may change
 before the clock edge. A pulse shorter than its full ramp is a triangle that
 does not reach the rail, and the width is still taken between the 50%
@@ -204,9 +204,9 @@ makes a result independent of the window it was found from.
   below it. When the first passes and the second fails, the seed is taken
   again in two trials.
 - Otherwise the first trial takes the centre of the point's window. The
-  first searched point of each table (both slews 0.01 ns) has a window from -0.62 ns
-  to 0.82 ns, and the first pulse width from 5 ps to the full ramp plus
-  1 ns. A point with one earlier neighbour (the first row and column) is
+  first searched point of each table (both slews 0.01 ns) has a window from
+  -0.62 ns to 0.82 ns, and the first pulse width from 5 ps to the full ramp
+  plus 1 ns. A point with one earlier neighbour (the first row and column) is
   bracketed around that neighbour's result, plus and minus 0.1 ns and 0.4
   times the change of full ramp between the two points. A point with three
   earlier neighbours is bracketed around the plane through them, r(i-1,j) +
@@ -593,8 +593,9 @@ constraints` gave these figures.
 | tt | 497 | 0 | +5.1% | sync2_1 hold of D rising, CLK 0.01 ns, D 0.5 ns |
 | ss | 497 | 0 | +5.6% | sync2_1 setup of D rising, CLK 1.5 ns, D 0.055 ns |
 
-The same bench on the tables of the kit's three slew points (commit
-e97a987) gave 18 wrong captures in 153 cases at tt and 5 at ss.
+The bench of commit 75c72a7 on the tables of the kit's three slew points
+(the Liberty files of commit e97a987) gave 18 wrong captures in 153 cases
+at tt and 5 at ss.
 
 The fault `no_interpolation_guard` of `signoff/nivora.toml` leaves the raises
 out of the tables (`tests/faults/no_interpolation_guard.patch`), and
