@@ -86,16 +86,30 @@ proc nivora::char::characterise {cell corner_name netlist folder {seeds ""}} {
         error "nivora::char: no extracted netlist $netlist: run signoff extract first"
     }
     file mkdir $folder
-    set sequential [is_sequential $recipe]
-    if {$sequential} {
-        set deck [sequential_deck $cell $recipe $corner_name [file normalize $netlist] [read_seeds $seeds]]
-    } else {
-        set deck [deck $cell $recipe $corner_name [file normalize $netlist]]
-    }
+    set deck [job_deck $cell $corner_name [file normalize $netlist] [read_seeds $seeds]]
     write_file [file join $folder deck.sp] [dict get $deck text]
     file delete [file join $folder table.txt]
 
     set seconds [run_ngspice $folder "$cell at $corner_name"]
+    set table [reduce_job $cell $corner_name $folder $deck]
+    set retries [expr {[dict exists $table retries] ? int([dict get $table retries]) : 0}]
+    return [dict create transients [dict get $table transients] retries $retries seconds $seconds]
+}
+
+proc nivora::char::job_deck {cell corner_name netlist {seeds {}}} {
+    set recipe [recipe $cell]
+    if {[is_sequential $recipe]} {
+        return [sequential_deck $cell $recipe $corner_name $netlist $seeds]
+    }
+    return [deck $cell $recipe $corner_name $netlist]
+}
+
+# The table that a job's run left in its folder, checked against the deck,
+# reduced to reduced.tcl and, for a flip-flop, its search results to
+# seeds.txt
+proc nivora::char::reduce_job {cell corner_name folder deck} {
+    set recipe [recipe $cell]
+    set sequential [is_sequential $recipe]
     set path [file join $folder table.txt]
     if {$sequential} {
         set table [read_sequential_table $path $deck]
@@ -113,8 +127,7 @@ proc nivora::char::characterise {cell corner_name netlist folder {seeds ""}} {
         set reduced [reduce $recipe $corner_name $table]
     }
     write_file [file join $folder reduced.tcl] "$reduced\n"
-    set retries [expr {[dict exists $table retries] ? int([dict get $table retries]) : 0}]
-    return [dict create transients $planned retries $retries seconds $seconds]
+    return $table
 }
 
 proc nivora::char::read_reduced {path} {

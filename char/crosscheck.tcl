@@ -139,23 +139,6 @@ proc nivora::crosscheck::liberty_index {table name position} {
     error "crosscheck: Liberty table [lindex $table 1] has no $name"
 }
 
-# The share of the swing between the slew thresholds, equal for both edges
-proc nivora::crosscheck::slew_share {library path} {
-    set swing {}
-    foreach edge {rise fall} {
-        set lower [nivora::char::liberty_attribute $library slew_lower_threshold_pct_$edge]
-        set upper [nivora::char::liberty_attribute $library slew_upper_threshold_pct_$edge]
-        if {![nivora::char::is_number $lower] || ![nivora::char::is_number $upper] || $upper <= $lower} {
-            error "crosscheck: $path has slew thresholds \"$lower\" and \"$upper\" for $edge"
-        }
-        lappend swing [expr {($upper - $lower) / 100.0}]
-    }
-    if {[lindex $swing 0] != [lindex $swing 1]} {
-        error "crosscheck: $path sets the rise and fall slew thresholds apart"
-    }
-    return [lindex $swing 0]
-}
-
 proc nivora::crosscheck::extracted_netlist {cell} {
     set netlist [file join $nivora::char::root build extracted nivora__$cell.spice]
     if {![file exists $netlist]} {
@@ -210,7 +193,7 @@ proc nivora::crosscheck::liberty_point {path} {
             }
         }
     }
-    set swing [slew_share $library $path]
+    set swing [nivora::char::liberty_slew_share $library $path]
 
     set result [dict create]
     set slew {}
@@ -359,7 +342,7 @@ proc nivora::crosscheck::setup_figure {path} {
     }
     set clock_index [dict get $setup_point clock]
     set data_index [dict get $setup_point data]
-    set swing [slew_share $library $path]
+    set swing [nivora::char::liberty_slew_share $library $path]
     set clock_slew [liberty_index $table index_1 $clock_index]
     set data_slew [liberty_index $table index_2 $data_index]
     return [dict create clock $clock data $data output [lindex $outputs 0] \
@@ -633,7 +616,7 @@ proc nivora::crosscheck::hold_figure {path} {
     if {[llength [lsort -unique -real $clock_slews]] != 1 || [llength [lsort -unique -real $data_slews]] != 1} {
         error "crosscheck: the setup and hold tables of nivora__$synchroniser in $path have different indices"
     }
-    set swing [slew_share $library $path]
+    set swing [nivora::char::liberty_slew_share $library $path]
     dict set result clock_slew [lindex $clock_slews 0]
     dict set result data_slew [lindex $data_slews 0]
     dict set result clock_ramp [expr {[lindex $clock_slews 0] / $swing}]

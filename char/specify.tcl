@@ -117,6 +117,23 @@ proc nivora::char::liberty_attribute {body name} {
     error "nivora::char: no Liberty attribute $name"
 }
 
+# The share of the swing between the slew thresholds, equal for both edges
+proc nivora::char::liberty_slew_share {library path} {
+    set swing {}
+    foreach edge {rise fall} {
+        set lower [liberty_attribute $library slew_lower_threshold_pct_$edge]
+        set upper [liberty_attribute $library slew_upper_threshold_pct_$edge]
+        if {![is_number $lower] || ![is_number $upper] || $upper <= $lower} {
+            error "nivora::char: $path has slew thresholds \"$lower\" and \"$upper\" for $edge"
+        }
+        lappend swing [expr {($upper - $lower) / 100.0}]
+    }
+    if {[lindex $swing 0] != [lindex $swing 1]} {
+        error "nivora::char: $path sets the rise and fall slew thresholds apart"
+    }
+    return [lindex $swing 0]
+}
+
 # Entry (slew, load) of a 7 x 7 table, by index
 proc nivora::char::liberty_entry {table slew load} {
     foreach item [lindex $table 3] {

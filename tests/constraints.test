@@ -179,6 +179,15 @@ test constraints-read-8 {a cell the file lacks fails} -body {
     string match {*holds 0 cells nivora__sync2_1} $message
 } -result 1
 
+test constraints-read-9 {slew thresholds set apart for rise and fall fail} -body {
+    set path [constraints_library {related_pin_transition constrained_pin_transition} \
+        [constraints_hold {"0.1, 0.2", "0.3, 0.4"} {"0.01, 0.05", "0.07, 0.2"}]]
+    nivora::char::write_file $path [string map {"slew_upper_threshold_pct_fall : 80" "slew_upper_threshold_pct_fall : 70"} \
+        [nivora::char::read_file $path]]
+    catch {nivora::constraints::read_liberty $path dfxtp_1} message
+    set message
+} -match glob -result {nivora::constraints: * sets the rise and fall slew thresholds apart}
+
 # CASES
 test constraints-cases-1 {every point midway between neighbours: along CLK, along D and the centres} -body {
     set points [nivora::constraints::table_points [constraints_grid]]

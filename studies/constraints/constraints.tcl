@@ -148,22 +148,11 @@ proc nivora::constraints::read_liberty {path cells} {
             }
         }
     }
-    set swing {}
-    foreach edge {rise fall} {
-        set share {}
-        foreach name {lower upper} {
-            if {[catch {nivora::char::liberty_attribute $library slew_${name}_threshold_pct_$edge} value]
-                    || ![nivora::char::is_number $value]} {
-                error "nivora::constraints: $path has no number for slew_${name}_threshold_pct_$edge"
-            }
-            lappend share $value
-        }
-        lappend swing [expr {([lindex $share 1] - [lindex $share 0]) / 100.0}]
+    if {[catch {nivora::char::liberty_slew_share $library $path} swing]} {
+        regsub {^[a-z:]+: } $swing {} swing
+        error "nivora::constraints: $swing"
     }
-    if {[lindex $swing 0] != [lindex $swing 1] || [lindex $swing 0] <= 0} {
-        error "nivora::constraints: $path has slew thresholds that are unequal for rise and fall, or not rising"
-    }
-    dict set result swing [lindex $swing 0]
+    dict set result swing $swing
 
     foreach cell $cells {
         set found [nivora::char::liberty_groups $library cell nivora__$cell]
@@ -568,8 +557,8 @@ proc nivora::constraints::stages {} {
     variable cells
     set stages [dict create]
     foreach cell $cells {
-        set roles [dict merge {stages 1 observe {}} [dict get [nivora::char::recipe $cell] sequential]]
-        dict set stages $cell [dict create stages [dict get $roles stages] observe [string tolower [dict get $roles observe]]]
+        set pins [nivora::char::flop_pins [nivora::char::recipe $cell]]
+        dict set stages $cell [dict create stages [dict get $pins stages] observe [string tolower [dict get $pins observe]]]
     }
     return $stages
 }
